@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# Makefile : netlists, layouts and views of the BIRTA cells
+# ---------------------------------------------------------------------------
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+SIZES   := design/sizes.tcl
+
+CELLS    := birta_unit
+LAYOUTS  := birta_unit
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS      := $(LAYOUTS:%=build/gds/%.gds)
+LEFS     := $(LAYOUTS:%=build/lef/%.lef)
+
+.PHONY: all netlist layout lef test clean
+
+all: netlist layout
+
+netlist: $(NETLISTS)
+layout: $(GDS) $(LEFS)
+lef: $(LEFS)
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES) | build/netlist
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl "source $(SIZES); set top_is_subckt 1; set undo_type memory" \
+	  -o build/netlist -N $*.spice $<
+	@if grep -n '=?' $@; then echo "$@: unresolved size in the netlist"; rm -f $@; exit 1; fi
+
+# ---------------------------------------------------------------------------
+# Layouts
+# ---------------------------------------------------------------------------
+
+build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/draw.tcl $(SIZES) | build/gds build/lef build/mag
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null > ../$*.magic.log 2>&1 \
+	  || { tail -n 40 ../$*.magic.log; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+build/netlist build/gds build/lef build/mag:
+	mkdir -p $@
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+test: all
+	signoff run signoff/birta_tx.toml; status=$$?; \
+	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

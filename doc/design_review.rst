@@ -1,0 +1,173 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst : faults found in the plan and their cover
+   ---------------------------------------------------------------------------
+
+=====================================
+BIRTA transmit driver: design review
+=====================================
+
+1. Findings
+===========
+
+The first plan of ``birta_tx`` was worked through by hand and with small ngspice decks on the kit's models,
+one pass each for normal operation, for limits and mode changes, and for budgets. Nine faults were found and
+the plan was changed for each. The table below gives each failing case, the change made, and the test or run
+that covers it. Where that test does not exist yet, the last column says so and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 1
+     - A push-pull driver fed with -10 dBm from 100 ohm gave only 0.33 V peak at the output-stage gates,
+       drew 4.5 mA, and left 13.8 % block efficiency at tt against the 15 % of row 2. Sixteen 5 kohm gate
+       bias resistors a side burnt 0.8 mW.
+     - high
+     - The drive is 0 dBm from 100 ohm. Each gate net has one coupling capacitor and one feedback resistor
+       of 50 kohm or more. BIRTA sizes the driver's current and swing against row 2 at ss_hot, with every
+       DC path counted.
+     - Not built yet: the power budget of ``birta size`` at ss_hot, tt and ff_cold, and rows pout and
+       drain_eff on the extracted top.
+   * - 2
+     - The driver's output level rested on the balance of two current sources: 0.41 V at ss, 0.73 V at ff,
+       1.06 V at sf and 0.13 V at fs, with a 3-sigma mismatch offset near 160 mV. At sf and fs no room was
+       left for the swing.
+     - high
+     - The driver is a pair of inverters, each self-biased by an rppd resistor from output to input.
+     - Not built yet: row drive_dc at every corner and row pout_mc over 10 samples of ``birta_tx``.
+   * - 3
+     - The common-mode loop from LCT to the PMOS gate bias had poles near 7 MHz and 32 MHz. At 60 degrees of
+       margin it settled with about 50 ns, while the transient bench settled for 16 ns, so power read up to
+       0.8 dB off and drifted in the window.
+     - high
+     - No amplifier loop closes through the output stage. Its gate nets sit at the inverters' trip point
+       through a high-value rppd from each drain net. The settle count is at least five measured time
+       constants.
+     - Not built yet: row settle, at most 0.05 dB between the last two windows at every code and corner.
+   * - 4
+     - The top step from 7 to 8 units was 0.39 dB at ff_cold and 0.41 dB at ff_hot_low with ideal drive,
+       and a larger driver swing at the fast corners takes more. Only ss_hot, the corner with the most step
+       margin, was being watched.
+     - high
+     - ff_cold and ff_hot_low at the largest swing size row 4, ss_hot and ss_cold at the smallest swing size
+       rows 1 and 2, all in one loop of ``birta size``. A self-biased run at 0.3 V drive with C1 = 4.2 pF and
+       C2 = 0.9 pF gave 0.58 dB at ff_cold.
+     - Not built yet: row step at every sign-off corner, and the crossing study at ff_hot_low.
+   * - 5
+     - Cc over Cgd moves by +14.1 % at ss_hot (cap_wcs) and -13.6 % at ff_cold (cap_bcs). Two bits of 5 %
+       cover only 15 %, a 5 % step of one side's NMOS Cc (1.3 fF) is below the smallest cap_cmim (2.1 fF),
+       and a 1 um trim switch (about 11 kohm) is as large as the reactance of 4 fF.
+     - medium
+     - The trim keeps 2 bits, with an LSB near 9 % of a side's total Cc (about 8 fF), a centred fixed part,
+       and switches of 10 um or more at the shared nets of ``birta_array``. BIRTA computes the range from the
+       corner Cgd, the cap corners and the extracted wiring.
+     - Not built yet: row s12_stage at every corner with the table's trim, and a BIRTA test that the trim
+       range covers the corner span.
+   * - 6
+     - The rows implied about 270 code-transients of 56 cycles at 64 points a cycle. At 34 s each, with every
+       finger as its own device, the transients alone took 27 minutes on 8 cores and 78 on 2.
+     - high
+     - 32 points a cycle, a settle count from the measured time constant, two 8-cycle windows, parasitics
+       "c", one ``.op`` per code shared by the four trims, and a target of 5 s a code-transient. The whole
+       run must end within 40 minutes under ``taskset -c 0,1``.
+     - Not built yet: the timing of ``signoff run`` on 2 cores, recorded in the README once the benches run.
+   * - 7
+     - The Verilog-A model gave Eq. 11 and its test held it to the calibration table within 0.2 dB, but the
+       planned powers miss the best Eq. 11 fit by 0.28 to 0.35 dB, so the test either fails or compares the
+       fit with itself. A signed fit error of -1.4 dB would also have passed the 1 dB row.
+     - medium
+     - The model reads each code's power and phase from the simulated table. Eq. 11 serves row 5 only, and
+       the fit figure is the largest absolute error.
+     - Not built yet: the model test within 0.2 dB of the table, and a fit test whose largest error is
+       negative.
+   * - 8
+     - Halving the input NMOS cost only 3.2 dB at tt, because the common mode shifts the balance to the PMOS,
+       so pout_tt could still pass. A build that reran ``birta size`` would also undo the patch.
+     - medium
+     - Two fault entries (rows pout_tt and pout). Make never reruns BIRTA, and every fault is built by
+       ``make``. ``birta size`` reports the margin that the fault must cross. A fault that is still not
+       caught is listed as a miss, and the design is never made weaker.
+     - Not built yet: the faults half_nmos and half_nmos_corners.
+   * - 9
+     - Tying off unit 0, the one that ACW 000 uses, shifts every code by one unit: the smallest step is
+       0.57 dB and the span 37.5 dB, so row step still passes. A patch to the schematic alone changes nothing
+       that sign-off simulates.
+     - medium
+     - open_enable ties off unit 4 in schematic and layout, and a second entry ties off unit 0 and must fail
+       row fit.
+     - Not built yet: the faults open_enable and open_enable_first.
+
+2. Second review
+================
+
+A second reading of the plan raised the four cases below. Each was checked with the shortest run that shows
+it, on study decks under ``benches/review/``. These decks use an ideal source, load and tank, and the schematic
+netlist of ``birta_unit``, so their figures are for planning and are not sign-off figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 30 34
+
+   * - #
+     - case
+     - finding
+     - action and cover
+   * - 1
+     - The driver of the plan attenuates the 0 dBm drive, draws supply power and makes the gate swing follow
+       the corner, which uses up the step and efficiency margins.
+     - Holds. The self-biased inverter driver has a voltage gain of 0.61 to 0.94 at 8 units, and its 2 pF
+       coupling cap passes 0.84 of that, so the gate swing is 0.23 V at ss_hot and 0.33 V at ff_cold. The
+       driver draws 1.1 to 1.7 mW. A single series cap_cmim of 0.83 pF from RFIN holds the swing at 0.28 to
+       0.33 V, raises the top step at ff_cold from 0.52 to 0.67 dB and the block efficiency at ss_hot from
+       17.6 to 31.4 %. The divider gives up the driver's reverse isolation and passes the drive to the gates
+       in power-down.
+     - Not built yet. The input of ``birta_array`` must hold its gate swing across corners and codes, and the
+       eight-unit chain is rerun with the chosen input before layout. Pending under ``birta:sizer``.
+   * - 2
+     - No bench drives RFIN rail to rail, as the LO path of the tile will. More input raises the gate swing
+       and shrinks the top step, so the block could pass every row and miss the step in the tile.
+     - Holds by reading. The only drive of the plan is the 0 dBm sine, and with the divider of case 1 the gate
+       swing scales one to one with the RFIN amplitude. Nothing was simulated with a square drive yet.
+     - Rows step_lo, span_lo and pout_lo of ``signoff/birta_tx.toml`` hold step, span and power with a
+       rail-to-rail square drive at ff_cold and ss_hot (bench ``tranlo``, not built yet).
+   * - 3
+     - S12 is signed off at a trim code looked up by the name of the simulation corner, which a real part does
+       not carry. A cap_bcs part left at the wrong code has Cc about 27 % low and may miss row 3.
+     - Holds. On the stage deck with the planned match (C1 4.2 pF, C2 0.9 pF), S12 with one unit on crosses -30 dB when Cc is
+       25 % below its null at tt and at ff_cold, and reads -42.2 dB at the drawn Cc at tt. Left at the drawn
+       Cc, ff_cold (where Cc over Cgd is 0.82) still gives -32.3 dB.
+     - Rows s12_stage_default and s12_default hold S12 at one default trim code at every corner, and the tran
+       rows run at that code. The fixed Cc is centred for tt. Pending under ``birta:trim``.
+   * - 4
+     - With capacitance-only extraction each gate net is one node, so the arrival spread reads zero for any
+       routing, and the resistance of the output leads is not seen in the power rows.
+     - Holds by construction of the extraction. By hand, 2 ohm of lead in series with the 60 ohm load at
+       each drain takes 3.3 % of the power, which at ss_hot is more than the 0.4 points of efficiency margin that the first chain runs left.
+     - ``birta_tx`` is listed with parasitics ``rc`` in ``signoff/birta_tx.toml``, so the arrival row and the
+       power rows run on wire resistance. Pending under ``birta:arrival``.
+
+The figures of case 1 come from ``chain_inv_*.cir`` and ``chain_div_*.cir``, run for 400 cycles at 32 points
+a cycle at codes 1, 7 and 8 units and reduced by ``fundamental.py``. Every run settled to within 0.001 dB
+between its last two 8-cycle windows. The divider ratio was checked by hand against the gate-net capacitance of
+``gate_admittance.cir`` (0.381 pF at 8 units), and the hand value of 0.300 V equals the transient's. The
+figures of case 3 come from ``case3_s12_cc.py``, which runs ``case3_s12_sp.cir`` with four 50 ohm ports and a
+mixed-mode conversion. That conversion agrees with the ideal-balun deck ``case3_s12_balun.cir`` to every
+printed digit. Both studies ran on 2026-12-22 at tt, ff_cold and, for case 1, ss_hot, at 2.4425 GHz only.
+
+Each deck runs from a folder that holds a copy of the kit's ``.spiceinit``, with ``PDK=ihp-sg13g2``, after
+``make netlist``:
+
+.. code-block:: sh
+
+   mkdir -p build/review /tmp/birta_review
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
+   cd build/review && PDK=ihp-sg13g2 ngspice -b ../../benches/review/chain_div_tt.cir
+   python3 ../../benches/review/fundamental.py /tmp/birta_review
+   python3 ../../benches/review/case3_s12_cc.py

@@ -1,0 +1,250 @@
+# ---------------------------------------------------------------------------
+# draw.tcl : shared Magic drawing procedures for BIRTA cells
+# ---------------------------------------------------------------------------
+
+namespace eval draw {
+    variable grid       0.005
+    variable gate_ext   0.18
+    variable pad_reach  0.37
+    variable well_edge  0.31
+    variable diff_edge  0.15
+    variable cut_edge   0.07
+    variable contact    0.16
+    variable tap_width  0.30
+}
+
+# ---------------------------------------------------------------------------
+# Grid and paint
+# ---------------------------------------------------------------------------
+
+proc draw::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+# Not named box: Magic's own box command must stay reachable from here.
+proc draw::area {x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    area [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Finger width on the 10 nm grid
+proc draw::finger {name width fingers} {
+    if {$fingers < 1 || $fingers != int($fingers)} {
+        error "$name: finger count $fingers is not a whole number"
+    }
+    set exact   [expr {double($width) / $fingers}]
+    set rounded [expr {round($exact * 100.0) / 100.0}]
+    if {abs($exact - $rounded) > 1e-6} {
+        error "$name: finger width $width/$fingers = $exact um is off the 10 nm grid (nearest $rounded um)"
+    }
+    return $rounded
+}
+
+# ---------------------------------------------------------------------------
+# Vias and stacks
+# ---------------------------------------------------------------------------
+
+# Via with both metal pads
+proc draw::via {level x1 y1 x2 y2 {over_x 0.05} {over_y 0.05}} {
+    set px1 [expr {$x1 - $over_x}]
+    set py1 [expr {$y1 - $over_y}]
+    set px2 [expr {$x2 + $over_x}]
+    set py2 [expr {$y2 + $over_y}]
+    rect metal$level               $px1 $py1 $px2 $py2
+    rect metal[expr {$level + 1}]  $px1 $py1 $px2 $py2
+    rect via$level $x1 $y1 $x2 $y2
+}
+
+# Square stack between metal levels
+proc draw::stack {bottom top x y {size 0.4}} {
+    set half [expr {$size / 2.0}]
+    for {set level $bottom} {$level < $top} {incr level} {
+        if {$level == 5} {
+            # TopVia1 (via5) is a 0.42 cut that TopMetal1 must overlap by
+            # 0.42, and TopMetal1 is at least 1.64 wide.
+            rect metal5 [expr {$x - 0.4}]  [expr {$y - 0.4}]  [expr {$x + 0.4}]  [expr {$y + 0.4}]
+            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+            rect via5   [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        } else {
+            via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] 0.1 0.1
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Transistors
+# ---------------------------------------------------------------------------
+
+# Generator MOS at diffusion corner
+proc draw::mos {name model width fingers length x y gates} {
+    variable gate_ext
+    variable pad_reach
+    variable well_edge
+    variable diff_edge
+    variable cut_edge
+
+    set pitch  [expr {$length + 0.38}]
+    set params [dict merge [sg13g2::${model}_defaults] [list \
+        w $width l $length nf $fingers m 1 guard 0 conn_gates 1 \
+        topc [expr {$gates eq "top"}] botc [expr {$gates eq "bottom"}] \
+        viasrc 0 viadrn 0 viagate 0 doports 0]]
+
+    set below [expr {$gates eq "bottom" ? $pad_reach : $gate_ext}]
+    set above [expr {$gates eq "top"    ? $pad_reach : $gate_ext}]
+    set side  0.0
+    if {[string match *pmos $model]} {
+        set below [expr {max($below, $well_edge)}]
+        set above [expr {max($above, $well_edge)}]
+        set side  $well_edge
+    }
+    set left   [expr {$x - $side}]
+    set bottom [expr {$y - $below}]
+    set right  [expr {$x + 2 * $diff_edge + $fingers * $pitch}]
+    area $left $bottom $left $bottom
+    magic::gencell sg13g2::$model $name {*}$params
+
+    # The routing below relies on this outline, so stop if it moved.
+    select cell $name
+    set drawn [box values]
+    select clear
+    set expected [list $left $bottom [expr {$right + $side}] [expr {$y + $width + $above}]]
+    foreach got $drawn want $expected {
+        if {abs($got - $want) > 0.003} {
+            error "$name: the generator drew {$drawn}, not {$expected}"
+        }
+    }
+
+    set stripes {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend stripes [expr {$x + $diff_edge + $k * $pitch}]
+    }
+    set gate_y [expr {$gates eq "top" ? $y + $width + 0.22 : $y - 0.22}]
+    return [dict create name $name stripes $stripes gates $gates gate_y $gate_y \
+        x1 $x x2 $right y1 $y y2 [expr {$y + $width}] \
+        m1 [expr {$y + $cut_edge}] m2 [expr {$y + $width - $cut_edge}]]
+}
+
+# Even or odd stripes
+proc draw::stripes {device parity} {
+    set picked {}
+    set k 0
+    foreach x [dict get $device stripes] {
+        if {$k % 2 == $parity} {lappend picked $x}
+        incr k
+    }
+    return $picked
+}
+
+# Stripe Metal1 out to y
+proc draw::stretch {device x y} {
+    set y1 [expr {min($y, [dict get $device m1])}]
+    set y2 [expr {max($y, [dict get $device m2])}]
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# Via1 along a stripe
+proc draw::stripe_via {device x} {
+    set y1 [expr {[dict get $device m1] + 0.05}]
+    set y2 [expr {[dict get $device m2] - 0.05}]
+    via 1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2 0.03 0.05
+}
+
+# The gate bar is 0.16 high and sits 0.21 from the stripe ends, so the via
+# is pushed away from the diffusion to keep its Metal1 pad clear of the
+# stripe below. Returns the via's lower and upper edges.
+proc draw::gate_via {device x} {
+    set gate_y [dict get $device gate_y]
+    set sign   [expr {[dict get $device gates] eq "top" ? 1 : -1}]
+    set near   [expr {$gate_y - $sign * 0.08}]
+    rect metal1 [expr {$x - 0.15}] $near                                [expr {$x + 0.15}] [expr {$gate_y + $sign * 0.15}]
+    rect via1   [expr {$x - 0.1}]  [expr {$gate_y - $sign * 0.06}]     [expr {$x + 0.1}]  [expr {$gate_y + $sign * 0.14}]
+    rect metal2 [expr {$x - 0.13}] [expr {$gate_y - $sign * 0.11}]     [expr {$x + 0.13}] [expr {$gate_y + $sign * 0.19}]
+    return [lsort -real [list [expr {$gate_y - $sign * 0.06}] [expr {$gate_y + $sign * 0.14}]]]
+}
+
+# Shorted dummy on its rail
+proc draw::dummy {device y} {
+    lassign [dict get $device stripes] xa xb
+    set gate_y [dict get $device gate_y]
+    if {[dict get $device gates] eq "top"} {
+        rect metal1 [expr {$xa - 0.13}] [expr {[dict get $device m2] - 0.2}] [expr {$xb + 0.13}] [expr {$gate_y + 0.08}]
+    } else {
+        rect metal1 [expr {$xa - 0.13}] [expr {$gate_y - 0.08}] [expr {$xb + 0.13}] [expr {[dict get $device m1] + 0.2}]
+    }
+    stretch $device $xa $y
+    stretch $device $xb $y
+}
+
+# ---------------------------------------------------------------------------
+# Capacitors
+# ---------------------------------------------------------------------------
+
+# MIM centred on x y; returns the Metal5 plate's half size.
+proc draw::mim {name width length x y} {
+    set params [dict merge [sg13g2::cap_cmim_defaults] [list w $width l $length doports 0]]
+    area $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set half [expr {($x2 - $x1) / 2.0}]
+    move to [snap [expr {$x - $half}]] [snap [expr {$y - $half}]]
+    select clear
+    return $half
+}
+
+# ---------------------------------------------------------------------------
+# Taps and pins
+# ---------------------------------------------------------------------------
+
+# Tap line with one contact row
+proc draw::tap_line {kind x1 y1 x2 y2} {
+    variable tap_width
+    variable contact
+    variable cut_edge
+    set diff [expr {$kind eq "nwell" ? "nsd" : "psd"}]
+    set cont [expr {$kind eq "nwell" ? "nsc" : "psc"}]
+    set half [expr {$tap_width / 2.0}]
+    set cut  [expr {$contact / 2.0}]
+    set in   [expr {$half - $cut_edge}]
+    if {$y1 == $y2} {
+        rect $diff [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $cont [expr {$x1 - $in}]   [expr {$y1 - $cut}]  [expr {$x2 + $in}]   [expr {$y1 + $cut}]
+    } else {
+        rect $diff [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $cont [expr {$x1 - $cut}]  [expr {$y1 - $in}]   [expr {$x1 + $cut}]  [expr {$y2 + $in}]
+    }
+}
+
+# Tap ring, bands as bottom left top right
+proc draw::tap_ring {kind x1 y1 x2 y2 bands} {
+    lassign $bands bottom left top right
+    rect metal1 $x1 $y1 $x2 [expr {$y1 + $bottom}]
+    rect metal1 $x1 [expr {$y2 - $top}] $x2 $y2
+    rect metal1 $x1 $y1 [expr {$x1 + $left}] $y2
+    rect metal1 [expr {$x2 - $right}] $y1 $x2 $y2
+
+    # The diffusion runs on the band centres, so a band at the cell's side
+    # keeps it clear of the edge that the well must overlap.
+    set low   [expr {$y1 + $bottom / 2.0}]
+    set high  [expr {$y2 - $top / 2.0}]
+    set west  [expr {$x1 + $left / 2.0}]
+    set east  [expr {$x2 - $right / 2.0}]
+    tap_line $kind $west $low  $east $low
+    tap_line $kind $west $high $east $high
+    tap_line $kind $west $low  $west $high
+    tap_line $kind $east $low  $east $high
+}
+
+# Labelled port
+proc draw::pin {layer net index x1 y1 x2 y2 {use signal}} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+    port $net use $use
+    port $net class inout
+}

@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# xschemrc : project set-up over the kit's xschemrc
+# ---------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
