@@ -66,9 +66,12 @@ proc build {root} {
     set nmos_top    [expr {max($rail + $clear + $finger(nsw), $rail + 1.17 + $finger(nin))}]
     set nmos_ring   [expr {$nmos_top + 1.57}]
     set rail_y(G_P) [expr {$nmos_ring + 0.3}]
-    set rail_y(D_P) [expr {$rail_y(G_P) + $gate_rail + $rail_gap}]
-    set rail_y(D_N) [expr {$rail_y(D_P) + $drain_rail + $rail_gap}]
-    set rail_y(G_N) [expr {$rail_y(D_N) + $drain_rail + $rail_gap}]
+    # Each gate rail lies beside the other side's drain rail. The coupling
+    # of neighbouring rails then adds to Cc and not to Cgd, which in the
+    # order G_P D_P D_N G_N had left Cc/Cgd at 0.71 after extraction.
+    set rail_y(D_N) [expr {$rail_y(G_P) + $gate_rail + $rail_gap}]
+    set rail_y(D_P) [expr {$rail_y(D_N) + $drain_rail + $rail_gap}]
+    set rail_y(G_N) [expr {$rail_y(D_P) + $drain_rail + $rail_gap}]
     set channel_top [expr {$rail_y(G_N) + $gate_rail}]
     set pmos_ring   [expr {$channel_top + 0.3}]
     set pmos_bottom [expr {$pmos_ring + $inner + 0.6 + 0.37}]

@@ -1,0 +1,150 @@
+..
+   ---------------------------------------------------------------------------
+   birta_unit.rst : datasheet of the sub-PA unit
+   ---------------------------------------------------------------------------
+
+=========================
+birta_unit: sub-PA unit
+=========================
+
+1. Design
+=========
+
+``birta_unit`` is one of the eight units of the output stage. It is the sub-PA of section 4.1 of "A digitally
+controlled power amplifier with neutralization capacitors for Zigbee applications": a pseudo-differential pair
+of push-pull inverters with common-source enable switches. The drains of the two NMOS switches are joined at
+node SN, and those of the two PMOS switches at node SP, so the sources of the input devices sit on a virtual
+ground for the differential signal. A cap_cmim from each side's gate net to the other side's drain net
+neutralizes Cgd (section 2 of the same paper). The NMOS and PMOS gates of one side share one net.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - G_P, G_N
+     - inout
+     - gate nets of the two sides, shared by the eight units of the array
+   * - D_P, D_N
+     - inout
+     - drain nets, to the tank and the match
+   * - EN
+     - input
+     - NMOS switch enable, active high
+   * - ENB
+     - input
+     - PMOS switch enable, active low
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+2. Sizes
+========
+
+The sizes are read from ``design/sizes.tcl`` by the schematic and by the layout script. The values below are the
+first values of the plan and stand until ``birta size`` writes that file. All lengths are 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - count
+     - width (um)
+     - fingers
+   * - input NMOS (MNP, MNN)
+     - 2
+     - 8
+     - 4
+   * - NMOS switch (MSNP, MSNN)
+     - 2
+     - 16
+     - 4
+   * - input PMOS (MPP, MPN)
+     - 2
+     - 20
+     - 4
+   * - PMOS switch (MSPP, MSPN)
+     - 2
+     - 40
+     - 8
+   * - Cc (CCP, CCN), cap_cmim
+     - 2
+     - 2.66 x 2.66
+     - 11.04 fF at cap_typ
+
+3. Layout
+=========
+
+The cell measures 21.56 um by 21.51 um (463.76 um2) and is drawn by ``layout/birta_unit.tcl`` from Magic's
+SG13G2 generators. The NMOS row lies at the bottom inside a p+ ring tied to VSS, and the PMOS row at the top
+inside an n-well ring tied to VDD. Each input pair is placed A B B A, each letter being a two-finger half of
+one device, with a shorted dummy at each end of the row. The switches of each row are one generator device
+placed beside the pair. The drain and gate of each letter rise in one Metal2 column from the NMOS row to the
+PMOS row.
+
+Four Metal3 rails cross the channel between the rows over the full width, so that the units of an array join
+by abutment. From the bottom they are G_P, D_N, D_P and G_N, so each gate rail lies beside the other side's
+drain rail. The two Cc sit over the channel, each the point image of the other. VSS and VDD are the bottom and
+top Metal1 rails. EN leaves on Metal3 at the bottom edge and ENB at the top edge, so each unit's pair stays
+separate in the array.
+
+4. Neutralization
+=================
+
+The bench ``benches/unitcap.sp`` holds all four RF nets at vdd/2, drives D_P alone with 1 V of AC at 2.4425 GHz,
+and reads the current into each gate net. The current into G_P gives the same-side coupling (Cgd of both devices and wiring)
+and the current into G_N the cross coupling (Cc and wiring). The table gives the run of
+``signoff sim signoff/birta_tx.toml unitcap --corner CORNER`` on 2026-12-22, on the netlist extracted with
+parasitics "c" and, for tt, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - netlist
+     - same side (fF)
+     - cross (fF)
+     - cross over same
+   * - tt
+     - schematic
+     - 11.70
+     - 11.10
+     - 0.948
+   * - tt
+     - extracted
+     - 14.78
+     - 14.45
+     - 0.977
+   * - ss_hot
+     - extracted
+     - 14.45
+     - 15.50
+     - 1.073
+   * - ff_cold
+     - extracted
+     - 15.17
+     - 13.39
+     - 0.883
+   * - sf
+     - extracted
+     - 14.83
+     - 14.45
+     - 0.974
+   * - fs
+     - extracted
+     - 14.74
+     - 14.44
+     - 0.980
+
+The cross coupling at tt was checked by hand. The drawn Cc is 1.5 fF/um2 x 2.66 um x 2.66 um plus
+0.04 fF/um of perimeter, or 11.04 fF, and extraction adds 3.36 fF of wiring between G_N and D_P. The sum,
+14.40 fF, lies 0.3 % from the simulated 14.45 fF. The wiring coupling does not follow the cap_cmim corner,
+so the corner spread of the ratio after extraction (0.88 to 1.07) is narrower than on the schematic.
+
+An earlier order of the rails, G_P, D_P, D_N and G_N, put 6.3 fF of wiring on each side's own gate and drain and
+left the ratio at 0.71 after extraction at tt. On the stage deck of the second review, that ratio gives an S12 between -28 and -30 dB,
+so the rails were reordered. The stretch row unit_balance prints the ratio at every corner in each
+sign-off run.

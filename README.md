@@ -20,7 +20,8 @@ will write. Until the sizer exists, that file holds the first values of the plan
 | birta_tx | not yet | not yet | listed, not laid out |
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
-The faults found in the plan and the tests that cover them are in `doc/design_review.rst`.
+The faults found in the plan and the tests that cover them are in `doc/design_review.rst`, and the
+unit's datasheet is `doc/birta_unit.rst`.
 
 ## 2. Tools
 
