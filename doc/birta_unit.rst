@@ -94,9 +94,9 @@ separate in the array.
 4. Neutralization
 =================
 
-The bench ``benches/unitcap.sp`` holds all four RF nets at vdd/2, drives D_P alone with 1 V of AC at 2.4425 GHz,
-and reads the current into each gate net. The current into G_P gives the same-side coupling (Cgd of both devices and wiring)
-and the current into G_N the cross coupling (Cc and wiring). The table gives the run of
+The bench ``benches/unitcap.sp`` holds all four RF nets at vdd/2, drives D_P alone with 1 V of AC at 2.4425
+GHz, and reads the current into each gate net. The current into G_P gives the same-side coupling (Cgd of both
+devices and wiring) and the current into G_N the cross coupling (Cc and wiring). The table gives the run of
 ``signoff sim signoff/birta_tx.toml unitcap --corner CORNER`` on 2026-12-22, on the netlist extracted with
 parasitics "c" and, for tt, on the schematic.
 
@@ -144,7 +144,7 @@ The cross coupling at tt was checked by hand. The drawn Cc is 1.5 fF/um2 x 2.66 
 14.40 fF, lies 0.3 % from the simulated 14.45 fF. The wiring coupling does not follow the cap_cmim corner,
 so the corner spread of the ratio after extraction (0.88 to 1.07) is narrower than on the schematic.
 
-An earlier order of the rails, G_P, D_P, D_N and G_N, put 6.3 fF of wiring on each side's own gate and drain and
-left the ratio at 0.71 after extraction at tt. On the stage deck of the second review, that ratio gives an S12 between -28 and -30 dB,
-so the rails were reordered. The stretch row unit_balance prints the ratio at every corner in each
-sign-off run.
+An earlier order of the rails, G_P, D_P, D_N and G_N, put 6.3 fF of wiring on each side's own gate and drain
+and left the ratio at 0.71 after extraction at tt. On the stage deck of the second review, that ratio gives an
+S12 between -28 and -30 dB, so the rails were reordered. The stretch row unit_balance prints the ratio at
+every corner in each sign-off run.

@@ -140,16 +140,17 @@ netlist of ``birta_unit``, so their figures are for planning and are not sign-of
    * - 3
      - S12 is signed off at a trim code looked up by the name of the simulation corner, which a real part does
        not carry. A cap_bcs part left at the wrong code has Cc about 27 % low and may miss row 3.
-     - Holds. On the stage deck with the planned match (C1 4.2 pF, C2 0.9 pF), S12 with one unit on crosses -30 dB when Cc is
-       25 % below its null at tt and at ff_cold, and reads -42.2 dB at the drawn Cc at tt. Left at the drawn
-       Cc, ff_cold (where Cc over Cgd is 0.82) still gives -32.3 dB.
+     - Holds. On the stage deck with the planned match (C1 4.2 pF, C2 0.9 pF), S12 with one unit on crosses
+       -30 dB when Cc is 25 % below its null at tt and at ff_cold, and reads -42.2 dB at the drawn Cc at tt.
+       Left at the drawn Cc, ff_cold (where Cc over Cgd is 0.82) still gives -32.3 dB.
      - Rows s12_stage_default and s12_default hold S12 at one default trim code at every corner, and the tran
        rows run at that code. The fixed Cc is centred for tt. Pending under ``birta:trim``.
    * - 4
      - With capacitance-only extraction each gate net is one node, so the arrival spread reads zero for any
        routing, and the resistance of the output leads is not seen in the power rows.
      - Holds by construction of the extraction. By hand, 2 ohm of lead in series with the 60 ohm load at
-       each drain takes 3.3 % of the power, which at ss_hot is more than the 0.4 points of efficiency margin that the first chain runs left.
+       each drain takes 3.3 % of the power, which at ss_hot is more than the 0.4 points of efficiency margin
+       that the first chain runs left.
      - ``birta_tx`` is listed with parasitics ``rc`` in ``signoff/birta_tx.toml``, so the arrival row and the
        power rows run on wire resistance. Pending under ``birta:arrival``.
 
