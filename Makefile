@@ -5,6 +5,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
+PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES   := design/sizes.tcl
 
@@ -52,6 +53,7 @@ build/netlist build/gds build/lef build/mag:
 # ---------------------------------------------------------------------------
 
 test: all
+	$(PYTHON) -m pytest -q tests
 	signoff run signoff/birta_tx.toml; status=$$?; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -65,10 +65,10 @@ def figures(path):
     run = on_grid(load(path))
     span = WINDOW * POINTS
     stop = (len(run["time"]) - 1) // POINTS * POINTS
-    while np.isnan(run["time"][stop - 2 * span:stop]).any():
+    while stop >= 2 * span and np.isnan(run["time"][stop - 2 * span:stop]).any():
         stop -= POINTS
-        if stop < 2 * span:
-            raise ValueError("%s: no two whole windows" % path)
+    if stop < 2 * span:
+        raise ValueError("%s: no two whole windows" % path)
     last = window_figures(run, stop - span, stop)
     before = window_figures(run, stop - 2 * span, stop - span)
     last["settle_db"] = dbm(last["pout"]) - dbm(before["pout"])

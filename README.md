@@ -35,6 +35,7 @@ The project needs the tools below on the PATH, with the IHP SG13G2 kit under `$P
 | KLayout | the kit's DRC deck, run by `signoff` |
 | ngspice | simulation, run by `signoff` |
 | GNU make | the build |
+| Python 3 with numpy and pytest | the unit tests and the study scripts under `benches/review/` |
 
 `signoff run signoff/birta_tx.toml` judges what the build has made. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -52,8 +53,9 @@ The tests are run with
 
     make test
 
-which builds the design, runs `signoff run signoff/birta_tx.toml` and prints `signoff/pending`.
-`.ci/run` installs what the build needs and calls `make test`.
+which builds the design, runs the unit tests under `tests/` with pytest, runs
+`signoff run signoff/birta_tx.toml` and prints `signoff/pending`. `.ci/run` installs what the build needs,
+with a Python venv holding numpy and pytest, and calls `make test`.
 
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
