@@ -4,12 +4,9 @@
 * ---------------------------------------------------------------------------
 *
 * Both gate nets and both drain nets are held at vdd/2, near the trip point
-* that the self-biased stage settles to. A unit drain step on D_P alone
-* gives the gate currents, so G_P returns everything that couples the same
-* side (Cgd of both devices and wiring) and G_N everything that couples
-* across (Cc and wiring). Run at 2.4425 GHz.
-
-.param freq = 2.4425e9
+* that the self-biased stage settles to. With 1 V of AC on D_P alone, G_P
+* returns everything that couples the same side (Cgd of both devices and
+* wiring) and G_N everything that couples across (Cc and wiring).
 
 VDD     VDD      0        {vdd}
 VEN     EN       0        {vdd}

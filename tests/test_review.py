@@ -65,7 +65,7 @@ def test_dft_power_equals_time_power_of_pure_sine():
     assert dft == pytest.approx(time, rel=1e-12)
 
 
-def test_power_and_efficiency_by_hand(tmp_path):
+def test_power_and_supply_by_hand(tmp_path):
     # 1 V peak differential into 100 ohm is 5 mW, or 6.99 dBm
     path = tmp_path / "div_tt_8.dat"
     write_run(path, 20, lambda cycle: 1.0, supply_ma=10.0)
