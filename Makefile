@@ -5,7 +5,8 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-PYTHON  ?= python3
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES   := design/sizes.tcl
 
@@ -16,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
-.PHONY: all netlist layout lef test clean
+.PHONY: all netlist layout lef venv test clean
 
 all: netlist layout
 
@@ -52,9 +53,17 @@ build/netlist build/gds build/lef build/mag:
 # Tests
 # ---------------------------------------------------------------------------
 
-test: all
+# The venv is remade only when requirements.txt changes.
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+test: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/birta_tx.toml; status=$$?; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

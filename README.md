@@ -35,14 +35,14 @@ The project needs the tools below on the PATH, with the IHP SG13G2 kit under `$P
 | KLayout | the kit's DRC deck, run by `signoff` |
 | ngspice | simulation, run by `signoff` |
 | GNU make | the build |
-| Python 3 with numpy and pytest | the unit tests and the study scripts under `benches/review/` |
+| Python 3 with venv | the unit tests and the study scripts under `benches/review/`, from the venv that `make test` makes |
 
 `signoff run signoff/birta_tx.toml` judges what the build has made. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 3. Build and test
 
-The design is built with
+The main job, the build of the design, is run with
 
     make
 
@@ -53,9 +53,11 @@ The tests are run with
 
     make test
 
-which builds the design, runs the unit tests under `tests/` with pytest, runs
-`signoff run signoff/birta_tx.toml` and prints `signoff/pending`. `.ci/run` installs what the build needs,
-with a Python venv holding numpy and pytest, and calls `make test`.
+which builds the design, makes the Python venv `.venv` when it is missing, runs the unit tests under `tests/`
+with pytest from that venv, runs `signoff run signoff/birta_tx.toml` and prints `signoff/pending`. The venv holds
+the packages pinned in `requirements.txt` and is remade only when that file changes. Nothing else needs to be set
+up by hand, and an empty HOME is enough. `.ci/run` installs the Debian packages that the build needs, checks that
+the tools are on the PATH, and calls `make test`.
 
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
