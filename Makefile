@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
-.PHONY: all netlist layout lef venv test clean
+.PHONY: all netlist layout lef venv check-fit test clean
 
 all: netlist layout
 
@@ -60,6 +60,9 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 venv: $(VENV)/ready
+
+check-fit: $(VENV)/ready
+	$(PYTHON) tests/check_fit.py
 
 test: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

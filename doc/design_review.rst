@@ -85,8 +85,9 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - medium
      - The model reads each code's power and phase from the simulated table. Eq. 11 serves row 5 only, and
        the fit figure is the largest absolute error.
-     - Not built yet: the model test within 0.2 dB of the table, and a fit test whose largest error is
-       negative.
+     - ``tests/test_fit.py`` holds ``birta fit`` to a fit whose largest code error is negative and to the
+       numpy refit of ``tests/refit.py``, and ``make check-fit`` fails on the faults fit_swapped_codes and
+       fit_min_for_max. Not built yet: the model test within 0.2 dB of the table.
    * - 8
      - Halving the input NMOS cost only 3.2 dB at tt, because the common mode shifts the balance to the PMOS,
        so pout_tt could still pass. A build that reran ``birta size`` would also undo the patch.

@@ -34,6 +34,7 @@ The project needs the tools below on the PATH, with the IHP SG13G2 kit under `$P
 | Magic | layout from the Tcl scripts under `layout/`, GDS and LEF |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | ngspice | simulation, run by `signoff` |
+| tclsh 8.6 | BIRTA, `bin/birta` |
 | GNU make | the build |
 | Python 3 with venv | the unit tests and the study scripts under `benches/review/`, from the venv that `make test` makes |
 
@@ -61,3 +62,46 @@ the tools are on the PATH, and calls `make test`.
 
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
+
+## 4. BIRTA
+
+BIRTA is a Tcl 8.6 package under `birta/`, run as `bin/birta COMMAND`. The commands built so far are listed below.
+The sizer, the trim choice and the calibration tables are not built yet and stand in `signoff/pending`.
+
+| command | action |
+|---|---|
+| `fit FILE -rl OHM` | fits P0 and R0 of Eq. 11 to the eight code powers in FILE for the load RL, and prints the largest code error |
+
+The fit reads a CSV whose header is `code,pout_dbm`, with codes 0 to 7 each given once, in any order. Blank lines
+and lines that begin with `#` are skipped, and any other fault in the file stops the command with a line on
+stderr that begins `birta:` and exit status 1. P0 and R0 are chosen for the least sum of squared code errors in
+dB, with R0 between 0 and 10^6 RL. The figures are printed as `name = value`, as signoff reads them.
+
+| figure | unit | meaning |
+|---|---|---|
+| p0_dbm | dBm | fitted power of code 0 |
+| r0_ohm | ohm | fitted R0 of Eq. 11 |
+| fit_err_db | dB | largest absolute code error, measured less fitted |
+| fit_err_code | | code at which that error lies |
+
+The equations of "A digitally controlled power amplifier with neutralization capacitors for Zigbee
+applications" are held in `birta/equations.tcl`, in the namespace `::birta::eq`. Every argument and result is in
+SI units, except the powers of Eq. 11, which are in dBm. Each proc refuses a value that is not a finite decimal
+number or lies outside its range, with an error that names the argument.
+
+| proc | equation |
+|---|---|
+| `ropt vdc vknee pout` | Eq. 4, the optimum load |
+| `tapped_admittance freq rload c1 c2` | Eqs. 6 and 7, G and B of the tapped-capacitor match, exact |
+| `tapped_admittance_approx freq rload c1 c2` | Eqs. 8 and 9, the same for omega^2 Rload^2 (C1 + C2)^2 >> 1 |
+| `tapped_caps freq ratio susceptance` | C1 and C2 from Eqs. 8 and 9, for Rin over Rload and the B to be presented |
+| `cc_neutral cgd` | section 2, neutralization at Cc = Cgd |
+| `reverse_residual_db cc_over_cgd` | Eq. 2, reverse transfer left at a given Cc over Cgd, against none |
+| `class_ab_efficiency alpha` | Eq. 5, pi/4 at a conduction angle of pi and 1/2 at 2 pi |
+| `pout_dbm acw p0 r0 rl` | Eq. 11, with P0 in W |
+
+Note that the text of section 3 of the paper gives the ends of Eq. 5 the other way round. The formula is kept.
+`tests/test_equations.py` recomputes every proc with numpy on a grid of inputs and holds it to 1e-9 relative.
+`make check-fit` runs `bin/birta fit` on the cases `tests/cases/fit_ok_*.csv` and compares each result with the
+independent numpy refit of `tests/refit.py`. It must fail on the planted faults fit_swapped_codes and
+fit_min_for_max, which signoff applies from `tests/faults/`.
