@@ -10,10 +10,12 @@ PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES   := design/sizes.tcl
 
-CELLS    := birta_unit
-LAYOUTS  := birta_unit
+CELLS    := birta_unit birta_array
+LAYOUTS  := birta_unit birta_array
+BENCHES  := tb_spstage tb_spstage_balun
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+TBS      := $(BENCHES:%=build/netlist/%.spice)
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
@@ -21,7 +23,7 @@ LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
 all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(TBS)
 layout: $(GDS) $(LEFS)
 lef: $(LEFS)
 
@@ -30,21 +32,35 @@ lef: $(LEFS)
 # ---------------------------------------------------------------------------
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder.
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES) | build/netlist
+# A cell's netlist holds the cells below it, so it is remade when any
+# schematic or symbol changes.
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES) $(wildcard xschem/*.sch xschem/*.sym) | build/netlist
 	mkdir -p $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl "source $(SIZES); set top_is_subckt 1; set undo_type memory" \
 	  -o build/netlist -N $*.spice $<
-	@if grep -n '=?' $@; then echo "$@: unresolved size in the netlist"; rm -f $@; exit 1; fi
+	@if grep -n '=?\|IS MISSING' $@; then echo "$@: unresolved size or missing symbol in the netlist"; rm -f $@; exit 1; fi
+
+# A testbench is netlisted as the top level, a plain deck.
+build/netlist/tb_%.spice: xschem/tb_%.sch xschem/xschemrc $(SIZES) $(wildcard xschem/*.sch xschem/*.sym) | build/netlist
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl "source $(SIZES); set top_is_subckt 0; set undo_type memory" \
+	  -o build/netlist -N tb_$*.spice $<
+	@if grep -n '=?\|IS MISSING' $@; then echo "$@: unresolved size or missing symbol in the netlist"; rm -f $@; exit 1; fi
 
 # ---------------------------------------------------------------------------
 # Layouts
 # ---------------------------------------------------------------------------
 
-build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/draw.tcl $(SIZES) | build/gds build/lef build/mag
+build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/draw.tcl layout/gds_fix.py $(SIZES) | build/gds build/lef build/mag
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null > ../$*.magic.log 2>&1 \
 	  || { tail -n 40 ../$*.magic.log; exit 1; }
+	klayout -b -r layout/gds_fix.py -rd input=build/gds/$*.gds
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# The array places the unit from build/mag, so the unit is built first.
+build/gds/birta_array.gds build/lef/birta_array.lef: build/gds/birta_unit.gds
 
 build/netlist build/gds build/lef build/mag:
 	mkdir -p $@

@@ -52,6 +52,9 @@ proc ::birta::count {name value} {
 
 source [file join $::birta::home equations.tcl]
 source [file join $::birta::home fit.tcl]
+source [file join $::birta::home size.tcl]
+source [file join $::birta::home measure.tcl]
+source [file join $::birta::home trim.tcl]
 source [file join $::birta::home command.tcl]
 
 package provide birta 0.1

@@ -73,6 +73,34 @@ proc ::birta::eq::tapped_caps {freq ratio susceptance} {
     list $c1 $c2
 }
 
+# C1 and C2 from the exact Eqs. 6 and 7. Eq. 6 is Zin = 1/(jwC1) + (Rload
+# parallel C2), so the real part of the target impedance fixes C2 and the
+# imaginary part then fixes C1. The approximate pair above is off by tens of
+# percent where omega Rload (C1 + C2) is only about 4, as it is here.
+proc ::birta::eq::tapped_caps_exact {freq rload rin susceptance} {
+    variable pi
+    set freq        [::birta::positive freq $freq Hz]
+    set rload       [::birta::positive rload $rload ohm]
+    set rin         [::birta::positive rin $rin ohm]
+    set susceptance [::birta::positive susceptance $susceptance S]
+    set w [expr {2.0 * $pi * $freq}]
+    set g [expr {1.0 / $rin}]
+    set magnitude [expr {$g**2 + $susceptance**2}]
+    set zreal [expr {$g / $magnitude}]
+    set zimag [expr {-$susceptance / $magnitude}]
+    if {$zreal >= $rload} {
+        error "birta: Rin ($rin ohm) with B ($susceptance S) needs a series resistance of $zreal ohm,\
+            which the match cannot make from Rload ($rload ohm)"
+    }
+    set c2 [expr {sqrt($rload / $zreal - 1.0) / ($w * $rload)}]
+    set parallel_imag [expr {-$w * $c2 * $rload**2 / (1.0 + ($w * $rload * $c2)**2)}]
+    if {$zimag - $parallel_imag >= 0.0} {
+        error "birta: B ($susceptance S) is too small for a series C1 at Rin $rin ohm"
+    }
+    set c1 [expr {-1.0 / ($w * ($zimag - $parallel_imag))}]
+    list $c1 $c2
+}
+
 # ---------------------------------------------------------------------------
 # Neutralization, section 2 and Eq. 2
 # ---------------------------------------------------------------------------

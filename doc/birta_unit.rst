@@ -44,8 +44,9 @@ The ports are listed below.
 2. Sizes
 ========
 
-The sizes are read from ``design/sizes.tcl`` by the schematic and by the layout script. The values below are the
-first values of the plan and stand until ``birta size`` writes that file. All lengths are 0.13 um.
+The sizes are read from ``design/sizes.tcl`` by the schematic and by the layout script. ``birta size`` writes
+that file. The transistors are chosen sizes carried over from ``design/targets.tcl``, and Cc is computed from the
+extracted unit (section 4). All lengths are 0.13 um.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +73,8 @@ first values of the plan and stand until ``birta size`` writes that file. All le
      - 8
    * - Cc (CCP, CCN), cap_cmim
      - 2
-     - 2.66 x 2.66
-     - 11.04 fF at cap_typ
+     - 2.54 x 2.54
+     - 10.08 fF at cap_typ
 
 3. Layout
 =========
@@ -95,10 +96,11 @@ separate in the array.
 =================
 
 The bench ``benches/unitcap.sp`` holds all four RF nets at vdd/2, drives D_P alone with 1 V of AC at 2.4425
-GHz, and reads the current into each gate net. The current into G_P gives the same-side coupling (Cgd of both
-devices and wiring) and the current into G_N the cross coupling (Cc and wiring). The table gives the run of
-``signoff sim signoff/birta_tx.toml unitcap --corner CORNER`` on 2026-12-22, on the netlist extracted with
-parasitics "c" and, for tt, on the schematic.
+GHz, and reads the current into each gate net and into D_P. The current into G_P gives the same-side coupling
+(Cgd of both devices and wiring), the current into G_N the cross coupling (Cc and wiring), and the current into
+D_P the whole load of the drain net. The table gives ``design/figures.csv``, written by ``bin/birta measure``
+on 2026-12-23 from ``signoff sim signoff/birta_tx.toml unitcap`` on the netlist extracted with parasitics "c",
+with Cc at 2.54 um. The schematic row is the same bench run with ``--schematic`` at tt.
 
 .. list-table::
    :header-rows: 1
@@ -108,43 +110,54 @@ parasitics "c" and, for tt, on the schematic.
      - same side (fF)
      - cross (fF)
      - cross over same
+     - drain load (fF)
    * - tt
      - schematic
      - 11.70
-     - 11.10
-     - 0.948
+     - 10.14
+     - 0.867
+     - 26.66
    * - tt
      - extracted
-     - 14.78
-     - 14.45
-     - 0.977
+     - 14.77
+     - 13.47
+     - 0.912
+     - 42.81
    * - ss_hot
      - extracted
-     - 14.45
-     - 15.50
-     - 1.073
+     - 14.44
+     - 14.43
+     - 1.000
+     - 43.95
    * - ff_cold
      - extracted
-     - 15.17
-     - 13.39
-     - 0.883
+     - 15.16
+     - 12.50
+     - 0.825
+     - 41.77
    * - sf
      - extracted
-     - 14.83
-     - 14.45
-     - 0.974
+     - 14.82
+     - 13.47
+     - 0.909
+     - 42.77
    * - fs
      - extracted
-     - 14.74
-     - 14.44
-     - 0.980
+     - 14.72
+     - 13.47
+     - 0.914
+     - 42.86
 
-The cross coupling at tt was checked by hand. The drawn Cc is 1.5 fF/um2 x 2.66 um x 2.66 um plus
-0.04 fF/um of perimeter, or 11.04 fF, and extraction adds 3.36 fF of wiring between G_N and D_P. The sum,
-14.40 fF, lies 0.3 % from the simulated 14.45 fF. The wiring coupling does not follow the cap_cmim corner,
-so the corner spread of the ratio after extraction (0.88 to 1.07) is narrower than on the schematic.
+The unit is drawn below balance on purpose. The trim bank of ``birta_array`` adds one LSB at the default code,
+and ``birta size`` sets Cc so that the eight units and that LSB together meet the same-side coupling at tt
+(``doc/birta_array.rst``). The stretch row unit_balance, which holds the unit alone to 0.86 to 1.14, therefore
+misses at ff_cold (0.825) and is printed as missed.
+
+The cross coupling at tt was checked by hand. The drawn Cc is 1.5 fF/um2 x 2.54 um x 2.54 um plus
+0.04 fF/um of perimeter, or 10.08 fF, and extraction adds 3.39 fF of wiring between G_N and D_P. The sum,
+13.47 fF, equals the simulated 13.469 fF to the printed digit. The wiring coupling does not follow the cap_cmim
+corner, so the corner spread of the ratio after extraction is narrower than on the schematic.
 
 An earlier order of the rails, G_P, D_P, D_N and G_N, put 6.3 fF of wiring on each side's own gate and drain
-and left the ratio at 0.71 after extraction at tt. On the stage deck of the second review, that ratio gives an
-S12 between -28 and -30 dB, so the rails were reordered. The stretch row unit_balance prints the ratio at
-every corner in each sign-off run.
+and left the ratio at 0.71 after extraction at tt, with Cc at 2.66 um. On the stage deck of the second review,
+that ratio gives an S12 between -28 and -30 dB, so the rails were reordered.

@@ -68,8 +68,10 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - The trim keeps 2 bits, with an LSB near 9 % of a side's total Cc (about 8 fF), a centred fixed part,
        and switches of 10 um or more at the shared nets of ``birta_array``. BIRTA computes the range from the
        corner Cgd, the cap corners and the extracted wiring.
-     - Not built yet: row s12_stage at every corner with the table's trim, and a BIRTA test that the trim
-       range covers the corner span.
+     - ``birta size`` refuses a trim that leaves any corner more than half an LSB from the null, and
+       ``tests/test_size.py`` recomputes the range from the extracted unit's corner figures and the cap corners,
+       and fails a range that falls short. Row s12_stage runs at every corner with the table's trim, on the
+       extracted ``birta_array``.
    * - 6
      - The rows implied about 270 code-transients of 56 cycles at 64 points a cycle. At 34 s each, with every
        finger as its own device, the transients alone took 27 minutes on 8 cores and 78 on 2.
@@ -145,7 +147,9 @@ netlist of ``birta_unit``, so their figures are for planning and are not sign-of
        -30 dB when Cc is 25 % below its null at tt and at ff_cold, and reads -42.2 dB at the drawn Cc at tt.
        Left at the drawn Cc, ff_cold (where Cc over Cgd is 0.82) still gives -32.3 dB.
      - Rows s12_stage_default and s12_default hold S12 at one default trim code at every corner, and the tran
-       rows run at that code. The fixed Cc is centred for tt. Pending under ``birta:trim``.
+       rows will run at that code. ``birta size`` centres the fixed Cc so that the default code meets the
+       same-side coupling at tt. Row s12_stage_default holds on the extracted ``birta_array`` at every corner
+       (-37.1 dB at worst, ff_cold). Row s12_default waits for the bench ``sp`` of ``birta_tx``.
    * - 4
      - With capacitance-only extraction each gate net is one node, so the arrival spread reads zero for any
        routing, and the resistance of the output leads is not seen in the power rows.

@@ -248,3 +248,45 @@ proc draw::pin {layer net index x1 y1 x2 y2 {use signal}} {
     port $net use $use
     port $net class inout
 }
+
+# ---------------------------------------------------------------------------
+# Towers and resistors
+# ---------------------------------------------------------------------------
+
+# Stack from metal bottom up to metal top (7 is TopMetal2), centred on x y
+proc draw::tower {bottom top x y {size 0.4}} {
+    set half [expr {$size / 2.0}]
+    if {$bottom < 5} {
+        set upper [expr {min($top, 5)}]
+        for {set level $bottom} {$level < $upper} {incr level} {
+            via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] 0.1 0.1
+        }
+    }
+    if {$bottom <= 5 && $top >= 6} {
+        stack 5 6 $x $y
+    }
+    if {$top >= 7} {
+        # TopVia2 is a 0.9 cut inside 0.5 of both top metals.
+        rect metal6 [expr {$x - 1.0}]  [expr {$y - 1.0}]  [expr {$x + 1.0}]  [expr {$y + 1.0}]
+        rect metal7 [expr {$x - 1.0}]  [expr {$y - 1.0}]  [expr {$x + 1.0}]  [expr {$y + 1.0}]
+        rect via6   [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    }
+}
+
+# Straight rppd along x from x y (its left end, centre line); returns the
+# centres of the two metal2 heads as x1 x2.
+proc draw::rppd {name width length x y} {
+    set params [dict merge [sg13g2::rppd_defaults] [list \
+        w $width l $length bar 0 guard 0 doports 0]]
+    area $x $y $x $y
+    magic::gencell sg13g2::rppd $name {*}$params
+    select cell $name
+    rotate 90
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [snap $x] [snap [expr {$y - ($y2 - $y1) / 2.0}]]
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x1 + 0.19}] [expr {$x2 - 0.19}]]
+}

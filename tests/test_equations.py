@@ -127,6 +127,26 @@ def test_tapped_caps_invert_eqs8_and_9():
     assert back[:, 0] == pytest.approx(1 / (ratio * 50), rel=REL)
     assert back[:, 1] == pytest.approx(susceptance, rel=REL)
 
+def test_tapped_caps_exact_invert_eq6():
+    # targets that a real match can reach: Re(1/Y) below Rload and a series C1 left over
+    rows = grid([2.4e9, 2.4425e9, 2.485e9], [50.0], [58.0, 73.0, 120.0], [0.0143, 0.02, 0.03]) + \
+           grid([2.4425e9], [100.0], [150.0, 200.0], [0.01, 0.02])
+    caps = values("tapped_caps_exact", rows)
+    freq, rload, rin, susceptance = np.array(rows, dtype=float).T
+    y = admittance_eq6(freq, rload, caps[:, 0], caps[:, 1])
+    assert 1 / y.real == pytest.approx(rin, rel=REL)
+    assert y.imag == pytest.approx(susceptance, rel=REL)
+
+
+def test_tapped_caps_exact_by_hand():
+    # Zin = 25 - 75j from a 50 ohm load: Rload parallel C2 gives 25 - 25j when w Rload C2 = 1, and C1
+    # adds -50j, so C1 = C2 = 1 / (50 w). The target admittance is 1/(25 - 75j) = 0.004 + 0.012j.
+    w = 2 * np.pi * 2.4425e9
+    c1, c2 = values("tapped_caps_exact", [(text(2.4425e9), "50", "250", "0.012")])[0]
+    assert c2 == pytest.approx(1 / (w * 50), rel=REL)
+    assert c1 == pytest.approx(1 / (w * 50), rel=REL)
+
+
 # ---------------------------------------------------------------------------
 # Section 2, Eq. 2
 # ---------------------------------------------------------------------------
@@ -198,6 +218,9 @@ BAD = [
     ("tapped_admittance",   ("2.4e9", "-50", "1e-12", "1e-12"), "rload must be positive"),
     ("tapped_admittance",   ("2.4e9", "50", "1e-12"),           "wrong # args"),
     ("tapped_caps",         ("2.4e9", "1", "0.01"),             "ratio must be above 1"),
+    ("tapped_caps_exact",   ("2.4e9", "50", "60", "0.001"),     "cannot make from Rload"),
+    ("tapped_caps_exact",   ("2.4e9", "50", "40", "0.001"),     "too small for a series C1"),
+    ("tapped_caps_exact",   ("2.4e9", "50", "-58", "0.01"),     "rin must be positive"),
     ("class_ab_efficiency", ("0",),                             "(0, 2 pi]"),
     ("class_ab_efficiency", ("-0.1",),                          "(0, 2 pi]"),
     ("class_ab_efficiency", (text(2 * math.pi + 1e-9),),        "(0, 2 pi]"),

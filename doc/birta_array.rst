@@ -1,0 +1,235 @@
+..
+   ---------------------------------------------------------------------------
+   birta_array.rst : datasheet of the output stage
+   ---------------------------------------------------------------------------
+
+===============================
+birta_array: output stage
+===============================
+
+1. Design
+=========
+
+``birta_array`` is the output stage of ``birta_tx``: eight ``birta_unit`` instances that share their gate nets
+(G_P, G_N) and their drain nets (OUT_P, OUT_N), stepped by a thermometer code on EN and ENB. Each gate net is
+fed from its RF input through one cap_cmim, Cs, and self-biased at the inverters' trip point by one rppd from
+its own side's drain net. The tapped-capacitor match of section 4.2 of "A digitally controlled power amplifier
+with neutralization capacitors for Zigbee applications" (C1 in series to RFOUT, C2 from RFOUT to VSS, on each
+side) turns the 50 ohm load of each side into the Rin of Eq. 4. A cap_cmim decouples the tank's centre tap,
+LCT, to VSS. The tank inductor itself is outside the cell (``models/tank.spice``, 4 nH a side, Q = 10).
+
+The 2-bit trim adds cross coupling to the units' own Cc. Bit b connects a cap_cmim of 2^b LSB from each gate
+net's node to the other side's drain net through a transmission gate, so trim code t (TRIM1 TRIM0 = t) adds
+t LSB on each side. Two inverters in the cell make TRIMB from TRIM. The gates of the transmission gates sit at
+the gate nets, whose DC level is near vdd/2, so neither device alone would stay on across corners.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - IN_P, IN_N
+     - input
+     - RF drive, to Cs
+   * - OUT_P, OUT_N
+     - inout
+     - drain nets, to the tank
+   * - RFOUT_P, RFOUT_N
+     - inout
+     - to the 100 ohm differential load
+   * - LCT
+     - inout
+     - tank centre tap, decoupled to VSS
+   * - EN0 to EN7
+     - input
+     - NMOS switch enable of unit k, active high
+   * - ENB0 to ENB7
+     - input
+     - PMOS switch enable of unit k, active low
+   * - TRIM0, TRIM1
+     - input
+     - trim code, binary, static
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+2. Sizes
+========
+
+``bin/birta size`` writes every value below into ``design/sizes.tcl`` from ``design/targets.tcl`` and the
+figures of the extracted cells (``design/figures.csv``, ``design/arraycap.csv``, ``design/outadm.csv``, written
+by ``bin/birta measure``). The values are those of the committed files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - size
+     - value
+     - rule
+   * - Cs (CSP, CSN)
+     - 14.6 x 14.6 um
+     - 0.32 pF
+     - chosen, sized with the driver later
+   * - feedback (RFP, RFN), rppd
+     - 0.5 x 98.2 um
+     - 50.6 kohm
+     - chosen
+   * - C1 (C1P, C1N)
+     - 5 x 27.98 x 27.98 um
+     - 5.89 pF
+     - exact Eqs. 6 and 7
+   * - C2 (C2P, C2N)
+     - 14.36 x 14.36 um
+     - 0.31 pF
+     - exact Eqs. 6 and 7
+   * - centre tap (CCT)
+     - 9 x 27.16 x 27.16 um
+     - 10 pF
+     - target(cct)
+   * - trim bit 0 (CT0P, CT0N)
+     - 2.61 x 2.61 um
+     - 10.6 fF
+     - 9 % of a side's Cgd at tt
+   * - trim bit 1 (CT1P, CT1N)
+     - 3.71 x 3.71 um
+     - 21.2 fF
+     - two LSB
+   * - transmission gates
+     - NMOS 10 um, PMOS 10 um, 2 fingers
+     -
+     - chosen
+   * - trim inverters
+     - NMOS 1 um, PMOS 2 um
+     -
+     - chosen
+
+Rin is Eq. 4 on each side with half the supply, a knee of 0.12 V and half of 6 dBm, or 57.9 ohm. The tank's
+susceptance at 2.4425 GHz less that of the drains (8 extracted units, the default trim and 176 fF of the array's
+own wiring) is what C1 and C2 must present, 8.17 mS a side. The plan's first tank of 3 nH a side asked for
+14.4 pF of C1 and made the cell 50000 um2. At 5 nH the drains left too little susceptance for the match to reach
+58 ohm from 50 ohm, so the tank is 4 nH a side.
+
+3. Layout
+=========
+
+The cell measures 218.24 um by 163.20 um (35617 um2) and is drawn by ``layout/birta_array.tcl`` from Magic's
+SG13G2 generators. The eight units abut in one row across the middle, so their rails join, and the trim bank
+abuts unit 7 as a ninth cell with its own rings. The gate tree of each side is a three-level binary tree on
+Metal4 from its Cs at the centre of the row, dropping onto the gate rail at the centre of each unit, below the
+row for G_P and above it for G_N. The feedback resistors run straight beside the row. The drain rails of each
+unit rise to TopMetal2 buses that lead to the C1 plates. The capacitors fill a grid above and below the row,
+with Cs and the input lead in a channel at the centre. ``layout/gds_fix.py`` adds the EXTBlock layer over each
+rppd, which Magic does not write and rule Rppd.d needs.
+
+The run of ``signoff run signoff/birta_tx.toml`` on 2026-12-23 passed drc, lvs (105 devices, 27 ports), pex
+(1234 fF of wiring) and lef for this cell.
+
+4. Neutralization and trim
+==========================
+
+The bench ``benches/arraycap.sp`` drives one drain net of the extracted array at a time and compares the gate
+nets' response, which gives the cross over same-side coupling of the whole array, wiring included. The table
+gives ``design/arraycap.csv`` (``bin/birta measure``, 2026-12-23) at code 000; code 111 differs by less than
+0.01.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim 0
+     - trim 1
+     - trim 2
+     - trim 3
+   * - tt
+     - 0.932
+     - 0.984
+     - 1.039
+     - 1.090
+   * - ss_hot
+     - 1.009
+     - 1.063
+     - 1.115
+     - 1.169
+   * - ff_cold
+     - 0.854
+     - 0.901
+     - 0.954
+     - 1.001
+   * - sf
+     - 0.929
+     - 0.980
+     - 1.034
+     - 1.084
+   * - fs
+     - 0.934
+     - 0.987
+     - 1.045
+     - 1.097
+
+The default code, 1, lies 1.3 to 2.0 % below the null at tt, sf and fs, as ``birta size`` intends. Each trim step
+moves the ratio by about 5.3 % on the extracted array, against 10.4 % on the schematic. The output buses and
+gate trees of the array add coupling of about the same size to both sides, which dilutes the trim. The range
+still reaches every corner within half a step (ff_cold lands at 1.001 on code 3), and ``birta size`` checks
+that on these figures too. A trim sized on the array's own coupling is not done yet.
+
+5. Reverse isolation
+====================
+
+The bench ``spstage`` (``xschem/tb_spstage.sch`` and ``benches/spstage.py``) runs the extracted array with the
+tank, four 50 ohm ports and every code and trim, and converts to mixed mode. The worst code is ACW 000 at every
+corner. ``bin/birta trim`` picks the trim of the lowest worst-code S12 over the band at each corner and writes
+``cal/trim.csv``. The table gives the run of ``signoff run signoff/birta_tx.toml`` on 2026-12-23, worst over
+the three band points, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim of cal/trim.csv
+     - S12, that trim (row s12_stage)
+     - S12, default trim 1 (row s12_stage_default)
+   * - tt
+     - 3
+     - -47.6
+     - -42.4
+   * - ss_hot
+     - 1
+     - -56.1
+     - -56.1
+   * - ff_cold
+     - 3
+     - -43.5
+     - -37.1
+   * - sf
+     - 3
+     - -46.9
+     - -42.0
+   * - fs
+     - 2
+     - -50.1
+     - -42.9
+
+Both rows hold -30 dB at every corner and band point. Over 40 mismatch samples at tt the stretch row s12_mc
+gives -47.5 dB at 3 sigma. The S12 null lies near code 2.5 at tt, although the gate nets balance near code 1
+(section 4), so part of the reverse path bypasses the gate nets. The likely path is the coupling between the
+input lead in the centre channel and the C1 plates and output buses beside it, which has not been extracted
+apart.
+
+The fault no_cc_side takes CCP out of every unit, in schematic and layout. Row s12_stage then reads -29.7 dB
+at ss_hot, 2.485 GHz, and fails, but only by 0.3 dB, because the trim and the array's wiring still neutralize
+part of Cgd. The mixed-mode conversion of ``benches/spstage.py`` agrees with an ideal-balun deck
+(``xschem/tb_spstage_balun.sch``) to 1e-8, a comparison that ``tests/test_spstage.py`` runs.
+
+6. Drain admittance
+===================
+
+The bench ``benches/outadm.sp`` holds the drains at vdd/2 with 0.5 V of AC in opposite phase, at code 111, the
+default trim and the 50 ohm loads. It gives the admittance of one side that the tank sees: 18.84 mS and
+1061.5 fF at tt (``design/outadm.csv``). Less the eight units (342.5 fF), the default trim (10.6 fF) and the
+susceptance of the match by Eq. 6, 176 fF remain, the array's own wiring on the drain nets, which ``birta size``
+counts when it sizes C1 and C2. The loop of ``birta measure`` and ``birta size`` settled within one 10 nm step
+of the C1 side.

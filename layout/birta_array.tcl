@@ -1,0 +1,664 @@
+# ---------------------------------------------------------------------------
+# birta_array.tcl : Magic layout of the eight-unit output stage
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source $here/draw.tcl
+
+# Generated cell names come from Magic's random numbers, and the LEF is
+# compared with the committed one.
+random seed 24426
+
+# ---------------------------------------------------------------------------
+# Unit geometry
+# ---------------------------------------------------------------------------
+
+# Rails, pins and upper metal of the built unit, in its own coordinates
+proc unit_shapes {} {
+    set shapes [dict create]
+    select top cell
+    select clear
+    load birta_unit
+    select top cell
+    dict set shapes bbox [box values]
+    foreach net {G_P G_N D_P D_N EN ENB VDD VSS} {
+        findlabel $net
+        dict set shapes $net [box values]
+    }
+    lassign [dict get $shapes bbox] x1 y1 x2 y2
+    foreach layer {metal6 nwell} {
+        box values $x1 $y1 $x2 $y2
+        select area $layer
+        dict set shapes $layer [select bbox]
+        select clear
+    }
+    return $shapes
+}
+
+# First x at or right of want whose span of half width clears every
+# blocked interval
+proc clear_x {want half blocked} {
+    set x $want
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach {low high} $blocked {
+            if {$x + $half > $low && $x - $half < $high} {
+                set x [expr {$high + $half}]
+                set moved 1
+            }
+        }
+    }
+    return $x
+}
+
+# Gate lead on metal2 from a gate via to its TRIM or TRIMB line
+proc gate_lead {x from line} {
+    lassign $line a b
+    draw::rect metal2 [expr {$x - 0.13}] [expr {min($from, $a)}] [expr {$x + 0.13}] [expr {max($from, $b)}]
+    draw::via 2 [expr {$x - 0.1}] [expr {($a + $b) / 2.0 - 0.1}] [expr {$x + 0.1}] [expr {($a + $b) / 2.0 + 0.1}] 0.03 0.05
+}
+
+proc build {root cell} {
+    global size
+    source $root/design/sizes.tcl
+    set shapes [unit_shapes]
+    load $cell
+
+    # -----------------------------------------------------------------------
+    # Sizes
+    # -----------------------------------------------------------------------
+
+    lassign [dict get $shapes bbox] - - unit_w unit_h
+    foreach net {G_P G_N D_P D_N EN ENB VDD VSS} {
+        lassign [dict get $shapes $net] - low($net) - high($net)
+        set mid($net) [expr {($low($net) + $high($net)) / 2.0}]
+    }
+    lassign [dict get $shapes EN]  en_x1  - en_x2  -
+    lassign [dict get $shapes ENB] enb_x1 - enb_x2 -
+    lassign [dict get $shapes metal6] plate_x1 plate_y1 plate_x2 plate_y2
+    set nwell_low [lindex [dict get $shapes nwell] 1]
+    set units 8
+
+    set length $size(unit.l)
+    foreach key {tgn tgp invn invp} {
+        set fingers($key) $size(array.$key.nf)
+        set finger($key)  [draw::finger array.$key $size(array.$key.w) $fingers($key)]
+    }
+    foreach key {cs c1 c2 cct trim0 trim1} {
+        set plate($key) [expr {max($size(array.$key.w), $size(array.$key.l)) + 1.2}]
+    }
+
+    # CCT is split between the halves, the larger share on the N side.
+    set count(c1)    $size(array.c1.m)
+    set count(c2)    $size(array.c2.m)
+    set count(cct_p) [expr {$size(array.cct.m) / 2}]
+    set count(cct_n) [expr {$size(array.cct.m) - $count(cct_p)}]
+
+    # -----------------------------------------------------------------------
+    # Floor plan
+    # -----------------------------------------------------------------------
+
+    set strip       3.0
+    set cap_gap     1.0
+    set row_gap     2.8
+    set tree_w      1.0
+    set tree_pitch  2.0
+    set feed_gap    2.0
+    set res_gap     1.0
+    set bus_edge    0.3
+    set bus_w       6.0
+
+    # The drop from the tree to each rail has the same length on both sides.
+    set reach_n     3.0
+    set reach_p     [expr {$reach_n + $unit_h - $mid(G_N) - $mid(G_P)}]
+
+    # Output, shunt and tank capacitors share one grid of slots in each
+    # half, split by a channel at the row's centre that holds Cs and the
+    # input lead. The row gap is wide enough for the TopVia1 that joins a
+    # C1 bottom plate to the C2 top plate beyond it.
+    set big         [expr {max($plate(c1), $plate(c2), $plate(cct))}]
+    set column_step [expr {$big + $cap_gap}]
+    set row_step    [expr {$big + $row_gap}]
+    set half_chan   [expr {$plate(cs) / 2.0 + $cap_gap}]
+    set row_w       [expr {$units * $unit_w}]
+    set sides       [expr {max(1, round(($row_w / 2.0 - $half_chan) / $column_step))}]
+    set slots_half  [expr {2 * $sides}]
+    set needed      [expr {$count(c1) + $count(c2) + max($count(cct_p), $count(cct_n))}]
+    set rows        [expr {($needed + $slots_half - 1) / $slots_half}]
+    set block_h     [expr {max($rows * $row_step - $row_gap, $plate(cs) + 4.0)}]
+    set grid_half   [expr {$half_chan + ($sides - 1) * $column_step + $big}]
+
+    set x_mid       [expr {max($strip + $cap_gap + $grid_half, $strip + 3.0 + $row_w / 2.0)}]
+    set x0          [expr {$x_mid - $row_w / 2.0}]
+
+    set cap_top_p   $block_h
+    set level_p(8)  [expr {$cap_top_p + $feed_gap}]
+    set level_p(4)  [expr {$level_p(8) + $tree_pitch}]
+    set level_p(2)  [expr {$level_p(4) + $tree_pitch}]
+    set y0          [expr {$level_p(2) + $reach_p}]
+    set y1          [expr {$y0 + $unit_h}]
+    set level_n(2)  [expr {$y1 + $reach_n}]
+    set level_n(4)  [expr {$level_n(2) + $tree_pitch}]
+    set level_n(8)  [expr {$level_n(4) + $tree_pitch}]
+    set cap_bot_n   [expr {$level_n(8) + $feed_gap}]
+    set height      [expr {$cap_bot_n + $block_h}]
+
+    # -----------------------------------------------------------------------
+    # Units
+    # -----------------------------------------------------------------------
+
+    for {set k 0} {$k < $units} {incr k} {
+        set x [expr {$x0 + $k * $unit_w}]
+        draw::area $x $y0 $x $y0
+        getcell birta_unit
+        identify XU$k
+        set unit_x($k) $x
+    }
+    select clear
+
+    # -----------------------------------------------------------------------
+    # Output buses
+    # -----------------------------------------------------------------------
+
+    # Each drain rail climbs to TopMetal1 beside the unit's own plates, and
+    # TopMetal1 runs on to a TopVia2 clear of those plates: D_P down onto
+    # the OUT_P bus in the lower half, D_N up onto OUT_N in the upper half.
+    set clear_tm1   [expr {1.64 + 0.1}]
+    set dn_x        [expr {$plate_x1 - $clear_tm1 - 1.0}]
+    set dp_x        [expr {$plate_x2 + $clear_tm1 + 1.0}]
+    set out_p_y1    [expr {$y0 + $bus_edge}]
+    set out_p_y2    [expr {$out_p_y1 + $bus_w}]
+    set out_n_y2    [expr {$y1 - $bus_edge}]
+    set out_n_y1    [expr {$out_n_y2 - $bus_w}]
+    set tv2_p       [expr {min($y0 + $plate_y1 - $clear_tm1 - 1.0, $out_p_y2 - 1.0)}]
+    set tv2_n       [expr {max($y0 + $plate_y2 + $clear_tm1 + 1.0, $out_n_y1 + 1.0)}]
+
+    for {set k 0} {$k < $units} {incr k} {
+        foreach {net x tv2} [list D_P $dp_x $tv2_p D_N $dn_x $tv2_n] {
+            set x [expr {$unit_x($k) + $x}]
+            set y [expr {$y0 + $mid($net)}]
+            draw::via 3 [expr {$x - 0.6}] [expr {$y0 + $low($net) + 0.1}] \
+                        [expr {$x + 0.6}] [expr {$y0 + $high($net) - 0.1}] 0.1 0.05
+            draw::tower 4 6 $x $y
+            draw::rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] $tv2
+            draw::tower 6 7 $x $tv2
+        }
+    }
+    set row_x2 [expr {$x0 + $row_w}]
+    draw::rect metal7 0 $out_p_y1 $row_x2 $out_p_y2
+    draw::rect metal7 0 $out_n_y1 $row_x2 $out_n_y2
+
+    # -----------------------------------------------------------------------
+    # Input trees
+    # -----------------------------------------------------------------------
+
+    set half_w [expr {$tree_w / 2.0}]
+    foreach side {p n} net {G_P G_N} {
+        array set level [array get level_$side]
+        set rail_y [expr {$y0 + $mid($net)}]
+        set spans [list 0 $units]
+        while {[llength $spans]} {
+            set next {}
+            foreach {first span} $spans {
+                set centre [expr {$x0 + ($first + $span / 2.0) * $unit_w}]
+                if {$span == 1} {
+                    draw::rect metal4 [expr {$centre - $half_w}] $level(2) [expr {$centre + $half_w}] $rail_y
+                    draw::via 3 [expr {$centre - 0.3}] [expr {$y0 + $low($net) + 0.1}] \
+                                [expr {$centre + 0.3}] [expr {$y0 + $high($net) - 0.1}] 0.1 0.05
+                    continue
+                }
+                set y $level($span)
+                set reach [expr {$span * $unit_w / 4.0}]
+                draw::rect metal4 [expr {$centre - $reach - $half_w}] [expr {$y - $half_w}] \
+                                  [expr {$centre + $reach + $half_w}] [expr {$y + $half_w}]
+                set half [expr {$span / 2}]
+                foreach branch [list $first [expr {$first + $half}]] {
+                    set x [expr {$x0 + ($branch + $half / 2.0) * $unit_w}]
+                    set to [expr {$half == 1 ? $y : $level($half)}]
+                    draw::rect metal4 [expr {$x - $half_w}] $y [expr {$x + $half_w}] $to
+                    lappend next $branch $half
+                }
+            }
+            set spans $next
+        }
+    }
+
+    # -----------------------------------------------------------------------
+    # Input capacitors
+    # -----------------------------------------------------------------------
+
+    # The feed point is a via onto a Metal5 tab of the plate, where the root
+    # of the tree sits.
+    foreach side {p n} name {CSP CSN} sign {-1 1} {
+        array set level [array get level_$side]
+        set edge [expr {$side eq "p" ? $cap_top_p : $cap_bot_n}]
+        set y [expr {$edge + $sign * $plate(cs) / 2.0}]
+        draw::mim $name $size(array.cs.w) $size(array.cs.l) $x_mid $y
+        draw::rect metal5 [expr {$x_mid - 0.5}] $edge [expr {$x_mid + 0.5}] [expr {$level(8) - $sign * 0.5}]
+        draw::via 4 [expr {$x_mid - 0.3}] [expr {$level(8) - 0.3}] [expr {$x_mid + 0.3}] [expr {$level(8) + 0.3}] 0.1 0.1
+        set cs_y($side) $y
+    }
+
+    # -----------------------------------------------------------------------
+    # Output and tank capacitors
+    # -----------------------------------------------------------------------
+
+    # Slots run outward from the channel, left before right, row by row
+    # away from the tree. C1 comes first, then C2 where a C1 plate lies
+    # toward the tree (outer left first), then CCT from the right edge
+    # leftward, so that every tank plate joins its neighbour.
+    array set top_net    {c1 OUT c2 RFOUT cct LCT}
+    array set bottom_net {c1 RFOUT c2 VSS cct VSS}
+    set right_vss {}
+    foreach side {p n} sign {-1 1} {
+        set S [string toupper $side]
+        set edge [expr {$side eq "p" ? $cap_top_p : $cap_bot_n}]
+        set order {}
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set j 1} {$j <= $sides} {incr j} {
+                lappend order "$row [expr {-$j}]" "$row $j"
+            }
+        }
+        array unset kind
+        set left $count(c1)
+        foreach slot $order {
+            if {$left > 0} {
+                set kind($slot) c1
+                incr left -1
+            }
+        }
+        set left $count(c2)
+        for {set row 1} {$row < $rows && $left > 0} {incr row} {
+            set columns {}
+            for {set j $sides} {$j >= 1} {incr j -1} {lappend columns [expr {-$j}]}
+            for {set j $sides} {$j >= 1} {incr j -1} {lappend columns $j}
+            foreach j $columns {
+                set up "[expr {$row - 1}] $j"
+                if {$left > 0 && ![info exists kind($row\ $j)] && [info exists kind($up)] && $kind($up) eq "c1"} {
+                    set kind($row\ $j) c2
+                    incr left -1
+                }
+            }
+        }
+        set left $count(cct_$side)
+        for {set row 0} {$row < $rows} {incr row} {
+            set columns {}
+            for {set j $sides} {$j >= 1} {incr j -1} {lappend columns $j}
+            for {set j 1} {$j <= $sides} {incr j} {lappend columns [expr {-$j}]}
+            foreach j $columns {
+                if {$left > 0 && ![info exists kind($row\ $j)]} {
+                    set kind($row\ $j) cct
+                    incr left -1
+                }
+            }
+        }
+        if {$left > 0 || [llength [array names kind]] < $count(c1) + $count(c2) + $count(cct_$side)} {
+            error "the capacitors of side $S do not fit the grid of $rows rows"
+        }
+
+        # Capacitors
+        array unset spot
+        set placed {}
+        array set serial {c1 0 c2 0 cct 0}
+        foreach slot $order {
+            if {![info exists kind($slot)]} continue
+            lassign $slot row j
+            set k $kind($slot)
+            set x [expr {$x_mid + ($j < 0 ? -1 : 1) * ($half_chan + (abs($j) - 1) * $column_step + $big / 2.0)}]
+            set y [expr {$edge + $sign * ($row * $row_step + $big / 2.0)}]
+            set spot($slot) [list $x $y]
+            lappend placed $slot
+            set name [string toupper $k]$S$serial($k)
+            incr serial($k)
+            draw::mim $name $size(array.$k.w) $size(array.$k.l) $x $y
+        }
+
+        # Bridges between neighbours that share a plate net
+        foreach slot $placed {
+            lassign $slot row j
+            set out [expr {$j < 0 ? -1 : 1}]
+            set pairs [list "$row [expr {$j + $out}]" "[expr {$row + 1}] $j"]
+            if {$j == -1} {lappend pairs "$row 1"}
+            foreach other $pairs {
+                if {![info exists spot($other)]} continue
+                set ka $kind($slot)
+                set kb $kind($other)
+                lassign $spot($slot)  x_a y_a
+                lassign $spot($other) x_b y_b
+                set small [expr {min($plate($ka), $plate($kb))}]
+                foreach layer {metal5 metal6} nets {bottom_net top_net} shrink {2.0 3.6} {
+                    if {[set ${nets}($ka)] ne [set ${nets}($kb)]} continue
+                    set half [expr {($small - $shrink) / 2.0}]
+                    if {$y_a == $y_b} {
+                        set lower [expr {$y_a - $half}]
+                        set upper [expr {$y_a + $half}]
+                        # Beside Cs the bridge keeps to the far part of the row.
+                        if {$row == 0 && $j == -1 && $other eq "0 1"} {
+                            set clear [expr {$edge + $sign * ($plate(cs) + 1.0)}]
+                            if {$sign < 0} {set upper [expr {min($upper, $clear)}]} else {set lower [expr {max($lower, $clear)}]}
+                            if {$upper - $lower < 1.64} continue
+                        }
+                        draw::rect $layer $x_a $lower $x_b $upper
+                    } else {
+                        draw::rect $layer [expr {$x_a - $half}] $y_a [expr {$x_a + $half}] $y_b
+                    }
+                }
+            }
+        }
+
+        # C2 top plate onto the C1 bottom plate toward the tree
+        foreach slot $placed {
+            if {$kind($slot) ne "c2"} continue
+            lassign $slot row j
+            lassign $spot($slot) x y
+            set c1_y [lindex $spot([expr {$row - 1}]\ $j) 1]
+            set plate_edge [expr {$c1_y + $sign * $plate(c1) / 2.0}]
+            set via_y [expr {$plate_edge + $sign * 1.66}]
+            draw::rect metal5 [expr {$x - 0.4}] [expr {$plate_edge - $sign * 0.5}] [expr {$x + 0.4}] [expr {$via_y + $sign * 0.4}]
+            draw::stack 5 6 $x $via_y
+            draw::rect metal6 [expr {$x - 0.82}] $via_y [expr {$x + 0.82}] $y
+            if {$j == -$sides} {
+                draw::rect metal6 0 [expr {$y - 1.0}] $x [expr {$y + 1.0}]
+                set rfout_y($side) $y
+            }
+        }
+        if {![info exists rfout_y($side)]} {
+            error "no C2 of side $S lies at the left edge for the RFOUT_$S pin"
+        }
+
+        # Leads from the output bus to the C1 plates of the first row
+        set bus_edge_y [expr {$side eq "p" ? $out_p_y1 : $out_n_y2}]
+        set lead_w [expr {min(8.0, $plate(c1) - 4.0)}]
+        foreach slot $placed {
+            lassign $slot row j
+            if {$row != 0 || $kind($slot) ne "c1"} continue
+            lassign $spot($slot) x y
+            set near [expr {$y - $sign * $plate(c1) / 2.0}]
+            draw::rect metal7 [expr {$x - $lead_w / 2.0}] [expr {$near + $sign * 3.8}] [expr {$x + $lead_w / 2.0}] $bus_edge_y
+            draw::rect via6 [expr {$x - $lead_w / 2.0 + 0.5}] [expr {$near + $sign * 1.3}] \
+                            [expr {$x + $lead_w / 2.0 - 0.5}] [expr {$near + $sign * 3.3}]
+        }
+
+        # Ground plates at the outer columns reach the side strips.
+        set lct_slot {}
+        foreach slot $placed {
+            lassign $slot row j
+            set k $kind($slot)
+            lassign $spot($slot) x y
+            set half [expr {($plate($k) - 2.0) / 2.0}]
+            if {$bottom_net($k) eq "VSS" && $j == -$sides} {
+                draw::rect metal5 0 [expr {$y - $half}] $x [expr {$y + $half}]
+            }
+            if {$bottom_net($k) eq "VSS" && $j == $sides} {
+                lappend right_vss $x [expr {$y - $half}] [expr {$y + $half}]
+            }
+            if {$k eq "cct" && $j == $sides && $lct_slot eq ""} {
+                set lct_slot $slot
+                set lct($side) $spot($slot)
+            }
+        }
+        if {$lct_slot eq ""} {
+            error "no CCT of side $S lies at the right edge for the tank lead"
+        }
+
+        # Input pin lead
+        set y [expr {$side eq "p" ? 0 : $height}]
+        draw::rect via6 [expr {$x_mid - 0.95}] [expr {$cs_y($side) - 0.95}] \
+                        [expr {$x_mid + 0.95}] [expr {$cs_y($side) + 0.95}]
+        draw::rect metal7 [expr {$x_mid - 1.5}] $y [expr {$x_mid + 1.5}] [expr {$cs_y($side) - $sign * 1.0}]
+    }
+
+    # -----------------------------------------------------------------------
+    # Left strip
+    # -----------------------------------------------------------------------
+
+    # VSS reaches the capacitors of the top half only through the strips
+    # at the two sides; the unit row carries it at its bottom edge alone.
+    draw::rect metal5 0 0 $strip $height
+    draw::rect metal1 0.5 $y0 [expr {$x0 + 0.1}] [expr {$y0 + $high(VSS)}]
+    draw::tower 1 5 1.5 [expr {$y0 + $mid(VSS)}]
+
+    # -----------------------------------------------------------------------
+    # Trim bank
+    # -----------------------------------------------------------------------
+
+    # The bank abuts the last unit like a ninth one: its rings meet the
+    # unit's rings and the channel rails run on through it. Each switch
+    # sits under its own capacitor, NMOS gates face down to the TRIM lines
+    # and PMOS gates face up to the TRIMB lines.
+    if {$fingers(tgn) != $fingers(tgp)} {
+        error "array.tgn.nf ($fingers(tgn)) and array.tgp.nf ($fingers(tgp)) must match for the shared columns"
+    }
+    set bx      $row_x2
+    set pitch   [expr {$length + 0.38}]
+    set pring   [expr {$nwell_low + 0.15}]
+    set nmos_y1 2.0
+    set nmos_y2 [expr {$nmos_y1 + $finger(tgn)}]
+    set nring   [expr {$nmos_y2 + 0.8}]
+    set pmos_y2 [expr {$unit_h - 1.65}]
+    set pmos_y1 [expr {$pmos_y2 - $finger(tgp)}]
+    if {$nring > $pring - 2.0 || $pmos_y1 < $pring + 0.75} {
+        error "array.tgn.w and array.tgp.w give fingers too long for the unit's height"
+    }
+    set trim_y(0)  [list [expr {$nmos_y1 - 1.0}] [expr {$nmos_y1 - 0.6}]]
+    set trim_y(1)  [list [expr {$nmos_y1 - 1.65}] [expr {$nmos_y1 - 1.25}]]
+    set trimb_y(0) [list [expr {$pmos_y2 + 0.6}] [expr {$pmos_y2 + 1.0}]]
+    set trimb_y(1) [list [expr {$pmos_y2 + 1.25}] [expr {$pmos_y2 + 1.6}]]
+
+    set cap_y     [expr {($low(D_N) + $high(D_P)) / 2.0}]
+    set cap_max   [expr {max($plate(trim0), $plate(trim1))}]
+    set island_y  [expr {$cap_y - $cap_max / 2.0 - 1.0}]
+    if {$island_y + 0.51 > $low(G_P)} {
+        error "array.trim*.w give plates too large for the channel of the trim bank"
+    }
+
+    set x [expr {$bx + 1.7}]
+    foreach {bit S} {0 P 1 P 0 N 1 N} {
+        set centre [expr {$x + $plate(trim$bit) / 2.0}]
+        lappend slots [list $bit $S $centre]
+        set x [expr {$x + $plate(trim$bit) + $cap_gap}]
+    }
+    set tg_w  [expr {0.3 + $fingers(tgn) * $pitch}]
+    set inv_x(0) [expr {$x - $cap_gap + 0.8}]
+    set inv_w [expr {0.3 + max($fingers(invn), $fingers(invp)) * $pitch}]
+    set inv_x(1) [expr {$inv_x(0) + $inv_w + 1.2}]
+    set bw    [expr {$inv_x(1) + $inv_w + 1.7 - $bx}]
+    set bx2   [expr {$bx + $bw}]
+
+    draw::tap_ring psub  $bx $y0 $bx2 [expr {$y0 + $nring}] [list $high(VSS) 0.9 0.6 0.9]
+    draw::tap_ring nwell $bx [expr {$y0 + $pring}] $bx2 $y1 [list 0.6 0.9 [expr {$high(VDD) - $low(VDD)}] 0.9]
+    draw::rect nwell $bx [expr {$y0 + $nwell_low}] $bx2 $y1
+
+    foreach net {G_P G_N D_P D_N} {
+        draw::rect metal3 $bx [expr {$y0 + $low($net)}] [expr {$inv_x(0) - 0.5}] [expr {$y0 + $high($net)}]
+    }
+    foreach bit {0 1} {
+        lassign $trim_y($bit) a b
+        draw::rect metal3 [expr {$bx + 1.2}] [expr {$y0 + $a}] $bx2 [expr {$y0 + $b}]
+        lassign $trimb_y($bit) a b
+        draw::rect metal3 [expr {$bx + 1.2}] [expr {$y0 + $a}] [expr {$bx2 - 1.2}] [expr {$y0 + $b}]
+    }
+
+    foreach bit {0 1} {
+        set line_t($bit)  [list [expr {$y0 + [lindex $trim_y($bit) 0]}]  [expr {$y0 + [lindex $trim_y($bit) 1]}]]
+        set line_tb($bit) [list [expr {$y0 + [lindex $trimb_y($bit) 0]}] [expr {$y0 + [lindex $trimb_y($bit) 1]}]]
+    }
+
+    # Transmission gates and their capacitors
+    foreach slot $slots {
+        lassign $slot bit S centre
+        set net G_$S
+        set x1 [expr {$centre - $tg_w / 2.0}]
+        set nmos [draw::mos MSN$bit$S sg13_lv_nmos $finger(tgn) $fingers(tgn) $length $x1 [expr {$y0 + $nmos_y1}] bottom]
+        set pmos [draw::mos MSP$bit$S sg13_lv_pmos $finger(tgp) $fingers(tgp) $length $x1 [expr {$y0 + $pmos_y1}] top]
+        set low_y  [expr {$y0 + $nmos_y1 + 0.3}]
+        set high_y [expr {$y0 + $pmos_y2 - 0.3}]
+        set island [expr {$y0 + $island_y}]
+        set drains [draw::stripes $nmos 1]
+        foreach x [dict get $nmos stripes] {
+            draw::via 1 [expr {$x - 0.1}] [expr {$low_y + 0.05}] [expr {$x + 0.1}] [expr {[dict get $nmos m2] - 0.05}] 0.03 0.05
+            draw::via 1 [expr {$x - 0.1}] [expr {[dict get $pmos m1] + 0.05}] [expr {$x + 0.1}] [expr {$high_y - 0.05}] 0.03 0.05
+            draw::rect metal2 [expr {$x - 0.13}] $low_y [expr {$x + 0.13}] $high_y
+        }
+        foreach x [draw::stripes $nmos 0] {
+            draw::via 2 [expr {$x - 0.1}] [expr {$y0 + $low($net) + 0.1}] [expr {$x + 0.1}] [expr {$y0 + $high($net) - 0.1}] 0.03 0.05
+        }
+        foreach x $drains {
+            draw::via 2 [expr {$x - 0.1}] [expr {$island - 0.1}] [expr {$x + 0.1}] [expr {$island + 0.1}] 0.03 0.05
+        }
+        set first [lindex $drains 0]
+        set last  [lindex $drains end]
+        draw::rect metal3 [expr {$first - 0.13}] [expr {$island - 0.15}] [expr {$last + 0.13}] [expr {$island + 0.15}]
+
+        set x [lindex [dict get $nmos stripes] 0]
+        set pad [lindex [draw::gate_via $nmos $x] 0]
+        gate_lead $x [expr {$pad - 0.05}] $line_t($bit)
+        set pad [lindex [draw::gate_via $pmos $x] 1]
+        gate_lead $x [expr {$pad + 0.05}] $line_tb($bit)
+
+        # The plate's bottom is the far output, its top the switch node.
+        set out [expr {$S eq "P" ? "D_N" : "D_P"}]
+        set cap_x [expr {($first + $last) / 2.0}]
+        set half [draw::mim CT$bit$S $size(array.trim$bit.w) $size(array.trim$bit.l) $cap_x [expr {$y0 + $cap_y}]]
+        draw::tower 3 5 [expr {$cap_x + $half - 0.6}] [expr {$y0 + $mid($out)}]
+        draw::tower 3 6 $cap_x $island
+        draw::rect metal6 [expr {$cap_x - 0.82}] $island [expr {$cap_x + 0.82}] [expr {$y0 + $cap_y}]
+    }
+
+    # Inverters from TRIM to TRIMB
+    foreach bit {0 1} {
+        set nmos [draw::mos MIN$bit sg13_lv_nmos $finger(invn) $fingers(invn) $length $inv_x($bit) [expr {$y0 + $nmos_y1}] bottom]
+        set pmos [draw::mos MIP$bit sg13_lv_pmos $finger(invp) $fingers(invp) $length $inv_x($bit) \
+            [expr {$y0 + $pmos_y2 - $finger(invp)}] top]
+        foreach x [draw::stripes $nmos 0] {draw::stretch $nmos $x [expr {$y0 + $nring - 0.3}]}
+        foreach x [draw::stripes $pmos 0] {draw::stretch $pmos $x [expr {$y0 + $pring + 0.3}]}
+        set top [expr {[lindex $line_tb($bit) 1]}]
+        foreach x [draw::stripes $nmos 1] {
+            set low_y [expr {$y0 + $nmos_y1 + 0.3}]
+            draw::via 1 [expr {$x - 0.1}] [expr {$low_y + 0.05}] [expr {$x + 0.1}] [expr {[dict get $nmos m2] - 0.05}] 0.03 0.05
+            draw::via 1 [expr {$x - 0.1}] [expr {[dict get $pmos m1] + 0.05}] [expr {$x + 0.1}] [expr {[dict get $pmos m2] - 0.05}] 0.03 0.05
+            gate_lead $x $low_y $line_tb($bit)
+        }
+        set x [lindex [dict get $nmos stripes] 0]
+        set low_pad  [lindex [draw::gate_via $nmos $x] 0]
+        set high_pad [lindex [draw::gate_via $pmos $x] 1]
+        draw::rect metal2 [expr {$x - 0.13}] [expr {$low_pad - 0.05}] [expr {$x + 0.13}] [expr {$high_pad + 0.05}]
+        gate_lead $x [expr {$low_pad - 0.05}] $line_t($bit)
+    }
+
+    # -----------------------------------------------------------------------
+    # Right strip
+    # -----------------------------------------------------------------------
+
+    set xs    [expr {max($bx2 - 0.9, $x_mid + $grid_half + $cap_gap)}]
+    set width [expr {$xs + $strip}]
+    draw::rect metal5 $xs 0 $width $height
+    draw::rect metal7 $xs 0 $width $height
+    draw::tower 1 5 [expr {$bx2 - 0.45}] [expr {$y0 + $nmos_y1 + 1.5}]
+    draw::rect metal5 [expr {$bx2 - 0.85}] [expr {$y0 + $nmos_y1 + 1.0}] $xs [expr {$y0 + $nmos_y1 + 2.0}]
+    foreach {x lower upper} $right_vss {
+        draw::rect metal5 $x $lower $xs $upper
+    }
+    foreach side {p n} {
+        lassign $lct($side) x y
+        draw::rect metal6 $x [expr {$y - 1.0}] [expr {$width - 0.5}] [expr {$y + 1.0}]
+        draw::rect via6 [expr {$width - 2.45}] [expr {$y - 0.95}] [expr {$width - 0.55}] [expr {$y + 0.95}]
+    }
+
+    # -----------------------------------------------------------------------
+    # Feedback resistors
+    # -----------------------------------------------------------------------
+
+    # The bias resistors lie along the row, outside the rings. The output
+    # end climbs to its bus and the gate end drops onto the rail clear of
+    # the enable lines.
+    for {set k 0} {$k < $units} {incr k} {
+        lappend blocked_en  [expr {$unit_x($k) + $en_x1 - 0.21}]  [expr {$unit_x($k) + $en_x2 + 0.21}]
+        lappend blocked_enb [expr {$unit_x($k) + $enb_x1 - 0.21}] [expr {$unit_x($k) + $enb_x2 + 0.21}]
+    }
+    foreach name {RFP RFN} net {G_P G_N} sign {-1 1} {
+        set y [expr {$name eq "RFP" ? $y0 - $res_gap - 0.43 : $y1 + $res_gap + 0.43}]
+        lassign [draw::rppd $name $size(array.rfb.w) $size(array.rfb.l) [expr {$x0 + 1.3}] $y] out_x gate_x
+        draw::tower 2 7 $out_x $y
+        set bus_y [expr {$name eq "RFP" ? $out_p_y1 : $out_n_y2}]
+        draw::rect metal7 [expr {$out_x - 1.0}] [expr {$y - $sign * 1.0}] [expr {$out_x + 1.0}] $bus_y
+        set blocked [expr {$name eq "RFP" ? $blocked_en : $blocked_enb}]
+        set riser_x [clear_x $gate_x 0.2 $blocked]
+        set rail_y [expr {$y0 + $mid($net)}]
+        draw::rect metal2 [expr {$gate_x - 0.25}] [expr {$y - 0.25}] [expr {$riser_x + 0.25}] [expr {$y + 0.25}]
+        draw::via 2 [expr {$riser_x - 0.1}] [expr {$y - 0.1}] [expr {$riser_x + 0.1}] [expr {$y + 0.1}] 0.05 0.05
+        draw::rect metal3 [expr {$riser_x - 0.2}] [expr {min($y - 0.2, $rail_y)}] [expr {$riser_x + 0.2}] [expr {max($y + 0.2, $rail_y)}]
+    }
+
+    # -----------------------------------------------------------------------
+    # Pins
+    # -----------------------------------------------------------------------
+
+    set index 1
+    draw::pin metal7 IN_P $index [expr {$x_mid - 1.5}] 0 [expr {$x_mid + 1.5}] 2.0
+    incr index
+    draw::pin metal7 IN_N $index [expr {$x_mid - 1.5}] [expr {$height - 2.0}] [expr {$x_mid + 1.5}] $height
+    incr index
+    draw::pin metal7 OUT_P $index 0 $out_p_y1 2.0 $out_p_y2
+    incr index
+    draw::pin metal7 OUT_N $index 0 $out_n_y1 2.0 $out_n_y2
+    incr index
+    foreach side {p n} {
+        set y $rfout_y($side)
+        draw::pin metal6 RFOUT_[string toupper $side] $index 0 [expr {$y - 1.0}] 2.0 [expr {$y + 1.0}]
+        incr index
+    }
+    draw::pin metal7 LCT $index [expr {$width - 2.0}] $y0 $width $y1
+    incr index
+
+    for {set k 0} {$k < $units} {incr k} {
+        set x1 [expr {$unit_x($k) + $en_x1}]
+        set x2 [expr {$unit_x($k) + $en_x2}]
+        draw::rect metal3 $x1 0 $x2 [expr {$y0 + 0.4}]
+        draw::pin metal3 EN$k [expr {$index + $k}] $x1 0 $x2 0.4
+    }
+    incr index $units
+    for {set k 0} {$k < $units} {incr k} {
+        set x1 [expr {$unit_x($k) + $enb_x1}]
+        set x2 [expr {$unit_x($k) + $enb_x2}]
+        draw::rect metal3 $x1 [expr {$y1 - 0.4}] $x2 $height
+        draw::pin metal3 ENB$k [expr {$index + $k}] $x1 [expr {$height - 0.4}] $x2 $height
+    }
+    incr index $units
+    foreach bit {0 1} {
+        lassign $line_t($bit) a b
+        draw::rect metal3 $bx2 $a $width $b
+        draw::pin metal3 TRIM$bit $index [expr {$width - 0.4}] $a $width $b
+        incr index
+    }
+    draw::rect metal1 0 [expr {$y0 + $pring}] [expr {$x0 + 0.1}] $y1
+    draw::pin metal1 VDD $index 0 [expr {$y0 + $pring}] 2.0 $y1 power
+    incr index
+    draw::pin metal5 VSS $index 0 0 $strip $height ground
+    puts "$cell: [draw::snap $width] x [draw::snap $height] um"
+
+    # -----------------------------------------------------------------------
+    # Views
+    # -----------------------------------------------------------------------
+
+    select top cell
+    writeall force
+    gds write $root/build/gds/$cell.gds
+    lef write $root/build/lef/$cell.lef
+}
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+# A Tcl error would leave Magic at its prompt and exit 0, so catch it, drop
+# the views and exit 1.
+cellname rename (UNNAMED) birta_array
+if {[catch {build $root birta_array} message]} {
+    puts stderr "birta_array: $message\n$::errorInfo"
+    file delete -force $root/build/gds/birta_array.gds $root/build/lef/birta_array.lef
+    exit 1
+}
+quit -noprompt

@@ -9,19 +9,29 @@ cross-coupled neutralization capacitors, stepped by a 3-bit amplitude control wo
 ## 1. State
 
 The cells are built in the order below. Each is drawn from the sizes in `design/sizes.tcl`, which `birta size`
-will write. Until the sizer exists, that file holds the first values of the plan.
+writes from the extracted cells. The driver's sizes in that file are still the first values of the plan.
 
 | cell | schematic | layout | sign-off |
 |---|---|---|---|
-| birta_unit | `xschem/birta_unit.sch` | `layout/birta_unit.tcl` | drc, lvs, pex, lef |
-| birta_array | not yet | not yet | listed, not laid out |
+| birta_unit | `xschem/birta_unit.sch` | `layout/birta_unit.tcl` | drc, lvs, pex, lef, bench `unitcap` |
+| birta_array | `xschem/birta_array.sch` | `layout/birta_array.tcl` | drc, lvs, pex, lef, benches `spstage`, `arraycap`, `outadm` |
 | birta_drv | not yet | not yet | not listed |
 | birta_dec | not yet | not yet | not listed |
 | birta_tx | not yet | not yet | listed, not laid out |
 
+The benches are listed below. The tank inductor is a lumped model, `models/tank.spice`, which every bench that
+needs it includes, because the kit has no inductor model and the inductor is not part of any layout.
+
+| bench | deck | cell | figures |
+|---|---|---|---|
+| unitcap | `benches/unitcap.sp` | birta_unit | same-side and cross coupling and the drain load of one unit |
+| spstage | `xschem/tb_spstage.sch`, post script `benches/spstage.py` | birta_array | mixed-mode S12 at every code and trim, row s12_stage |
+| arraycap | `benches/arraycap.sp` | birta_array | cross over same-side coupling of the array at every trim |
+| outadm | `benches/outadm.sp` | birta_array | admittance that the tank sees at the drains |
+
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
-The faults found in the plan and the tests that cover them are in `doc/design_review.rst`, and the
-unit's datasheet is `doc/birta_unit.rst`.
+The faults found in the plan and the tests that cover them are in `doc/design_review.rst`. The datasheets
+are `doc/birta_unit.rst` and `doc/birta_array.rst`.
 
 ## 2. Tools
 
@@ -66,11 +76,31 @@ The LEF under `lef/` is committed and must equal the one just built. After a cha
 ## 4. BIRTA
 
 BIRTA is a Tcl 8.6 package under `birta/`, run as `bin/birta COMMAND`. The commands built so far are listed below.
-The sizer, the trim choice and the calibration tables are not built yet and stand in `signoff/pending`.
+The driver's sizes and the calibration tables are not built yet and stand in `signoff/pending`.
 
 | command | action |
 |---|---|
+| `measure` | runs the bench `unitcap` on the extracted `birta_unit` at every corner of the locked limits and the bench `outadm` on the extracted `birta_array` at tt, through `signoff sim`, and writes `design/figures.csv` and `design/outadm.csv` |
+| `size` | writes `design/sizes.tcl` from `design/targets.tcl`, `design/figures.csv` and `design/outadm.csv` |
+| `trim` | runs the bench `spstage` on the extracted `birta_array` at every corner and band point, and writes `cal/trim.csv` |
 | `fit FILE -rl OHM` | fits P0 and R0 of Eq. 11 to the eight code powers in FILE for the load RL, and prints the largest code error |
+
+Sizes are taken from the extracted cells, never from the schematic alone. After a change to `design/targets.tcl`
+or to a layout, the sizes are brought up to date with
+
+    make && bin/birta measure && bin/birta size
+
+repeated until `design/sizes.tcl` no longer changes, because the figures depend on the unit's Cc and the match that
+they size. The committed figures must hold the cells as sized, and a test regenerates `design/sizes.tcl` from them.
+`birta size` computes the items below and fails when the trim cannot reach a corner.
+
+| item | rule |
+|---|---|
+| trim bits | one and two LSB, the LSB being `target(trim.lsb)` of the side's Cgd at tt |
+| unit Cc | the default trim code on the null at tt, with the unit's own wiring counted |
+| trim range | at every corner some code within half an LSB of the null, with the MIM's cap corner applied |
+| Rin | Eq. 4 on each side, with half the supply and half of `target(pout_max_dbm)` |
+| C1, C2 | the exact Eqs. 6 and 7 for Rin and the tank's susceptance less that of the drains and of the array's own wiring there, which `outadm` gives beyond the units, the trim and the match |
 
 The fit reads a CSV whose header is `code,pout_dbm`, with codes 0 to 7 each given once, in any order. Blank lines
 and lines that begin with `#` are skipped, and any other fault in the file stops the command with a line on
