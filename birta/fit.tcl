@@ -14,32 +14,8 @@ namespace eval ::birta::fit {
 
 proc ::birta::fit::read_powers {path} {
     variable codes
-    if {[catch {open $path r} channel]} {
-        error "birta: cannot read $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-
-    set header 0
     set powers [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [lmap field [split $line ,] {string trim $field}]
-        if {!$header} {
-            if {$fields ne {code pout_dbm}} {
-                error "birta: $path:$number: the header must be 'code,pout_dbm', got '$line'"
-            }
-            set header 1
-            continue
-        }
-        if {[llength $fields] != 2} {
-            error "birta: $path:$number: expected 'code,pout_dbm', got '$line'"
-        }
+    foreach {number fields} [::birta::read_table $path {code pout_dbm}] {
         lassign $fields code power
         if {[catch {::birta::count code $code} code] || $code > 7} {
             error "birta: $path:$number: the code must be 0 to 7, got '[lindex $fields 0]'"
@@ -51,10 +27,6 @@ proc ::birta::fit::read_powers {path} {
             error "birta: $path:$number: code $code is given twice"
         }
         dict set powers $code $power
-    }
-
-    if {!$header} {
-        error "birta: $path: no 'code,pout_dbm' header and no code powers"
     }
     foreach code $codes {
         if {![dict exists $powers $code]} {

@@ -50,12 +50,9 @@ proc ::birta::measure::bench {config bench corner names} {
     if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {
         error "birta: signoff sim $bench at $corner printed no figures:\n$output"
     }
-    set figures [dict create]
-    foreach pair [split $line ,] {
-        if {![regexp {^\s*([a-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
-            error "birta: $bench at $corner: unparsed figure '$pair'"
-        }
-        dict set figures $name [::birta::positive $name $value]
+    set figures [::birta::figure_pairs $line "$bench at $corner"]
+    dict for {name value} $figures {
+        ::birta::positive $name $value
     }
     foreach name $names {
         if {![dict exists $figures $name]} {

@@ -46,32 +46,8 @@ proc ::birta::size::read_targets {path} {
 proc ::birta::size::read_figures {path} {
     variable figure_columns
     variable cap_scale
-    if {[catch {open $path r} channel]} {
-        error "birta: cannot read $path: $channel"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
     set figures [dict create]
-    set header 0
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [lmap field [split $line ,] {string trim $field}]
-        if {!$header} {
-            if {$fields ne $figure_columns} {
-                error "birta: $path:$number: the header must be '[join $figure_columns ,]'"
-            }
-            set header 1
-            continue
-        }
-        if {[llength $fields] != [llength $figure_columns]} {
-            error "birta: $path:$number: expected [llength $figure_columns] fields, got '$line'"
-        }
+    foreach {number fields} [::birta::read_table $path $figure_columns] {
         set fields [lassign $fields corner cap]
         if {![dict exists $cap_scale $cap]} {
             error "birta: $path:$number: unknown cap corner '$cap'"
@@ -88,7 +64,7 @@ proc ::birta::size::read_figures {path} {
         }
         dict set figures $corner $row
     }
-    if {!$header || ![dict exists $figures tt]} {
+    if {![dict exists $figures tt]} {
         error "birta: $path: no figures at the corner tt"
     }
     return $figures
@@ -98,25 +74,17 @@ proc ::birta::size::read_figures {path} {
 # them, with the match that was drawn then.
 proc ::birta::size::read_outadm {path} {
     set columns {c1_pf c2_pf gout_ms cout_ff}
-    if {[catch {open $path r} channel]} {
-        error "birta: cannot read $path: $channel"
+    set rows [::birta::read_table $path $columns]
+    if {[llength $rows] != 2} {
+        error "birta: $path must hold one row under its header"
     }
-    set lines [lmap line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set line
-    }]
-    close $channel
-    if {[llength $lines] != 2 || [lmap field [split [lindex $lines 0] ,] {string trim $field}] ne $columns} {
-        error "birta: $path must hold the header '[join $columns ,]' and one row"
-    }
-    set fields [split [lindex $lines 1] ,]
-    if {[llength $fields] != [llength $columns]} {
-        error "birta: $path: expected [llength $columns] fields, got '[lindex $lines 1]'"
-    }
+    lassign $rows number fields
     set row [dict create]
     foreach name $columns value $fields {
-        dict set row $name [::birta::positive $name $value]
+        if {[catch {::birta::positive $name $value} value]} {
+            error "birta: $path:$number: $value"
+        }
+        dict set row $name $value
     }
     return $row
 }
@@ -125,31 +93,8 @@ proc ::birta::size::read_outadm {path} {
 # one row a corner, for every corner of the unit figures.
 proc ::birta::size::read_arraycap {path corners} {
     variable arraycap_columns
-    if {[catch {open $path r} channel]} {
-        error "birta: cannot read $path: $channel"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
     set result [dict create]
-    set header 0
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [lmap field [split $line ,] {string trim $field}]
-        if {!$header} {
-            if {[join $fields ,] ne [join $arraycap_columns ,]} {
-                error "birta: $path:$number: the header must be '[join $arraycap_columns ,]'"
-            }
-            set header 1
-            continue
-        }
-        if {[llength $fields] != [llength $arraycap_columns]} {
-            error "birta: $path:$number: expected [llength $arraycap_columns] fields, got '$line'"
-        }
+    foreach {number fields} [::birta::read_table $path $arraycap_columns] {
         set values [lassign $fields corner]
         if {[dict exists $result $corner]} {
             error "birta: $path:$number: corner $corner is given twice"

@@ -22,13 +22,7 @@ proc ::birta::trim::parse {corner output} {
         if {[dict exists $found $freq]} {
             error "birta: spstage at $corner printed $freq Hz twice"
         }
-        set values [dict create]
-        foreach pair [split $figures ,] {
-            if {![regexp {^\s*([a-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
-                error "birta: spstage at $corner: unparsed figure '$pair'"
-            }
-            dict set values $name [::birta::number $name $value]
-        }
+        set values [::birta::figure_pairs $figures "spstage at $corner"]
         set trims {}
         for {set trim 0} {$trim < 4} {incr trim} {
             if {![dict exists $values s12_trim${trim}_db]} {

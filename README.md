@@ -70,6 +70,11 @@ the packages pinned in `requirements.txt` and is remade only when that file chan
 up by hand, and an empty HOME is enough. `.ci/run` installs the Debian packages that the build needs, checks that
 the tools are on the PATH, and calls `make test`.
 
+The whole `.ci/run` on a clean clone took 11 min 12 s under `taskset -c 0-3` on 2026-12-23, of which the spec
+rows took 310 s (the stretch row s12_mc alone runs 40 extracted samples) and the three faults 329 s. On 8 cores
+`signoff run` alone took 5 min 41 s. One run of the bench `spstage` (32 sp points on the extracted
+`birta_array`) takes 22 to 30 s of one core.
+
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
 
