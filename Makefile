@@ -10,9 +10,9 @@ PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES   := design/sizes.tcl
 
-CELLS    := birta_unit birta_array
-LAYOUTS  := birta_unit birta_array
-BENCHES  := tb_spstage tb_spstage_balun
+CELLS    := birta_unit birta_array birta_drv birta_dec
+LAYOUTS  := birta_unit birta_array birta_drv birta_dec
+BENCHES  := tb_spstage tb_spstage_balun tb_drv
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TBS      := $(BENCHES:%=build/netlist/%.spice)
@@ -61,6 +61,9 @@ build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/draw.tcl layout/gds_fix.py 
 
 # The array places the unit from build/mag, so the unit is built first.
 build/gds/birta_array.gds build/lef/birta_array.lef: build/gds/birta_unit.gds
+
+# The decoder takes its pin pitch from the unit's LEF.
+build/gds/birta_dec.gds build/lef/birta_dec.lef: build/gds/birta_unit.gds
 
 build/netlist build/gds build/lef build/mag:
 	mkdir -p $@

@@ -10,7 +10,8 @@ commands:
                      (CSV 'code,pout_dbm', codes 0 to 7) for a load RL
   measure            run the unit bench on the extracted birta_unit and the
                      balance and drain benches on the extracted birta_array,
-                     and write design/figures.csv, arraycap.csv and outadm.csv
+                     and write design/figures.csv, arraycap.csv, outadm.csv
+                     and gatecap.csv
   size               write design/sizes.tcl from design/targets.tcl and
                      design/figures.csv
   trim               run the spstage bench on the extracted birta_array at every
@@ -81,7 +82,8 @@ proc ::birta::command::options {command arguments defaults} {
 proc ::birta::command::measure {arguments} {
     set values [options measure $arguments {
         config signoff/birta_tx.toml limits signoff/birta_tx.limits.toml targets design/targets.tcl
-        sizes design/sizes.tcl out design/figures.csv outadm design/outadm.csv arraycap design/arraycap.csv}]
+        sizes design/sizes.tcl out design/figures.csv outadm design/outadm.csv arraycap design/arraycap.csv
+        gatecap design/gatecap.csv}]
     set corners [::birta::measure::corners [dict get $values limits]]
     set side [::birta::measure::unit_cc_side [dict get $values sizes]]
     set rows {}
@@ -105,6 +107,15 @@ proc ::birta::command::measure {arguments} {
     puts $channel [join $::birta::size::figure_columns ,]
     puts $channel [join $rows \n]
     close $channel
+    set cs [::birta::measure::cs [dict get $values sizes] $targets]
+    set gate [::birta::measure::bench [dict get $values config] gatecap tt {cin_ff}]
+    puts [format "birta: measure gatecap tt: Cs %.1f fF, in series with the gate net %s fF" $cs [dict get $gate cin_ff]]
+
+    set channel [open [dict get $values gatecap] w]
+    puts $channel "# written by bin/birta measure: signoff sim gatecap on the extracted birta_array at tt"
+    puts $channel "cs_ff,cin_ff"
+    puts $channel [format "%.2f,%s" $cs [dict get $gate cin_ff]]
+    close $channel
     set channel [open [dict get $values arraycap] w]
     puts $channel "# written by bin/birta measure: signoff sim arraycap on the extracted birta_array"
     puts $channel [join $::birta::size::arraycap_columns ,]
@@ -120,15 +131,16 @@ proc ::birta::command::measure {arguments} {
 proc ::birta::command::size {arguments} {
     set values [options size $arguments {
         targets design/targets.tcl figures design/figures.csv outadm design/outadm.csv
-        arraycap design/arraycap.csv out design/sizes.tcl}]
+        arraycap design/arraycap.csv gatecap design/gatecap.csv out design/sizes.tcl}]
     lassign [::birta::size::read_targets [dict get $values targets]] targets chosen
     set figures [::birta::size::read_figures [dict get $values figures]]
     set outadm [::birta::size::read_outadm [dict get $values outadm]]
     set arraycap [::birta::size::read_arraycap [dict get $values arraycap] [dict keys $figures]]
-    set result [::birta::size::compute $targets $figures $outadm $arraycap]
+    set gatecap [::birta::size::read_gatecap [dict get $values gatecap]]
+    set result [::birta::size::compute $targets $figures $outadm $arraycap $gatecap]
     set text [::birta::size::format_sizes $targets $chosen $result \
         [dict get $values figures] [dict get $values targets] [dict get $values outadm] \
-        [dict get $values arraycap]]
+        [dict get $values arraycap] [dict get $values gatecap]]
     set channel [open [dict get $values out] w]
     puts -nonewline $channel $text
     close $channel

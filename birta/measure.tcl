@@ -80,6 +80,19 @@ proc ::birta::measure::outadm {config} {
     bench $config outadm tt {gout_ms cout_ff}
 }
 
+# Cs as drawn, in fF, from sizes.tcl.
+proc ::birta::measure::cs {path targets} {
+    if {[catch {open $path r} channel]} {
+        error "birta: cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^set size\(array\.cs\.w\)\s+(\S+)\s*$} $text -> side]} {
+        error "birta: $path sets no size(array.cs.w)"
+    }
+    ::birta::size::mim_ff $targets [::birta::positive array.cs.w $side um] typ
+}
+
 # C1 and C2 a side as drawn, in pF, from sizes.tcl.
 proc ::birta::measure::match {path targets} {
     if {[catch {open $path r} channel]} {

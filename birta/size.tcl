@@ -33,7 +33,7 @@ proc ::birta::size::read_targets {path} {
         }
     }
     interp delete $interp
-    foreach key {freq vdd vknee pout_max_dbm rload ltank units trim.lsb trim.default cct
+    foreach key {freq vdd vknee pout_max_dbm rload ltank units gate_swing drv_out trim.lsb trim.default cct
                  mim.area mim.edge mim.side_min mim.side_max} {
         if {![dict exists $targets $key]} {
             error "birta: $path sets no target($key)"
@@ -85,6 +85,27 @@ proc ::birta::size::read_outadm {path} {
             error "birta: $path:$number: $value"
         }
         dict set row $name $value
+    }
+    return $row
+}
+
+# Cs as drawn and Cs in series with the gate net of the extracted array.
+proc ::birta::size::read_gatecap {path} {
+    set columns {cs_ff cin_ff}
+    set rows [::birta::read_table $path $columns]
+    if {[llength $rows] != 2} {
+        error "birta: $path must hold one row under its header"
+    }
+    lassign $rows number fields
+    set row [dict create]
+    foreach name $columns value $fields {
+        if {[catch {::birta::positive $name $value} value]} {
+            error "birta: $path:$number: $value"
+        }
+        dict set row $name $value
+    }
+    if {[dict get $row cin_ff] >= [dict get $row cs_ff]} {
+        error "birta: $path:$number: Cs in series with the gate net cannot exceed Cs"
     }
     return $row
 }
@@ -243,7 +264,7 @@ proc ::birta::size::coverage {targets figures unit_side trim_sides} {
 # Sizing
 # ---------------------------------------------------------------------------
 
-proc ::birta::size::compute {targets figures {outadm ""} {arraycap ""}} {
+proc ::birta::size::compute {targets figures outadm arraycap gatecap} {
     set units   [dict get $targets units]
     set default [dict get $targets trim.default]
     if {$default < 0 || $default > 3 || $default != int($default)} {
@@ -294,7 +315,7 @@ proc ::birta::size::compute {targets figures {outadm ""} {arraycap ""}} {
     # What the extracted array holds at its drains beyond the units, the trim
     # and the match of Eq. 6 is its own wiring, and counts like the drains.
     set wiring_out 0.0
-    if {$outadm ne ""} {
+    if {1} {
         lassign [::birta::eq::tapped_admittance [dict get $targets freq] [dict get $targets rload] \
             [expr {[dict get $outadm c1_pf] * 1e-12}] [expr {[dict get $outadm c2_pf] * 1e-12}]] - match
         set wiring_out [expr {[dict get $outadm cout_ff] - $drains - $match / $w * 1e15}]
@@ -309,8 +330,18 @@ proc ::birta::size::compute {targets figures {outadm ""} {arraycap ""}} {
     }
     lassign [::birta::eq::tapped_caps_exact [dict get $targets freq] [dict get $targets rload] $rin $susceptance] c1 c2
 
+    # Cs against the gate net of the extracted array, for the gate swing
+    set cs_drawn [dict get $gatecap cs_ff]
+    set gate [expr {$cs_drawn * [dict get $gatecap cin_ff] / ($cs_drawn - [dict get $gatecap cin_ff])}]
+    set swing [dict get $targets gate_swing]
+    if {$swing >= [dict get $targets drv_out]} {
+        error "birta: target(gate_swing) must lie below target(drv_out)"
+    }
+    set cs [expr {$gate * $swing / ([dict get $targets drv_out] - $swing)}]
+
     dict create unit_side $unit_side trim_sides $trim_sides lsb $lsb wiring $wiring \
         cout $cout wiring_out $wiring_out susceptance $susceptance rin $rin \
+        gate $gate cs_ff $cs cs_side [mim_side $targets $cs] \
         c1 [mim_split $targets [expr {$c1 * 1e15}]] c2 [mim_split $targets [expr {$c2 * 1e15}]] \
         c1_f $c1 c2_f $c2 cct [mim_split $targets [expr {[dict get $targets cct] * 1e15}]] \
         coverage $table measured $measured
@@ -320,15 +351,16 @@ proc ::birta::size::compute {targets figures {outadm ""} {arraycap ""}} {
 # sizes.tcl
 # ---------------------------------------------------------------------------
 
-proc ::birta::size::format_sizes {targets chosen result figures_path targets_path outadm_path arraycap_path} {
+proc ::birta::size::format_sizes {targets chosen result figures_path targets_path outadm_path arraycap_path gatecap_path} {
     set lines {}
     set rule "# [string repeat - 75]"
     lappend lines $rule "# sizes.tcl : device sizes of the BIRTA cells" $rule "#" \
         "# Written by bin/birta size from $targets_path, $figures_path," \
-        "# $arraycap_path and $outadm_path. Edit the targets and run birta" \
-        "# size again. Make never reruns BIRTA, so the schematic netlists and the" \
-        "# layout scripts read these values as they stand. Widths and lengths are" \
-        "# in um, w is the total width of one device and nf its number of fingers."
+        "# $arraycap_path, $outadm_path and $gatecap_path. Edit the" \
+        "# targets and run birta size again. Make never reruns BIRTA, so the" \
+        "# schematic netlists and the layout scripts read these values as they" \
+        "# stand. Widths and lengths are in um, w is the total width of one device" \
+        "# and nf its number of fingers."
 
     lappend lines "" $rule "# birta_unit" $rule ""
     foreach key {unit.l unit.nin.w unit.nin.nf unit.nsw.w unit.nsw.nf unit.pin.w unit.pin.nf unit.psw.w unit.psw.nf} {
@@ -342,7 +374,7 @@ proc ::birta::size::format_sizes {targets chosen result figures_path targets_pat
 
     lappend lines "" $rule "# birta_array" $rule ""
     set values [list \
-        array.cs.w  [dict get $chosen array.cs.w] array.cs.l [dict get $chosen array.cs.w] \
+        array.cs.w  [format %.2f [dict get $result cs_side]] array.cs.l [format %.2f [dict get $result cs_side]] \
         array.rfb.w [dict get $chosen array.rfb.w] array.rfb.l [dict get $chosen array.rfb.l]]
     foreach name {c1 c2 cct} {
         lassign [dict get $result $name] side count
@@ -359,10 +391,24 @@ proc ::birta::size::format_sizes {targets chosen result figures_path targets_pat
         lappend lines [format "set size(%s)%s %s" $key [string repeat " " [expr {18 - [string length $key]}]] $value]
     }
 
+    foreach {cell prefix} {birta_drv drv birta_dec dec} {
+        lappend lines "" $rule "# $cell" $rule ""
+        set keys [lsort [dict keys $chosen $prefix.*]]
+        if {$prefix eq "drv"} {
+            lappend keys drv.cin.l
+        }
+        foreach key [lsort $keys] {
+            set value [expr {$key eq "drv.cin.l" ? [dict get $chosen drv.cin.w] : [dict get $chosen $key]}]
+            lappend lines [format "set size(%s)%s %s" $key [string repeat " " [expr {18 - [string length $key]}]] $value]
+        }
+    }
+
     lappend lines "" $rule "# Figures of the sizing" $rule "#"
     lappend lines [format "# Rin a side %.1f ohm (Eq. 4), tank B less the drains %.2f mS, drains %.3f pF a side" \
         [dict get $result rin] [expr {1e3 * [dict get $result susceptance]}] [expr {1e12 * [dict get $result cout]}]]
     lappend lines [format "# of which the array's own wiring %.1f fF (outadm)" [dict get $result wiring_out]]
+    lappend lines [format "# gate net %.1f fF a side (gatecap), Cs %.1f fF for %.2f V at the gates from %.2f V" \
+        [dict get $result gate] [dict get $result cs_ff] [dict get $targets gate_swing] [dict get $targets drv_out]]
     lappend lines [format "# C1 %.3f pF and C2 %.3f pF a side (Eqs. 6 and 7), trim LSB %.2f fF, unit wiring %.2f fF" \
         [expr {1e12 * [dict get $result c1_f]}] [expr {1e12 * [dict get $result c2_f]}] \
         [dict get $result lsb] [dict get $result wiring]]

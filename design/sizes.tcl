@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 #
 # Written by bin/birta size from design/targets.tcl, design/figures.csv,
-# design/arraycap.csv and design/outadm.csv. Edit the targets and run birta
-# size again. Make never reruns BIRTA, so the schematic netlists and the
-# layout scripts read these values as they stand. Widths and lengths are
-# in um, w is the total width of one device and nf its number of fingers.
+# design/arraycap.csv, design/outadm.csv and design/gatecap.csv. Edit the
+# targets and run birta size again. Make never reruns BIRTA, so the
+# schematic netlists and the layout scripts read these values as they
+# stand. Widths and lengths are in um, w is the total width of one device
+# and nf its number of fingers.
 
 # ---------------------------------------------------------------------------
 # birta_unit
@@ -29,15 +30,15 @@ set size(unit.cc.l)        2.54
 # birta_array
 # ---------------------------------------------------------------------------
 
-set size(array.cs.w)         14.6
-set size(array.cs.l)         14.6
+set size(array.cs.w)         16.99
+set size(array.cs.l)         16.99
 set size(array.rfb.w)        0.5
 set size(array.rfb.l)        98.2
-set size(array.c1.w)         27.98
-set size(array.c1.l)         27.98
+set size(array.c1.w)         27.94
+set size(array.c1.l)         27.94
 set size(array.c1.m)         5
-set size(array.c2.w)         14.36
-set size(array.c2.l)         14.36
+set size(array.c2.w)         14.33
+set size(array.c2.l)         14.33
 set size(array.c2.m)         1
 set size(array.cct.w)        27.16
 set size(array.cct.l)        27.16
@@ -57,12 +58,51 @@ set size(array.invp.w)       2.0
 set size(array.invp.nf)      1
 
 # ---------------------------------------------------------------------------
+# birta_drv
+# ---------------------------------------------------------------------------
+
+set size(drv.cin.l)          20.0
+set size(drv.cin.w)          20.0
+set size(drv.l)              0.13
+set size(drv.n1.nf)          2
+set size(drv.n1.w)           16.0
+set size(drv.n2.nf)          4
+set size(drv.n2.w)           16.0
+set size(drv.ns1.nf)         4
+set size(drv.ns1.w)          32.0
+set size(drv.ns2.nf)         8
+set size(drv.ns2.w)          32.0
+set size(drv.p1.nf)          4
+set size(drv.p1.w)           40.0
+set size(drv.p2.nf)          8
+set size(drv.p2.w)           40.0
+set size(drv.ps1.nf)         8
+set size(drv.ps1.w)          80.0
+set size(drv.ps2.nf)         16
+set size(drv.ps2.w)          80.0
+set size(drv.rfb.l)          38.6
+set size(drv.rfb.w)          0.5
+
+# ---------------------------------------------------------------------------
+# birta_dec
+# ---------------------------------------------------------------------------
+
+set size(dec.en.n.w)         2.0
+set size(dec.en.p.w)         4.0
+set size(dec.enb.n.w)        4.0
+set size(dec.enb.p.w)        8.0
+set size(dec.l)              0.13
+set size(dec.n.w)            1.0
+set size(dec.p.w)            2.0
+
+# ---------------------------------------------------------------------------
 # Figures of the sizing
 # ---------------------------------------------------------------------------
 #
-# Rin a side 57.9 ohm (Eq. 4), tank B less the drains 8.17 mS, drains 0.529 pF a side
-# of which the array's own wiring 175.9 fF (outadm)
-# C1 5.893 pF and C2 0.312 pF a side (Eqs. 6 and 7), trim LSB 10.63 fF, unit wiring 3.39 fF
+# Rin a side 57.9 ohm (Eq. 4), tank B less the drains 8.16 mS, drains 0.530 pF a side
+# of which the array's own wiring 176.6 fF (outadm)
+# gate net 566.3 fF a side (gatecap), Cs 435.6 fF for 0.30 V at the gates from 0.69 V
+# C1 5.878 pF and C2 0.310 pF a side (Eqs. 6 and 7), trim LSB 10.63 fF, unit wiring 3.39 fF
 #
 # corner     best code   residual   half LSB   default code
 # tt                 1       0.2 %      4.5 %         +0.2 %
@@ -73,8 +113,8 @@ set size(array.invp.nf)      1
 #
 # measured on the extracted array (arraycap), worst of codes 000 and 111
 # corner     best code   residual   half step
-# tt                 1       1.6 %      2.6 %
-# ss_hot             0       1.2 %      2.7 %
-# ff_cold            3       0.3 %      2.5 %
-# sf                 1       2.0 %      2.6 %
-# fs                 1       1.3 %      2.7 %
+# tt                 1       1.9 %      2.7 %
+# ss_hot             0       0.9 %      2.8 %
+# ff_cold            3       0.2 %      2.4 %
+# sf                 1       2.2 %      2.6 %
+# fs                 1       1.5 %      2.7 %

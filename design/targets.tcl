@@ -27,6 +27,11 @@ set target(units)         8
 # 50000 um2. At 5 nH the drains and the array's own wiring (about 176 fF a
 # side) left under the 6.9 mS that Eq. 6 needs to reach 58 ohm from 50 ohm.
 
+# Cs sets the gate swing from the driver's output, both fundamentals in V.
+# The driver's output is that of the bench drv on the schematic at tt.
+set target(gate_swing)    0.30
+set target(drv_out)       0.69
+
 # ---------------------------------------------------------------------------
 # Trim and centre tap
 # ---------------------------------------------------------------------------
@@ -60,7 +65,6 @@ set chosen(unit.pin.nf)   4
 set chosen(unit.psw.w)    40.0
 set chosen(unit.psw.nf)   8
 
-set chosen(array.cs.w)    14.6
 set chosen(array.rfb.w)   0.5
 set chosen(array.rfb.l)   98.2
 set chosen(array.tgn.w)   10.0
@@ -71,3 +75,38 @@ set chosen(array.invn.w)  1.0
 set chosen(array.invn.nf) 1
 set chosen(array.invp.w)  2.0
 set chosen(array.invp.nf) 1
+
+# The driver of the plan (6 / 15 and 8 / 20 um) gave 0.47 V at DO at ss_hot
+# into the extracted array, and 0.43 V with the drive 3 dB low, against the
+# 0.6 V of rows drv_out and drv_out_lo. Both stages are now 16 / 40 um, with
+# switches of twice their width. With a first stage of 12 / 30 and 14 / 35 um
+# the extracted driver left 0.599 and 0.608 V at ss_hot, 2.485 GHz, with the
+# drive 3 dB low.
+set chosen(drv.l)         0.13
+set chosen(drv.n1.w)      16.0
+set chosen(drv.n1.nf)     2
+set chosen(drv.p1.w)      40.0
+set chosen(drv.p1.nf)     4
+set chosen(drv.ns1.w)     32.0
+set chosen(drv.ns1.nf)    4
+set chosen(drv.ps1.w)     80.0
+set chosen(drv.ps1.nf)    8
+set chosen(drv.n2.w)      16.0
+set chosen(drv.n2.nf)     4
+set chosen(drv.p2.w)      40.0
+set chosen(drv.p2.nf)     8
+set chosen(drv.ns2.w)     32.0
+set chosen(drv.ns2.nf)    8
+set chosen(drv.ps2.w)     80.0
+set chosen(drv.ps2.nf)    16
+set chosen(drv.cin.w)     20.0
+set chosen(drv.rfb.w)     0.5
+set chosen(drv.rfb.l)     38.6
+
+set chosen(dec.l)         0.13
+set chosen(dec.n.w)       1.0
+set chosen(dec.p.w)       2.0
+set chosen(dec.en.n.w)    2.0
+set chosen(dec.en.p.w)    4.0
+set chosen(dec.enb.n.w)   4.0
+set chosen(dec.enb.p.w)   8.0

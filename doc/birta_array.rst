@@ -71,19 +71,19 @@ by ``bin/birta measure``). The values are those of the committed files.
      - value
      - rule
    * - Cs (CSP, CSN)
-     - 14.6 x 14.6 um
-     - 0.32 pF
-     - chosen, sized with the driver later
+     - 16.99 x 16.99 um
+     - 0.436 pF
+     - 0.30 V at the gates from 0.69 V at DO
    * - feedback (RFP, RFN), rppd
      - 0.5 x 98.2 um
      - 50.6 kohm
      - chosen
    * - C1 (C1P, C1N)
-     - 5 x 27.98 x 27.98 um
-     - 5.89 pF
+     - 5 x 27.94 x 27.94 um
+     - 5.88 pF
      - exact Eqs. 6 and 7
    * - C2 (C2P, C2N)
-     - 14.36 x 14.36 um
+     - 14.33 x 14.33 um
      - 0.31 pF
      - exact Eqs. 6 and 7
    * - centre tap (CCT)
@@ -108,15 +108,17 @@ by ``bin/birta measure``). The values are those of the committed files.
      - chosen
 
 Rin is Eq. 4 on each side with half the supply, a knee of 0.12 V and half of 6 dBm, or 57.9 ohm. The tank's
-susceptance at 2.4425 GHz less that of the drains (8 extracted units, the default trim and 176 fF of the array's
-own wiring) is what C1 and C2 must present, 8.17 mS a side. The plan's first tank of 3 nH a side asked for
+susceptance at 2.4425 GHz less that of the drains (8 extracted units, the default trim and 177 fF of the array's
+own wiring) is what C1 and C2 must present, 8.16 mS a side. Cs is set against the gate net of the extracted array,
+566 fF a side at tt, so that the driver's 0.69 V at DO (bench ``drv`` on the schematic at tt) gives 0.30 V at the
+gates. The plan's 0.32 pF left 0.23 V there. The plan's first tank of 3 nH a side asked for
 14.4 pF of C1 and made the cell 50000 um2. At 5 nH the drains left too little susceptance for the match to reach
 58 ohm from 50 ohm, so the tank is 4 nH a side.
 
 3. Layout
 =========
 
-The cell measures 218.24 um by 163.20 um (35617 um2) and is drawn by ``layout/birta_array.tcl`` from Magic's
+The cell measures 219.32 um by 163.04 um (35757 um2) and is drawn by ``layout/birta_array.tcl`` from Magic's
 SG13G2 generators. The eight units abut in one row across the middle, so their rails join, and the trim bank
 abuts unit 7 as a ninth cell with its own rings. The gate tree of each side is a three-level binary tree on
 Metal4 from its Cs at the centre of the row, dropping onto the gate rail at the centre of each unit, below the

@@ -177,3 +177,72 @@ Each deck runs from a folder that holds a copy of the kit's ``.spiceinit``, with
    cd build/review && PDK=ihp-sg13g2 ngspice -b ../../benches/review/chain_div_tt.cir
    python3 ../../benches/review/fundamental.py /tmp/birta_review
    python3 ../../benches/review/case3_s12_cc.py
+
+3. Driver and extracted cells
+=============================
+
+The change of driver that answers the second review, and the cells split finger by finger as extraction splits
+them, were worked through once more with small ngspice decks. Seven faults were found. The table gives each, the
+change made, and the test or row that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 10
+     - The self-biased inverter driver had a gain of 0.61 to 0.94, so the gate swing was 0.23 V at ss_hot and
+       0.33 V at ff_cold, and the driver drew 1.1 to 1.7 mW.
+     - high
+     - A limiting chain of two inverters a side drives each gate net through a series Cs.
+     - Rows drv_out and drv_out_lo of the bench ``drv`` (at least 0.6 V at DO at every corner and band point,
+       at the nominal drive and 3 dB below) on the extracted ``birta_array``. Rows step and drain_eff wait for
+       the top.
+   * - 11
+     - With a rail-to-rail LO at RFIN, a passive divider from RFIN raised the gate swing to 0.50 V, and the top
+       step at ff_cold fell to 0.38 dB and the span to 12.3 dB.
+     - high
+     - The limiting driver takes the same square to the same output.
+     - Not built yet: rows step_lo, span_lo and pout_lo of the bench ``tranlo``.
+   * - 12
+     - S12 was signed off at a trim code looked up by simulation corner, which a part cannot know. A cap_bcs
+       part left at code 00 had Cc about 27 % low, near -28 dB.
+     - high
+     - Row 3 is also held at one default code at every corner, and the fixed Cc is centred for tt.
+     - Row s12_stage_default holds on the extracted ``birta_array`` at every corner. Row s12_default waits for
+       the bench ``sp`` of the top.
+   * - 13
+     - With capacitance-only extraction each gate net is one node, so the arrival spread reads zero for any
+       routing, and 2 ohm of output lead (3 % of the power at ss_hot) goes unseen.
+     - medium
+     - The top is extracted with "rc".
+     - Not built yet: row arrival and the power rows on the rc top.
+   * - 14
+     - Magic extracts each gate finger as its own device, and a 100-cycle code-transient then took 17.6 s
+       against 3.9 s on the schematic. The plan's 540 code-transients needed 79 minutes on 2 cores.
+     - high
+     - Codes stepped inside one transient, faults on one-corner copies of their rows, and the whole run within
+       40 minutes under ``taskset -c 0-3``.
+     - The timing of ``.ci/run`` under ``taskset -c 0-3`` is recorded in the README each time a bench is
+       added. The stepped transient of the top is not built yet.
+   * - 15
+     - The kit's model gives each separately netlisted finger its own outer fringe, so Cgd per unit rose from
+       11.65 fF on the schematic to 14.35 fF. Cc centred on the schematic would sit at about 0.81 of Cgd at tt.
+     - high
+     - BIRTA takes Cgd and Cc from the extracted unit, never from the schematic alone.
+     - ``birta measure`` and ``birta size`` size the unit Cc, the trim and the match from the extracted cells,
+       and ``tests/test_size.py`` regenerates ``design/sizes.tcl`` from the recorded figures. Rows s12_stage
+       and s12_stage_default hold on the extracted array.
+   * - 16
+     - The same fringe loads the gate nets, so the Cs divider gave 0.238 V at ss_hot, 0.1 dBm and 16.9 % DE,
+       and 15.4 % at the ss_bcs crossing, before tree and lead wiring.
+     - medium
+     - Cs and the driver are sized on the extracted ``birta_array``.
+     - The bench ``gatecap`` gives the gate net of the extracted array (566 fF a side at tt), ``birta size``
+       sets Cs from it for the gate swing, ``tests/test_size.py`` checks that by hand, and the stretch row
+       gate_swing prints the swing at every corner. Rows pout and drain_eff wait for the top.
+

@@ -6,10 +6,6 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source $here/draw.tcl
 
-# Generated cell names come from Magic's random numbers, and the LEF is
-# compared with the committed one.
-random seed 24426
-
 # ---------------------------------------------------------------------------
 # Unit geometry
 # ---------------------------------------------------------------------------
@@ -642,6 +638,15 @@ proc build {root cell} {
     # -----------------------------------------------------------------------
     # Views
     # -----------------------------------------------------------------------
+
+    # Generated devices are named by a hash of their parameters, and unequal
+    # devices of two cells can share a name. Each is renamed after this cell,
+    # so that neither build/mag nor a merged GDS holds two cells of one name.
+    foreach child [cellname list children $cell] {
+        if {![string match birta_* $child]} {
+            cellname rename $child ${cell}_$child
+        }
+    }
 
     select top cell
     writeall force

@@ -6,10 +6,6 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source $here/draw.tcl
 
-# Generated cell names come from Magic's random numbers, and the LEF is
-# compared with the committed one.
-random seed 24425
-
 proc build {root} {
     global size
     source $root/design/sizes.tcl
@@ -246,6 +242,15 @@ proc build {root} {
     # -----------------------------------------------------------------------
     # Views
     # -----------------------------------------------------------------------
+
+    # Generated devices are named by a hash of their parameters, and unequal
+    # devices of two cells can share a name. Each is renamed after this cell,
+    # so that neither build/mag nor a merged GDS holds two cells of one name.
+    foreach child [cellname list children $cell] {
+        if {![string match birta_* $child]} {
+            cellname rename $child ${cell}_$child
+        }
+    }
 
     select top cell
     writeall force

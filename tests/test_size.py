@@ -19,6 +19,7 @@ FIGURES = ROOT / "design/figures.csv"
 SIZES   = ROOT / "design/sizes.tcl"
 OUTADM  = ROOT / "design/outadm.csv"
 ARRAY   = ROOT / "design/arraycap.csv"
+GATECAP = ROOT / "design/gatecap.csv"
 SCALE   = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
 
@@ -28,10 +29,10 @@ def birta(*arguments, env=None):
 
 
 def size(tmp_path, targets="design/targets.tcl", figures="design/figures.csv", outadm="design/outadm.csv",
-         arraycap="design/arraycap.csv"):
+         arraycap="design/arraycap.csv", gatecap="design/gatecap.csv"):
     out = tmp_path / "sizes.tcl"
     done = birta("size", "-targets", targets, "-figures", figures, "-outadm", outadm, "-arraycap", arraycap,
-                 "-out", out)
+                 "-gatecap", gatecap, "-out", out)
     return done, out
 
 
@@ -239,6 +240,33 @@ def test_match_by_hand():
     assert y.imag == pytest.approx(susceptance, rel=5e-3)
 
 
+def test_cs_by_hand():
+    # Cs in series with the gate net Cg gives cin, so Cg = Cs cin / (Cs - cin), and the divider
+    # Cs / (Cs + Cg) takes the driver's output down to the gate swing
+    target = targets()
+    header, row = [l for l in GATECAP.read_text().splitlines() if not l.startswith("#")]
+    drawn = dict(zip(header.split(","), map(float, row.split(","))))
+    gate = drawn["cs_ff"] * drawn["cin_ff"] / (drawn["cs_ff"] - drawn["cin_ff"])
+    cs = mim_ff(sizes(SIZES)["array.cs.w"], "typ", target)
+    assert target["drv_out"] * cs / (cs + gate) == pytest.approx(target["gate_swing"], rel=5e-3)
+    # and the figures were taken on the Cs as sized, within one 10 nm step
+    assert drawn["cs_ff"] == pytest.approx(cs, rel=2e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "cs_ff,cin_ff\n",
+    "cs_ff,cin_ff\n480.8,481.0\n",
+    "cs_ff,cin_ff\n480.8,25x.2\n",
+    "cin_ff,cs_ff\n259.2,480.8\n",
+])
+def test_bad_gatecap_fails(tmp_path, text):
+    path = tmp_path / "gatecap.csv"
+    path.write_text(text)
+    done, out = size(tmp_path, gatecap=path)
+    assert done.returncode != 0 and done.stderr.startswith("birta:")
+    assert not out.exists()
+
+
 def test_tank_model_uses_the_targets_inductance():
     tank = (ROOT / "models/tank.spice").read_text()
     values = re.findall(r"(\d+(?:\.\d+)?)n\b", tank)
@@ -305,6 +333,8 @@ def fake_signoff(tmp_path, line):
     ratios = ", ".join(f"ratio_acw{a}_trim{t}={0.93 + 0.05 * t}" for a in (0, 7) for t in range(4))
     script.write_text("#!/bin/sh\ncorner=$5\nif [ \"$3\" = outadm ]; then\n"
                       "  echo \"outadm $corner: gout_ms=18.8, cout_ff=1061.5\"\n"
+                      "elif [ \"$3\" = gatecap ]; then\n"
+                      "  echo \"gatecap $corner: cin_ff=259.2\"\n"
                       "elif [ \"$3\" = arraycap ]; then\n"
                       f"  echo \"arraycap $corner: {ratios}\"\nelse\n"
                       f"  echo \"unitcap $corner: {line}\"\nfi\n")
@@ -317,8 +347,10 @@ def test_measure_writes_every_locked_corner(tmp_path):
     out = tmp_path / "figures.csv"
     outadm = tmp_path / "outadm.csv"
     arraycap = tmp_path / "arraycap.csv"
-    done = birta("measure", "-out", out, "-outadm", outadm, "-arraycap", arraycap, env=env)
+    gatecap = tmp_path / "gatecap.csv"
+    done = birta("measure", "-out", out, "-outadm", outadm, "-arraycap", arraycap, "-gatecap", gatecap, env=env)
     assert done.returncode == 0, done.stderr
+    assert gatecap.read_text().splitlines()[2].endswith(",259.2")
     assert outadm.read_text().splitlines()[2].endswith(",18.8,1061.5")
     assert [l.split(",")[0] for l in arraycap.read_text().splitlines()[2:]] == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
     rows = figures(out)
@@ -337,6 +369,8 @@ def test_measure_fails_on_a_bad_figure_line(tmp_path, line):
     out = tmp_path / "figures.csv"
     outadm = tmp_path / "outadm.csv"
     arraycap = tmp_path / "arraycap.csv"
-    done = birta("measure", "-out", out, "-outadm", outadm, "-arraycap", arraycap, env=fake_signoff(tmp_path, line))
+    gatecap = tmp_path / "gatecap.csv"
+    done = birta("measure", "-out", out, "-outadm", outadm, "-arraycap", arraycap, "-gatecap", gatecap,
+                 env=fake_signoff(tmp_path, line))
     assert done.returncode != 0 and done.stderr.startswith("birta:")
-    assert not out.exists() and not outadm.exists() and not arraycap.exists()
+    assert not any(path.exists() for path in (out, outadm, arraycap, gatecap))

@@ -14,9 +14,9 @@ writes from the extracted cells. The driver's sizes in that file are still the f
 | cell | schematic | layout | sign-off |
 |---|---|---|---|
 | birta_unit | `xschem/birta_unit.sch` | `layout/birta_unit.tcl` | drc, lvs, pex, lef, bench `unitcap` |
-| birta_array | `xschem/birta_array.sch` | `layout/birta_array.tcl` | drc, lvs, pex, lef, benches `spstage`, `arraycap`, `outadm` |
-| birta_drv | not yet | not yet | not listed |
-| birta_dec | not yet | not yet | not listed |
+| birta_array | `xschem/birta_array.sch` | `layout/birta_array.tcl` | drc, lvs, pex, lef, benches `spstage`, `arraycap`, `outadm`, `gatecap` |
+| birta_drv | `xschem/birta_drv.sch` | `layout/birta_drv.tcl` | drc, lvs, pex, lef, bench `drv` with the extracted `birta_array` |
+| birta_dec | `xschem/birta_dec.sch` | `layout/birta_dec.tcl` | drc, lvs, pex, lef, bench `dec` |
 | birta_tx | not yet | not yet | listed, not laid out |
 
 The benches are listed below. The tank inductor is a lumped model, `models/tank.spice`, which every bench that
@@ -28,10 +28,13 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | spstage | `xschem/tb_spstage.sch`, post script `benches/spstage.py` | birta_array | mixed-mode S12 at every code and trim, row s12_stage |
 | arraycap | `benches/arraycap.sp` | birta_array | cross over same-side coupling of the array at every trim |
 | outadm | `benches/outadm.sp` | birta_array | admittance that the tank sees at the drains |
+| gatecap | `benches/gatecap.sp` | birta_array | Cs in series with the gate net, for the size of Cs |
+| drv | `xschem/tb_drv.sch`, post script `benches/drv.py` | birta_drv with birta_array | driver output at nominal and low drive and in power-down, gate swing, driver current |
+| dec | `benches/dec.sp`, post script `benches/dec.py` | birta_dec | outputs away from their rail over all 16 inputs, current in power-down |
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 The faults found in the plan and the tests that cover them are in `doc/design_review.rst`. The datasheets
-are `doc/birta_unit.rst` and `doc/birta_array.rst`.
+are `doc/birta_unit.rst`, `doc/birta_array.rst`, `doc/birta_drv.rst` and `doc/birta_dec.rst`.
 
 ## 2. Tools
 
@@ -85,8 +88,8 @@ The driver's sizes and the calibration tables are not built yet and stand in `si
 
 | command | action |
 |---|---|
-| `measure` | runs the bench `unitcap` on the extracted `birta_unit` at every corner of the locked limits and the bench `outadm` on the extracted `birta_array` at tt, through `signoff sim`, and writes `design/figures.csv` and `design/outadm.csv` |
-| `size` | writes `design/sizes.tcl` from `design/targets.tcl`, `design/figures.csv` and `design/outadm.csv` |
+| `measure` | runs the benches `unitcap` on the extracted `birta_unit` and `arraycap` on the extracted `birta_array` at every corner of the locked limits, and `outadm` and `gatecap` on the extracted `birta_array` at tt, through `signoff sim`, and writes `design/figures.csv`, `design/arraycap.csv`, `design/outadm.csv` and `design/gatecap.csv` |
+| `size` | writes `design/sizes.tcl` from `design/targets.tcl` and those four files |
 | `trim` | runs the bench `spstage` on the extracted `birta_array` at every corner and band point, and writes `cal/trim.csv` |
 | `fit FILE -rl OHM` | fits P0 and R0 of Eq. 11 to the eight code powers in FILE for the load RL, and prints the largest code error |
 
@@ -106,6 +109,8 @@ they size. The committed figures must hold the cells as sized, and a test regene
 | trim range | at every corner some code within half an LSB of the null, with the MIM's cap corner applied |
 | Rin | Eq. 4 on each side, with half the supply and half of `target(pout_max_dbm)` |
 | C1, C2 | the exact Eqs. 6 and 7 for Rin and the tank's susceptance less that of the drains and of the array's own wiring there, which `outadm` gives beyond the units, the trim and the match |
+| Cs | the gate swing `target(gate_swing)` from the driver's output `target(drv_out)`, against the gate net that `gatecap` gives |
+| trim on the array | the ratios of `arraycap` at codes 000 and 111 within half a measured step of the null at every corner |
 
 The fit reads a CSV whose header is `code,pout_dbm`, with codes 0 to 7 each given once, in any order. Blank lines
 and lines that begin with `#` are skipped, and any other fault in the file stops the command with a line on
