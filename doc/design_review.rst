@@ -200,8 +200,8 @@ change made, and the test or row that covers it now.
      - high
      - A limiting chain of two inverters a side drives each gate net through a series Cs.
      - Rows drv_out and drv_out_lo of the bench ``drv`` (at least 0.6 V at DO at every corner and band point,
-       at the nominal drive and 3 dB below) on the extracted ``birta_array``. Rows step and drain_eff wait for
-       the top.
+       at the nominal drive and 3 dB below) on the extracted ``birta_array``, met at every corner (0.614 V
+       at worst). Rows step and drain_eff wait for the top.
    * - 11
      - With a rail-to-rail LO at RFIN, a passive divider from RFIN raised the gate swing to 0.50 V, and the top
        step at ff_cold fell to 0.38 dB and the span to 12.3 dB.

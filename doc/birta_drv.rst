@@ -1,0 +1,160 @@
+..
+   ---------------------------------------------------------------------------
+   birta_drv.rst : datasheet of the limiting driver
+   ---------------------------------------------------------------------------
+
+==============================
+birta_drv: limiting driver
+==============================
+
+1. Design
+=========
+
+``birta_drv`` drives the gate nets of ``birta_array`` through its Cs. On each side a cap_cmim couples RFIN into a
+first CMOS inverter, which an rppd from its output to its input self-biases at its trip point. A second inverter,
+DC-coupled to the first, drives DO. Both stages limit, so DO swings close to rail to rail at every corner, from
+the 0 dBm sine and from a rail-to-rail LO alike, and the gate swing is set by VDD and by Cs over the gate-net
+capacitance rather than by the drive level or the MOS corner. The NMOS sources of each stage's two inverters
+meet at one foot switch (gate EN) and the PMOS sources at one head switch (gate ENB). In power-down both switches
+are off, so the driver draws only leakage and DO carries no drive.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - RFIN_P, RFIN_N
+     - input
+     - RF drive, AC-coupled inside
+   * - DO_P, DO_N
+     - output
+     - to IN_P and IN_N of ``birta_array``
+   * - EN, ENB
+     - input
+     - enable, active high, and its complement (DEN and DENB of ``birta_dec``)
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+2. Sizes
+========
+
+The sizes are read from ``design/sizes.tcl``, written by ``birta size`` from the chosen values of
+``design/targets.tcl``. All lengths are 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - width (um)
+     - fingers
+   * - first inverter NMOS (MN1P, MN1N)
+     - 16
+     - 2
+   * - first inverter PMOS (MP1P, MP1N)
+     - 40
+     - 4
+   * - second inverter NMOS (MN2P, MN2N)
+     - 16
+     - 4
+   * - second inverter PMOS (MP2P, MP2N)
+     - 40
+     - 8
+   * - foot switches (MNS1, MNS2)
+     - 32
+     - 4 and 8
+   * - head switches (MPS1, MPS2)
+     - 80
+     - 8 and 16
+   * - input cap (CINP, CINN), cap_cmim
+     - 20 x 20
+     - 0.60 pF at cap_typ
+   * - feedback (RF1P, RF1N), rppd
+     - 0.5 x 38.6
+     - 20.0 kohm
+
+The plan's first sizes (6 / 15 and 8 / 20 um) gave 0.47 V at DO at ss_hot into the extracted array with the
+Cs of section 2 of ``doc/birta_array.rst``, and 0.43 V with the drive 3 dB low. A first stage of 12 / 30 um and
+then 14 / 35 um, with the second at 16 / 40 um, left 0.599 V and then 0.608 V at ss_hot, 2.485 GHz, with the low
+drive, so both stages are 16 / 40 um.
+
+3. Layout
+=========
+
+The cell measures 45.40 um by 50.18 um and is drawn by ``layout/birta_drv.tcl`` from Magic's SG13G2 generators.
+The two sides are mirror images about the vertical centre line, and their extracted A, B and DO nets carry the
+same capacitance. The input caps lie along the bottom edge, with RFIN_P and RFIN_N on TopMetal1 below them and a
+VSS pin between them. Above them lie the NMOS row in a p+ ring tied to VSS and the PMOS row in an n-well ring tied
+to VDD. Each half holds, from the outside in, a dummy, the first inverter, the second inverter and its half of
+the switches, which meet at the centre. The feedback resistors run straight under the outer part of the caps.
+DO_P, EN, ENB and DO_N leave on Metal4 at the top edge.
+
+4. Figures
+==========
+
+The bench ``drv`` (``xschem/tb_drv.sch``, post script ``benches/drv.py``) drives the extracted ``birta_array`` at
+ACW 111 and the default trim code from the extracted ``birta_drv``, with the tank model and the 100 ohm load, from
+a 0 dBm sine behind 100 ohm differential. Each run settles for 160 cycles and reads the last 8 cycles at 32 points
+a cycle. The driver has its own supply, so ``drv_ma`` counts the driver alone.
+
+The figures below are the worst band point of each corner, from the ``signoff run`` of commit 0306799 on a clean
+clone under ``taskset -c 0-3`` (CI form, 2026-12-23). The driver output and the gate swing are the smaller side,
+the power-down output the larger side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drv_out_v (V)
+     - drv_out_lo_v (V)
+     - drv_pd_v (V)
+     - gate_swing_v (V)
+     - drv_ma (mA)
+   * - tt
+     - 0.677
+     - 0.672
+     - 0.0083
+     - 0.308
+     - 2.69
+   * - ss_hot
+     - 0.629
+     - 0.614
+     - 0.0076
+     - 0.305
+     - 2.64
+   * - ff_cold
+     - 0.708
+     - 0.704
+     - 0.0088
+     - 0.296
+     - 2.70
+   * - sf
+     - 0.681
+     - 0.677
+     - 0.0082
+     - 0.309
+     - 2.70
+   * - fs
+     - 0.672
+     - 0.666
+     - 0.0083
+     - 0.306
+     - 2.68
+   * - limit
+     - at least 0.6
+     - at least 0.6
+     - at most 0.05
+     - at least 0.25 (stretch)
+     - at most 10 (stretch)
+
+Every corner and band point meets the three rows. The smallest margin is that of ``drv_out_lo_v`` at ss_hot,
+2.485 GHz (0.614 V). The driver output falls by about 1 % over the band, and the gate swing holds within 0.296 to
+0.312 V over every corner and band point.
+
+Two figures were compared once with a hand calculation, in ``tests/test_drv.py``. Unloaded, DO is a rail-to-rail
+square at tt, whose fundamental is (2 / pi) VDD = 0.764 V, and the reduction reads it within 3 %. With 200 fF on
+each DO, the supply current rises over the unloaded run by 2 C VDD f = 1.172 mA at 2.4425 GHz, and the reduction
+reads the rise within 10 %.

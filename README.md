@@ -73,10 +73,10 @@ the packages pinned in `requirements.txt` and is remade only when that file chan
 up by hand, and an empty HOME is enough. `.ci/run` installs the Debian packages that the build needs, checks that
 the tools are on the PATH, and calls `make test`.
 
-The whole `.ci/run` on a clean clone took 11 min 12 s under `taskset -c 0-3` on 2026-12-23, of which the spec
-rows took 310 s (the stretch row s12_mc alone runs 40 extracted samples) and the three faults 329 s. On 8 cores
-`signoff run` alone took 5 min 41 s. One run of the bench `spstage` (32 sp points on the extracted
-`birta_array`) takes 22 to 30 s of one core.
+The whole `.ci/run` of commit 0306799 on a clean clone took 19 min 8 s under `taskset -c 0-3` on 2026-12-23, of
+which the spec rows took 767 s and the three faults 337 s. The stretch row s12_mc runs 40 extracted samples of
+`spstage`. One run of `spstage` (32 sp points on the extracted `birta_array`) takes 22 to 30 s of one core, and one
+run of `drv` (three 168-cycle transients on the extracted `birta_drv` and `birta_array`) about 120 s.
 
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
