@@ -10,9 +10,9 @@ PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES   := design/sizes.tcl
 
-CELLS    := birta_unit birta_array birta_drv birta_dec
+CELLS    := birta_unit birta_array birta_drv birta_dec birta_tx
 LAYOUTS  := birta_unit birta_array birta_drv birta_dec
-BENCHES  := tb_spstage tb_spstage_balun tb_drv
+BENCHES  := tb_spstage tb_spstage_balun tb_drv tb_tran tb_tranlo tb_tran111 tb_settle tb_sp tb_op
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TBS      := $(BENCHES:%=build/netlist/%.spice)

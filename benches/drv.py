@@ -3,19 +3,16 @@
 # drv.py : driver output, gate swing and driver current
 # ---------------------------------------------------------------------------
 
-import cmath
-import math
-import os
-import re
 import sys
 from pathlib import Path
+
+from waveform import Refused, environment, number, phasor, read_table
 
 POINTS     = 32
 CYCLES     = 8
 SETTLE_TOL = 0.01
 STEP_TOL   = 1e-4
 GRID_TOL   = 0.01
-NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 RUNS = {
     "on":  "drv_on.dat",
@@ -29,51 +26,9 @@ SUPPLY  = "i(vddd)"
 COLUMNS = (*DO, *GATE, SUPPLY)
 
 
-class Refused(Exception):
-    pass
-
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
-
-def number(text, where):
-    if not re.fullmatch(NUMBER, text):
-        raise Refused(f"{where}: '{text}' is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise Refused(f"{where}: '{text}' is out of range")
-    return value
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise Refused(f"{name} is not set")
-    return value
-
-
-def read_table(path):
-    """Column name to values of a wrdata file with wr_singlescale and wr_vecnames."""
-    if not path.is_file():
-        raise Refused(f"{path}: no such file")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise Refused(f"{path}: empty")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise Refused(f"{path}: the first column is not time")
-    if len(set(names)) != len(names):
-        raise Refused(f"{path}: a column name is given twice")
-
-    columns = {name: [] for name in names}
-    for row, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise Refused(f"{path}:{row}: {len(words)} values under {len(names)} column names")
-        for name, word in zip(names, words):
-            columns[name].append(number(word, f"{path}:{row}"))
-    return columns
-
 
 def read_window(path, freq, columns=COLUMNS):
     """The last CYCLES cycles of each column, one sample a grid point."""
@@ -119,10 +74,7 @@ def read_window(path, freq, columns=COLUMNS):
 
 def fundamental(samples):
     """Peak amplitude of the fundamental of whole cycles at POINTS a cycle."""
-    if not samples or len(samples) % POINTS:
-        raise Refused(f"{len(samples)} samples are not whole cycles of {POINTS} points")
-    total = sum(value * cmath.exp(-2j * math.pi * k / POINTS) for k, value in enumerate(samples))
-    return 2 * abs(total) / len(samples)
+    return abs(phasor(samples, POINTS))
 
 
 def supply_ma(window):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# spstage.py : mixed-mode S12 and S21 of the output stage
+# spstage.py : mixed-mode S-parameters of the stage and the block
 # ---------------------------------------------------------------------------
 
 import math
@@ -147,7 +147,7 @@ def figures():
             if abs(run_freq - freq) > FREQ_TOL * freq:
                 raise Refused(f"{path}: run at {run_freq:g} Hz, not at SIGNOFF_FREQ {freq:g} Hz")
             converted = mixed_mode(s)
-            sdd[code, setting] = {key: db(converted[key], f"{path} S{key}") for key in ("dd12", "dd21", "dd22")}
+            sdd[code, setting] = {key: db(value, f"{path} S{key}") for key, value in converted.items()}
 
     def worst(setting, key):
         code = max(CODES, key=lambda code: sdd[code, setting][key])
@@ -160,16 +160,22 @@ def figures():
         "s12_default_db": worst(default, "dd12")[0],
         **{f"s12_trim{setting}_db": worst(setting, "dd12")[0] for setting in TRIMS},
         "s21_db":         sdd[CODES[-1], trim]["dd21"],
+        "s11_db":         worst(trim, "dd11")[0],
         "s22_db":         worst(trim, "dd22")[0],
         "trim_code":      trim,
     }
 
 
 def main():
+    # The bench's post line names it (sp for the block), so that a refusal
+    # says which bench it came from. spstage is the default.
+    if len(sys.argv) > 2:
+        sys.exit("spstage: usage: spstage.py [BENCH]")
+    bench = sys.argv[1] if len(sys.argv) == 2 else "spstage"
     try:
         values = figures()
     except (Refused, OSError, UnicodeDecodeError) as error:
-        sys.exit(f"spstage: {error}")
+        sys.exit(f"{bench}: {error}")
     for name, value in values.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
 

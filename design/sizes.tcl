@@ -30,15 +30,15 @@ set size(unit.cc.l)        2.54
 # birta_array
 # ---------------------------------------------------------------------------
 
-set size(array.cs.w)         16.99
-set size(array.cs.l)         16.99
+set size(array.cs.w)         16.94
+set size(array.cs.l)         16.94
 set size(array.rfb.w)        0.5
-set size(array.rfb.l)        98.2
-set size(array.c1.w)         27.94
-set size(array.c1.l)         27.94
+set size(array.rfb.l)        29.5
+set size(array.c1.w)         28.33
+set size(array.c1.l)         28.33
 set size(array.c1.m)         5
-set size(array.c2.w)         14.33
-set size(array.c2.l)         14.33
+set size(array.c2.w)         14.70
+set size(array.c2.l)         14.70
 set size(array.c2.m)         1
 set size(array.cct.w)        27.16
 set size(array.cct.l)        27.16
@@ -99,10 +99,10 @@ set size(dec.p.w)            2.0
 # Figures of the sizing
 # ---------------------------------------------------------------------------
 #
-# Rin a side 57.9 ohm (Eq. 4), tank B less the drains 8.16 mS, drains 0.530 pF a side
-# of which the array's own wiring 176.6 fF (outadm)
-# gate net 566.3 fF a side (gatecap), Cs 435.6 fF for 0.30 V at the gates from 0.69 V
-# C1 5.878 pF and C2 0.310 pF a side (Eqs. 6 and 7), trim LSB 10.63 fF, unit wiring 3.39 fF
+# Rin a side 57.9 ohm (Eq. 4), tank B less the drains 8.29 mS, drains 0.521 pF a side
+# of which the array's own wiring 168.3 fF (outadm)
+# gate net 563.3 fF a side (gatecap), Cs 433.3 fF for 0.30 V at the gates from 0.69 V
+# C1 6.041 pF and C2 0.326 pF a side (Eqs. 6 and 7), trim LSB 10.63 fF, unit wiring 3.39 fF
 #
 # corner     best code   residual   half LSB   default code
 # tt                 1       0.2 %      4.5 %         +0.2 %
@@ -115,6 +115,6 @@ set size(dec.p.w)            2.0
 # corner     best code   residual   half step
 # tt                 1       1.9 %      2.7 %
 # ss_hot             0       0.9 %      2.8 %
-# ff_cold            3       0.2 %      2.4 %
-# sf                 1       2.2 %      2.6 %
-# fs                 1       1.5 %      2.7 %
+# ff_cold            3       0.1 %      2.5 %
+# sf                 1       2.3 %      2.6 %
+# fs                 1       1.6 %      2.7 %

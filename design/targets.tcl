@@ -65,8 +65,14 @@ set chosen(unit.pin.nf)   4
 set chosen(unit.psw.w)    40.0
 set chosen(unit.psw.nf)   8
 
+# The gate-net bias loop has a time constant of about Rfb times the gate-net
+# capacitance over its loop gain under drive: 42 cycles at 50 kohm, 12 cycles
+# at 15 kohm (schematic runs at ss_hot and ff_cold). Every code step of the
+# transient benches waits five of them, so the resistor is 15 kohm. Its RF
+# current is under 1 % of that of the gate net and the drain, and the power
+# moved by 0.02 dB.
 set chosen(array.rfb.w)   0.5
-set chosen(array.rfb.l)   98.2
+set chosen(array.rfb.l)   29.5
 set chosen(array.tgn.w)   10.0
 set chosen(array.tgn.nf)  2
 set chosen(array.tgp.w)   10.0

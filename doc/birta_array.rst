@@ -71,20 +71,20 @@ by ``bin/birta measure``). The values are those of the committed files.
      - value
      - rule
    * - Cs (CSP, CSN)
-     - 16.99 x 16.99 um
-     - 0.436 pF
+     - 16.94 x 16.94 um
+     - 0.433 pF
      - 0.30 V at the gates from 0.69 V at DO
    * - feedback (RFP, RFN), rppd
-     - 0.5 x 98.2 um
-     - 50.6 kohm
-     - chosen
+     - 0.5 x 29.5 um
+     - 14.9 kohm
+     - chosen, for the settle time
    * - C1 (C1P, C1N)
-     - 5 x 27.94 x 27.94 um
-     - 5.88 pF
+     - 5 x 28.33 x 28.33 um
+     - 6.04 pF
      - exact Eqs. 6 and 7
    * - C2 (C2P, C2N)
-     - 14.33 x 14.33 um
-     - 0.31 pF
+     - 14.70 x 14.70 um
+     - 0.33 pF
      - exact Eqs. 6 and 7
    * - centre tap (CCT)
      - 9 x 27.16 x 27.16 um
@@ -108,17 +108,25 @@ by ``bin/birta measure``). The values are those of the committed files.
      - chosen
 
 Rin is Eq. 4 on each side with half the supply, a knee of 0.12 V and half of 6 dBm, or 57.9 ohm. The tank's
-susceptance at 2.4425 GHz less that of the drains (8 extracted units, the default trim and 177 fF of the array's
-own wiring) is what C1 and C2 must present, 8.16 mS a side. Cs is set against the gate net of the extracted array,
-566 fF a side at tt, so that the driver's 0.69 V at DO (bench ``drv`` on the schematic at tt) gives 0.30 V at the
+susceptance at 2.4425 GHz less that of the drains (8 extracted units, the default trim and 168 fF of the array's
+own wiring) is what C1 and C2 must present, 8.29 mS a side. Cs is set against the gate net of the extracted array,
+563 fF a side at tt, so that the driver's 0.69 V at DO (bench ``drv`` on the schematic at tt) gives 0.30 V at the
 gates. The plan's 0.32 pF left 0.23 V there. The plan's first tank of 3 nH a side asked for
 14.4 pF of C1 and made the cell 50000 um2. At 5 nH the drains left too little susceptance for the match to reach
 58 ohm from 50 ohm, so the tank is 4 nH a side.
 
+The feedback resistor sets the time constant of the gate-net bias loop, about Rfb times the gate-net capacitance
+over the loop gain under drive. At 50 kohm (the plan's value) the gate DC took 42 cycles at ACW 111 to fall by
+1/e, and every code step of the transient benches must wait five of these. At 14.9 kohm it takes 12 to 14 cycles
+(section 5 of ``doc/birta_tx.rst``). Its RF current stays under 1 % of that of the gate net and of the drain, and
+ACW 111 lost 0.02 dB in schematic runs at ss_hot and ff_cold. It is a real path from drain to gate that Cc does
+not cancel, of about 67 uS against the 1.8 mS of the eight units' Cgd. Scaled from the -18 dB of the stage with
+no Cc (section 4 of the plan), it alone would leave about -46 dB.
+
 3. Layout
 =========
 
-The cell measures 219.32 um by 163.04 um (35757 um2) and is drawn by ``layout/birta_array.tcl`` from Magic's
+The cell measures 220.46 um by 164.60 um (36288 um2) and is drawn by ``layout/birta_array.tcl`` from Magic's
 SG13G2 generators. The eight units abut in one row across the middle, so their rails join, and the trim bank
 abuts unit 7 as a ninth cell with its own rings. The gate tree of each side is a three-level binary tree on
 Metal4 from its Cs at the centre of the row, dropping onto the gate rail at the centre of each unit, below the
@@ -147,35 +155,35 @@ gives ``design/arraycap.csv`` (``bin/birta measure``, 2026-12-23) at code 000; c
      - trim 2
      - trim 3
    * - tt
-     - 0.932
-     - 0.984
-     - 1.039
-     - 1.090
+     - 0.928
+     - 0.981
+     - 1.037
+     - 1.089
    * - ss_hot
-     - 1.009
-     - 1.063
-     - 1.115
-     - 1.169
+     - 1.006
+     - 1.061
+     - 1.114
+     - 1.168
    * - ff_cold
-     - 0.854
-     - 0.901
-     - 0.954
-     - 1.001
+     - 0.851
+     - 0.899
+     - 0.952
+     - 0.999
    * - sf
-     - 0.929
-     - 0.980
-     - 1.034
-     - 1.084
+     - 0.926
+     - 0.977
+     - 1.032
+     - 1.082
    * - fs
-     - 0.934
-     - 0.987
-     - 1.045
-     - 1.097
+     - 0.931
+     - 0.984
+     - 1.043
+     - 1.095
 
-The default code, 1, lies 1.3 to 2.0 % below the null at tt, sf and fs, as ``birta size`` intends. Each trim step
+The default code, 1, lies 1.6 to 2.3 % below the null at tt, sf and fs, as ``birta size`` intends. Each trim step
 moves the ratio by about 5.3 % on the extracted array, against 10.4 % on the schematic. The output buses and
 gate trees of the array add coupling of about the same size to both sides, which dilutes the trim. The range
-still reaches every corner within half a step (ff_cold lands at 1.001 on code 3), and ``birta size`` checks
+still reaches every corner within half a step (ff_cold lands at 0.999 on code 3), and ``birta size`` checks
 that on these figures too. A trim sized on the array's own coupling is not done yet.
 
 5. Reverse isolation

@@ -33,15 +33,17 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - The drive is 0 dBm from 100 ohm. Each gate net has one coupling capacitor and one feedback resistor
        of 50 kohm or more. BIRTA sizes the driver's current and swing against row 2 at ss_hot, with every
        DC path counted.
-     - Not built yet: the power budget of ``birta size`` at ss_hot, tt and ff_cold, and rows pout and
-       drain_eff on the extracted top.
+     - Rows pout and drain_eff of the bench ``tran`` hold at every corner and band point on the schematic of
+       the top (3.82 dBm and 27.1 % at worst, ss_hot). The power budget of ``birta size`` and the rows on the
+       extracted top are not built yet.
    * - 2
      - The driver's output level rested on the balance of two current sources: 0.41 V at ss, 0.73 V at ff,
        1.06 V at sf and 0.13 V at fs, with a 3-sigma mismatch offset near 160 mV. At sf and fs no room was
        left for the swing.
      - high
      - The driver is a pair of inverters, each self-biased by an rppd resistor from output to input.
-     - Not built yet: row drive_dc at every corner and row pout_mc over 10 samples of ``birta_tx``.
+     - Row drive_dc of the bench ``tran`` at every code, corner and band point, and row pout_mc over 10
+       mismatch samples of ``tran111``, on the schematic of the top.
    * - 3
      - The common-mode loop from LCT to the PMOS gate bias had poles near 7 MHz and 32 MHz. At 60 degrees of
        margin it settled with about 50 ns, while the transient bench settled for 16 ns, so power read up to
@@ -50,7 +52,8 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - No amplifier loop closes through the output stage. Its gate nets sit at the inverters' trip point
        through a high-value rppd from each drain net. The settle count is at least five measured time
        constants.
-     - Not built yet: row settle, at most 0.05 dB between the last two windows at every code and corner.
+     - Row settle of the bench ``tran``, at most 0.05 dB between the two windows at every code, corner and
+       band point. The settle counts come from the bench ``settle`` (``doc/birta_tx.rst``, section 4).
    * - 4
      - The top step from 7 to 8 units was 0.39 dB at ff_cold and 0.41 dB at ff_hot_low with ideal drive,
        and a larger driver swing at the fast corners takes more. Only ss_hot, the corner with the most step
@@ -59,7 +62,8 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - ff_cold and ff_hot_low at the largest swing size row 4, ss_hot and ss_cold at the smallest swing size
        rows 1 and 2, all in one loop of ``birta size``. A self-biased run at 0.3 V drive with C1 = 4.2 pF and
        C2 = 0.9 pF gave 0.58 dB at ff_cold.
-     - Not built yet: row step at every sign-off corner, and the crossing study at ff_hot_low.
+     - Row step of the bench ``tran`` at every corner and band point on the schematic of the top (0.547 dB
+       at worst, ff_cold, 2.485 GHz). Not built yet: the crossing study at ff_hot_low.
    * - 5
      - Cc over Cgd moves by +14.1 % at ss_hot (cap_wcs) and -13.6 % at ff_cold (cap_bcs). Two bits of 5 %
        cover only 15 %, a 5 % step of one side's NMOS Cc (1.3 fF) is below the smallest cap_cmim (2.1 fF),
@@ -97,7 +101,9 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - Two fault entries (rows pout_tt and pout). Make never reruns BIRTA, and every fault is built by
        ``make``. ``birta size`` reports the margin that the fault must cross. A fault that is still not
        caught is listed as a miss, and the design is never made weaker.
-     - Not built yet: the faults half_nmos and half_nmos_corners.
+     - The faults half_nmos (row pout_tt) and half_nmos_corners (row pout_slow, ss_hot, where halving the
+       NMOS costs most) run on every design. Neither is caught: the design keeps more than 1.8 dB over both
+       limits with the fault, and both stand in ``signoff/pending`` as listed misses.
    * - 9
      - Tying off unit 0, the one that ACW 000 uses, shifts every code by one unit: the smallest step is
        0.57 dB and the span 37.5 dB, so row step still passes. A patch to the schematic alone changes nothing
@@ -105,7 +111,7 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - medium
      - open_enable ties off unit 4 in schematic and layout, and a second entry ties off unit 0 and must fail
        row fit.
-     - Not built yet: the faults open_enable and open_enable_first.
+     - The faults open_enable (row step_tt) and open_enable_first (row fit_tt) run on every design.
 
 2. Second review
 ================
@@ -138,8 +144,9 @@ netlist of ``birta_unit``, so their figures are for planning and are not sign-of
        and shrinks the top step, so the block could pass every row and miss the step in the tile.
      - Holds by reading. The only drive of the plan is the 0 dBm sine, and with the divider of case 1 the gate
        swing scales one to one with the RFIN amplitude. Nothing was simulated with a square drive yet.
-     - Rows step_lo, span_lo and pout_lo of ``signoff/birta_tx.toml`` hold step, span and power with a
-       rail-to-rail square drive at ff_cold and ss_hot (bench ``tranlo``, not built yet).
+     - Rows step_lo, span_lo and pout_lo of the bench ``tranlo`` hold step, span and power with a
+       rail-to-rail square drive at ff_cold and ss_hot, on the schematic of the top (step 0.552 dB at worst,
+       ff_cold, 2.485 GHz).
    * - 3
      - S12 is signed off at a trim code looked up by the name of the simulation corner, which a real part does
        not carry. A cap_bcs part left at the wrong code has Cc about 27 % low and may miss row 3.
@@ -149,7 +156,7 @@ netlist of ``birta_unit``, so their figures are for planning and are not sign-of
      - Rows s12_stage_default and s12_default hold S12 at one default trim code at every corner, and the tran
        rows will run at that code. ``birta size`` centres the fixed Cc so that the default code meets the
        same-side coupling at tt. Row s12_stage_default holds on the extracted ``birta_array`` at every corner
-       (-37.1 dB at worst, ff_cold). Row s12_default waits for the bench ``sp`` of ``birta_tx``.
+       (-37.1 dB at worst, ff_cold). Row s12_default holds on the schematic of ``birta_tx`` (bench ``sp``).
    * - 4
      - With capacitance-only extraction each gate net is one node, so the arrival spread reads zero for any
        routing, and the resistance of the output leads is not seen in the power rows.
@@ -207,14 +214,15 @@ change made, and the test or row that covers it now.
        step at ff_cold fell to 0.38 dB and the span to 12.3 dB.
      - high
      - The limiting driver takes the same square to the same output.
-     - Not built yet: rows step_lo, span_lo and pout_lo of the bench ``tranlo``.
+     - Rows step_lo, span_lo and pout_lo of the bench ``tranlo`` on the schematic of the top, met at ff_cold
+       and ss_hot (step 0.552 dB at worst against 0.547 dB from the sine).
    * - 12
      - S12 was signed off at a trim code looked up by simulation corner, which a part cannot know. A cap_bcs
        part left at code 00 had Cc about 27 % low, near -28 dB.
      - high
      - Row 3 is also held at one default code at every corner, and the fixed Cc is centred for tt.
-     - Row s12_stage_default holds on the extracted ``birta_array`` at every corner. Row s12_default waits for
-       the bench ``sp`` of the top.
+     - Row s12_stage_default holds on the extracted ``birta_array`` at every corner, and row s12_default on
+       the schematic of the top (bench ``sp``).
    * - 13
      - With capacitance-only extraction each gate net is one node, so the arrival spread reads zero for any
        routing, and 2 ohm of output lead (3 % of the power at ss_hot) goes unseen.
@@ -228,7 +236,8 @@ change made, and the test or row that covers it now.
      - Codes stepped inside one transient, faults on one-corner copies of their rows, and the whole run within
        40 minutes under ``taskset -c 0-3``.
      - The timing of ``.ci/run`` under ``taskset -c 0-3`` is recorded in the README each time a bench is
-       added. The stepped transient of the top is not built yet.
+       added, with the timing of one stepped transient on the extracted leaf cells and the projection for
+       the laid-out top.
    * - 15
      - The kit's model gives each separately netlisted finger its own outer fringe, so Cgd per unit rose from
        11.65 fF on the schematic to 14.35 fF. Cc centred on the schematic would sit at about 0.81 of Cgd at tt.
@@ -242,7 +251,8 @@ change made, and the test or row that covers it now.
        and 15.4 % at the ss_bcs crossing, before tree and lead wiring.
      - medium
      - Cs and the driver are sized on the extracted ``birta_array``.
-     - The bench ``gatecap`` gives the gate net of the extracted array (566 fF a side at tt), ``birta size``
+     - The bench ``gatecap`` gives the gate net of the extracted array (563 fF a side at tt), ``birta size``
        sets Cs from it for the gate swing, ``tests/test_size.py`` checks that by hand, and the stretch row
-       gate_swing prints the swing at every corner. Rows pout and drain_eff wait for the top.
+       gate_swing prints the swing at every corner. Rows pout and drain_eff hold on the schematic of the top
+       and wait for its layout.
 

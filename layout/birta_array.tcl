@@ -119,9 +119,24 @@ proc build {root cell} {
     set row_step    [expr {$big + $row_gap}]
     set half_chan   [expr {$plate(cs) / 2.0 + $cap_gap}]
     set row_w       [expr {$units * $unit_w}]
-    set sides       [expr {max(1, round(($row_w / 2.0 - $half_chan) / $column_step))}]
-    set slots_half  [expr {2 * $sides}]
     set needed      [expr {$count(c1) + $count(c2) + max($count(cct_p), $count(cct_n))}]
+
+    # Columns a side: the whole number below or above the fit to the row's
+    # half width, whichever gives the smaller cell. One column too few adds
+    # a whole row of capacitors to each half.
+    set ideal       [expr {($row_w / 2.0 - $half_chan) / $column_step}]
+    set best        {}
+    foreach candidate [lsort -unique -integer [list [expr {max(1, int(floor($ideal)))}] [expr {max(1, int(ceil($ideal)))}]]] {
+        set rows      [expr {($needed + 2 * $candidate - 1) / (2 * $candidate)}]
+        set block_h   [expr {max($rows * $row_step - $row_gap, $plate(cs) + 4.0)}]
+        set grid_half [expr {$half_chan + ($candidate - 1) * $column_step + $big}]
+        set area      [expr {max($cap_gap + $grid_half, 3.0 + $row_w / 2.0) * (2 * $block_h + $unit_h)}]
+        if {$best eq {} || $area < $best} {
+            set best  $area
+            set sides $candidate
+        }
+    }
+    set slots_half  [expr {2 * $sides}]
     set rows        [expr {($needed + $slots_half - 1) / $slots_half}]
     set block_h     [expr {max($rows * $row_step - $row_gap, $plate(cs) + 4.0)}]
     set grid_half   [expr {$half_chan + ($sides - 1) * $column_step + $big}]

@@ -24,8 +24,8 @@ POINTS  = 32
 STEP    = 1 / (POINTS * FREQ)
 VDD     = 1.2
 
-# rows as the deck writes them, from one step past 160 cycles to one past 168
-FIRST = 160 * POINTS + 1
+# rows as the deck writes them, from one step past 80 cycles to one past 88
+FIRST = 80 * POINTS + 1
 COUNT = 8 * POINTS + 1
 
 TT_HEADER = [
@@ -37,6 +37,9 @@ TT_HEADER = [
 
 
 def load_module(path):
+    # the post scripts import their shared reader from their own folder
+    if str(path.parent) not in sys.path:
+        sys.path.insert(0, str(path.parent))
     spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

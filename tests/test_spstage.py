@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_spstage.py : tests of the spstage bench and its post script
+# test_spstage.py : tests of the spstage and sp benches and their post script
 # ---------------------------------------------------------------------------
 
 import cmath
@@ -80,13 +80,22 @@ def s12_by_code(code, trim):
     return -40.0 - 3.0 * trim - abs(code - 3)
 
 
-def write_runs(folder, s12=s12_by_code, freq=FREQ):
+def s11_by_code(code, trim):
+    return -1.0
+
+
+def s22_by_code(code, trim):
+    return -20.0 + code + 0.2 * trim
+
+
+def write_runs(folder, s12=s12_by_code, freq=FREQ, s11=s11_by_code, s22=s22_by_code):
     folder.mkdir(parents=True, exist_ok=True)
     for code in CODES:
         for trim in TRIMS:
             s = stage_matrix(phasor(s12(code, trim), -75 + 10 * code),
                              phasor(-3.0 + 0.5 * code - 0.1 * trim, 150 - 5 * code),
-                             phasor(-20.0 + code + 0.2 * trim, 60))
+                             phasor(s22(code, trim), 60),
+                             phasor(s11(code, trim), 30))
             write_sparameters(folder / f"sp_acw{code}_trim{trim}.dat", s, freq=freq)
     return folder
 
@@ -102,12 +111,13 @@ def project(tmp_path, table="spstage_trim.csv", sizes="spstage_sizes.tcl"):
     return root
 
 
-def run_post(root, folder, corner="tt", freq=FREQ):
+def run_post(root, folder, corner="tt", freq=FREQ, arguments=()):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_FREQ=str(freq))
     environment.pop("SIGNOFF_CORNER", None)
     if corner:
         environment["SIGNOFF_CORNER"] = corner
-    return subprocess.run([sys.executable, str(POST)], cwd=root, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(POST), *arguments], cwd=root, env=environment,
+                          capture_output=True, text=True)
 
 
 def figures(done):
@@ -119,10 +129,10 @@ def figures(done):
     return found
 
 
-def assert_refused(done):
+def assert_refused(done, bench="spstage"):
     assert done.returncode != 0
     assert done.stdout == ""
-    assert done.stderr.startswith("spstage: "), done.stderr
+    assert done.stderr.startswith(f"{bench}: "), done.stderr
 
 # ---------------------------------------------------------------------------
 # Mixed-mode conversion
@@ -154,6 +164,7 @@ def test_figures_by_hand(tmp_path):
     for trim in TRIMS:
         assert found[f"s12_trim{trim}_db"] == pytest.approx(-40.0 - 3.0 * trim, abs=1e-3)
     assert found["s21_db"] == pytest.approx(-3.0 + 3.5 - 0.2, abs=1e-3)
+    assert found["s11_db"] == pytest.approx(-1.0, abs=1e-3)
     assert found["s22_db"] == pytest.approx(-20.0 + 7 + 0.4, abs=1e-3)
 
 
@@ -185,6 +196,20 @@ def test_worst_code_first_and_last(tmp_path, worst):
     assert found["s12_acw"] == worst
     assert found["s12_default_db"] == pytest.approx(-35.0, abs=1e-3)
 
+
+@pytest.mark.parametrize("worst", [0, 7])
+@pytest.mark.parametrize("figure", ["s11", "s22"])
+def test_worst_return_loss_first_and_last(tmp_path, figure, worst):
+    # The other trims hold a larger value at another code, which the table's trim 2 must ignore.
+    def loss(code, trim):
+        if trim != 2:
+            return -0.5 if code == 7 - worst else -30.0
+        return -4.0 if code == worst else -12.0 - abs(code - worst)
+
+    folder = write_runs(tmp_path / "run", **{figure: loss})
+    found = figures(run_post(project(tmp_path), folder, arguments=["sp"]))
+    assert found[f"{figure}_db"] == pytest.approx(-4.0, abs=1e-3)
+
 # ---------------------------------------------------------------------------
 # Post script, bad input
 # ---------------------------------------------------------------------------
@@ -194,17 +219,19 @@ def edit_file(folder, name, change):
     path.write_text(change(path.read_text()))
 
 
-def drop_column(text):
-    header, row = text.split("\n")[:2]
-    names, values = header.split(), row.split()
-    keep = [k for k, name in enumerate(names) if name != "s_2_4"]
-    return " ".join(names[k] for k in keep) + "\n" + " ".join(values[k] for k in keep) + "\n"
+def drop_column(name):
+    def change(text):
+        header, row = text.split("\n")[:2]
+        names, values = header.split(), row.split()
+        keep = [k for k, column in enumerate(names) if column != name]
+        return " ".join(names[k] for k in keep) + "\n" + " ".join(values[k] for k in keep) + "\n"
+    return change
 
 
-def replace_value(text, new):
+def replace_value(text, new, index=7):
     header, row = text.split("\n")[:2]
     values = row.split()
-    values[7] = new
+    values[index] = new
     return header + "\n" + " ".join(values) + "\n"
 
 
@@ -214,7 +241,7 @@ def drop_last_value(text):
 
 
 RUN_FAULTS = {
-    "missing_port_column": lambda folder: edit_file(folder, "sp_acw3_trim2.dat", drop_column),
+    "missing_port_column": lambda folder: edit_file(folder, "sp_acw3_trim2.dat", drop_column("s_2_4")),
     "garbled_number":      lambda folder: edit_file(folder, "sp_acw3_trim2.dat", lambda text: replace_value(text, "1.2.3e-2")),
     "nan_value":           lambda folder: edit_file(folder, "sp_acw3_trim2.dat", lambda text: replace_value(text, "nan")),
     "short_row":           lambda folder: edit_file(folder, "sp_acw3_trim2.dat", drop_last_value),
@@ -230,6 +257,24 @@ def test_bad_run_is_refused(tmp_path, name):
     folder = write_runs(tmp_path / "run")
     RUN_FAULTS[name](folder)
     assert_refused(run_post(project(tmp_path), folder))
+
+
+SP_FAULTS = {
+    "missing_s11_column": lambda folder: edit_file(folder, "sp_acw0_trim2.dat", drop_column("s_1_1")),
+    "missing_s44_column": lambda folder: edit_file(folder, "sp_acw7_trim2.dat", drop_column("s_4_4")),
+    "garbled_s11":        lambda folder: edit_file(folder, "sp_acw5_trim2.dat", lambda text: replace_value(text, "-1.0e-1e2", index=1)),
+}
+
+
+@pytest.mark.parametrize("name", SP_FAULTS)
+def test_bad_sp_run_is_refused_under_its_bench_name(tmp_path, name):
+    folder = write_runs(tmp_path / "run")
+    SP_FAULTS[name](folder)
+    assert_refused(run_post(project(tmp_path), folder, arguments=["sp"]), bench="sp")
+
+
+def test_second_argument_is_refused(tmp_path):
+    assert_refused(run_post(project(tmp_path), write_runs(tmp_path / "run"), arguments=["sp", "op"]))
 
 
 def test_run_at_another_frequency_is_refused(tmp_path):
@@ -390,3 +435,15 @@ def test_tolerance_catches_swapped_port_and_factor_of_two(decks):
     assert not agrees(spstage.mixed_mode(swapped)["dd12"], two[1, 2])
     assert not agrees(2 * spstage.mixed_mode(four)["dd21"], two[2, 1])
     assert not agrees(spstage.mixed_mode(four)["dd12"], two[2, 1])
+
+# ---------------------------------------------------------------------------
+# Port order of the sp bench
+# ---------------------------------------------------------------------------
+
+def test_sp_ports_match_the_conversion():
+    # mixed_mode takes ports 1 and 2 as the input pair and 3 and 4 as the output pair
+    netlist = NETLIST / "tb_sp.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make netlist"
+    found = re.findall(r"(?m)^VP\d\s+(\S+)\s+GND\s+dc 0 ac 1 portnum (\d) z0 50$", netlist.read_text())
+    assert sorted((int(number), net) for net, number in found) == [
+        (1, "RFIN_P"), (2, "RFIN_N"), (3, "RFOUT_P"), (4, "RFOUT_N")]

@@ -92,44 +92,42 @@ C {code_shown.sym} -1100 -800 0 0 {name=PARAMETERS only_toplevel=false value="
 .param pavail = 1m
 .param drven  = 1
 .param vsrc   = \{sqrt(8*100*pavail)/2\}
-
-* .control cannot read a parameter, so freq is handed over as a vector.
-.csparam fband = \{freq\}
 "}
 C {code_shown.sym} -1100 -550 0 0 {name=TRIM only_toplevel=false value="tcleval(
 * default trim code, from design/sizes.tcl
 .param trim = $size(array.trim.default)
 )"}
 C {code_shown.sym} -300 -800 0 0 {name=CONTROL only_toplevel=false value="
+* The gate DC of the output stage settles slowest. From the .op point at
+* ACW 111 its time constant is 12 to 14 cycles at tt, ss_hot and ff_cold
+* (benches/settle.py on 300-cycle runs of tran111, schematic), so 80
+* cycles are more than five of them.
+.param points = 32
+.param settle = 80
+.param cycles = 8
+.param tstep  = \{1/(freq*points)\}
+
+* The step is written here and not in .control, where a vector reaches the
+* tran command with six digits only and the samples drift off the cycle.
+* interp writes no point at tstart, so the run goes one step past the eight
+* cycles to leave a spare point before the window that drv.py takes.
+.tran \{tstep\} \{((settle + cycles)*points + 1)*tstep\} \{settle*points*tstep\} \{tstep\}
 .options interp
+
 .control
 set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 
-* The gate DC of the output stage settles slowest, with a time constant of
-* about 45 cycles at ff_cold (600-cycle runs at tt, ss_hot and ff_cold,
-* schematic and extracted). After 160 cycles it is within 0.5 mV of its
-* final value, and the DO amplitude within 0.1 %.
-let points = 32
-let settle = 160
-let cycles = 8
-let tstep  = 1/(fband*points)
-let tstart = settle*points*tstep
-
-* interp writes no point at tstart, so the run goes one step past the eight
-* cycles to leave a spare point before the window that drv.py takes.
-let tstop  = ((settle + cycles)*points + 1)*tstep
-
 * nominal drive, driver on
-tran $&tstep $&tstop $&tstart $&tstep
+run
 wrdata drv_on.dat v(do_p) v(do_n) v(xdut_array.g_p) v(xdut_array.g_n) i(vddd)
 destroy all
 
 * drive 3 dB below
 alterparam pavail = 0.5m
 reset
-tran $&tstep $&tstop $&tstart $&tstep
+run
 wrdata drv_lo.dat v(do_p) v(do_n) v(xdut_array.g_p) v(xdut_array.g_n) i(vddd)
 destroy all
 
@@ -137,7 +135,7 @@ destroy all
 alterparam pavail = 1m
 alterparam drven = 0
 reset
-tran $&tstep $&tstop $&tstart $&tstep
+run
 wrdata drv_off.dat v(do_p) v(do_n) v(xdut_array.g_p) v(xdut_array.g_n) i(vddd)
 destroy all
 .endc

@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# tran.py : code powers, efficiency, steps and fit of a transient
+# ---------------------------------------------------------------------------
+
+import argparse
+import cmath
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from waveform import Refused, environment, number, phasor, read_table
+
+ROOT      = Path(__file__).resolve().parents[1]
+DATA      = "tran.dat"
+CODES_CSV = "tran_codes.csv"
+
+POINTS    = 32
+WINDOW    = 8
+LOAD_OHM  = 100.0
+FIT_RL    = 50.0
+STEP_TOL  = 1e-4
+GRID_TOL  = 0.01
+LOGIC_LOW  = 0.1
+LOGIC_HIGH = 0.9
+
+OUT    = ("v(rfout_p)", "v(rfout_n)")
+IN     = ("v(rfin_p)", "v(rfin_n)")
+SOURCE = ("i(vsp)", "i(vsn)")
+SUPPLY = "i(vdd)"
+GATE   = ("v(xdut.xarray.g_p)", "v(xdut.xarray.g_n)")
+ACW    = ("v(acw0)", "v(acw1)", "v(acw2)")
+COLUMNS = (*OUT, *IN, *SOURCE, SUPPLY, *GATE, *ACW)
+
+RUNS = {
+    "stepped": list(range(8)),
+    "single":  [7],
+}
+
+# ---------------------------------------------------------------------------
+# Run and code segments
+# ---------------------------------------------------------------------------
+
+def read_run(path, freq, extra=()):
+    """Columns of a run whose samples lie on a uniform grid of POINTS a cycle."""
+    table = read_table(path)
+    for name in (*COLUMNS, *extra):
+        if name not in table:
+            raise Refused(f"{path}: no column {name}")
+    times = table["time"]
+    if len(times) < 2:
+        raise Refused(f"{path}: fewer than two data rows")
+
+    # ngspice writes the step with six digits, so the grid is the one that
+    # the file itself shows, once that agrees with freq within STEP_TOL
+    step = (times[-1] - times[0]) / (len(times) - 1)
+    if abs(step * POINTS * freq - 1) > STEP_TOL:
+        raise Refused(f"{path}: the time step is not 1/{POINTS} of a cycle at {freq:g} Hz")
+    for row, time in enumerate(times):
+        if abs((time - times[0]) / step - row) > GRID_TOL:
+            raise Refused(f"{path}: time {time:g} s is off the grid of {POINTS} points a cycle")
+    return table
+
+
+def code_at(levels, vdd):
+    code = 0
+    for bit, level in enumerate(levels):
+        if level >= LOGIC_HIGH * vdd:
+            code |= 1 << bit
+        elif level > LOGIC_LOW * vdd:
+            return None
+    return code
+
+
+def segments(table, vdd):
+    """(code, first row, last row + 1) of each stretch of one settled code."""
+    found = []
+    for row, levels in enumerate(zip(*(table[name] for name in ACW))):
+        code = code_at(levels, vdd)
+        if found and found[-1][0] == code and found[-1][2] == row:
+            found[-1][2] = row + 1
+        else:
+            found.append([code, row, row + 1])
+    return [tuple(entry) for entry in found if entry[0] is not None]
+
+
+def windows(table, vdd, expected, path):
+    """Code to its two last windows of WINDOW cycles, as row ranges."""
+    found = segments(table, vdd)
+    codes = [code for code, _, _ in found]
+    if codes != expected:
+        raise Refused(f"{path}: the run holds codes {codes}, not {expected}")
+
+    span = WINDOW * POINTS
+    result = {}
+    for code, first, end in found:
+        if end - first < 2 * span:
+            raise Refused(f"{path}: code {code} holds {end - first} samples, "
+                          f"fewer than two windows of {span}")
+        result[code] = (range(end - 2 * span, end - span), range(end - span, end))
+    return result
+
+# ---------------------------------------------------------------------------
+# Reduction
+# ---------------------------------------------------------------------------
+
+def column(table, name, rows):
+    return [table[name][row] for row in rows]
+
+
+def difference(table, pair, rows):
+    return [p - n for p, n in zip(column(table, pair[0], rows), column(table, pair[1], rows))]
+
+
+def output_phasor(table, rows):
+    return phasor(difference(table, OUT, rows), POINTS)
+
+
+def power_w(table, rows):
+    return abs(output_phasor(table, rows)) ** 2 / (2 * LOAD_OHM)
+
+
+def dbm(watts, where):
+    if watts <= 0:
+        raise Refused(f"{where}: no output power")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def supply_w(table, rows, vdd):
+    # a source that delivers current reads negative in ngspice
+    return -vdd * mean(column(table, SUPPLY, rows))
+
+
+def input_w(table, rows):
+    total = 0.0
+    for node, source in zip(IN, SOURCE):
+        total += mean([-volts * amps for volts, amps in
+                       zip(column(table, node, rows), column(table, source, rows))])
+    return total
+
+
+def phase_deg(table, rows):
+    drive = phasor(difference(table, IN, rows), POINTS)
+    if drive == 0:
+        raise Refused("no drive at RFIN")
+    return math.degrees(cmath.phase(output_phasor(table, rows) / drive))
+
+
+def wrapped(degrees):
+    return (degrees + 180.0) % 360.0 - 180.0
+
+
+def fit_error_db(powers, folder):
+    path = folder / CODES_CSV
+    path.write_text("code,pout_dbm\n" + "".join(f"{code},{power:.6f}\n" for code, power in powers.items()))
+    done = subprocess.run([str(ROOT / "bin/birta"), "fit", str(path), "-rl", str(FIT_RL)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise Refused(f"birta fit: {done.stderr.strip() or 'exit ' + str(done.returncode)}")
+    found = re.findall(r"^fit_err_db\s*=\s*(\S+)\s*$", done.stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise Refused("birta fit printed no single fit_err_db")
+    return number(found[0], "birta fit fit_err_db")
+
+
+def figures(folder, freq, vdd, kind):
+    path = folder / DATA
+    table = read_run(path, freq)
+    expected = RUNS[kind]
+    spans = windows(table, vdd, expected, path)
+
+    powers, settle, gate_dc, phases = {}, {}, {}, {}
+    for code in expected:
+        first, last = spans[code]
+        powers[code] = dbm(power_w(table, last), f"{path}: code {code}")
+        settle[code] = abs(powers[code] - dbm(power_w(table, first), f"{path}: code {code}"))
+        gate_dc[code] = [mean(column(table, name, last)) for name in GATE]
+        phases[code] = phase_deg(table, last)
+
+    top = spans[7][1]
+    supply = supply_w(table, top, vdd)
+    if supply <= 0:
+        raise Refused(f"{path}: no DC power drawn from VDD at code 7")
+    output = power_w(table, top)
+    values = [
+        ("pout_dbm",      powers[7]),
+        ("drain_eff_pct", 100 * output / supply),
+        ("pae_pct",       100 * (output - input_w(table, top)) / supply),
+        ("idc_ma",        1e3 * supply / vdd),
+    ]
+    if kind == "stepped":
+        steps = [powers[code + 1] - powers[code] for code in expected[:-1]]
+        values += [
+            ("step_min_db",    min(steps)),
+            ("span_db",        powers[7] - powers[0]),
+            ("fit_err_db",     fit_error_db(powers, folder)),
+            ("phase_step_deg", max(abs(wrapped(phases[code + 1] - phases[code])) for code in expected[:-1])),
+        ]
+        values += [(f"pout_acw{code}_dbm", powers[code]) for code in expected]
+        values += [(f"phase_acw{code}_deg", phases[code]) for code in expected]
+    values += [("settle_db", settle[code]) for code in expected]
+    values += [("gate_dc_v", level) for code in expected for level in gate_dc[code]]
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("kind", nargs="?", default="stepped", choices=sorted(RUNS))
+    kind = parser.parse_args().kind
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        freq = number(environment("SIGNOFF_FREQ"), "SIGNOFF_FREQ")
+        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+        if freq <= 0 or vdd <= 0:
+            raise Refused(f"SIGNOFF_FREQ {freq:g} or SIGNOFF_VDD {vdd:g} is not positive")
+        values = figures(folder, freq, vdd, kind)
+    except (Refused, OSError, UnicodeDecodeError) as error:
+        sys.exit(f"tran: {error}")
+    for name, value in values:
+        print(f"{name} = {value:.5f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -9,7 +9,7 @@ cross-coupled neutralization capacitors, stepped by a 3-bit amplitude control wo
 ## 1. State
 
 The cells are built in the order below. Each is drawn from the sizes in `design/sizes.tcl`, which `birta size`
-writes from the extracted cells. The driver's sizes in that file are still the first values of the plan.
+writes from the extracted cells. The driver's widths are chosen in `design/targets.tcl` from runs of the bench `drv`.
 
 | cell | schematic | layout | sign-off |
 |---|---|---|---|
@@ -17,7 +17,7 @@ writes from the extracted cells. The driver's sizes in that file are still the f
 | birta_array | `xschem/birta_array.sch` | `layout/birta_array.tcl` | drc, lvs, pex, lef, benches `spstage`, `arraycap`, `outadm`, `gatecap` |
 | birta_drv | `xschem/birta_drv.sch` | `layout/birta_drv.tcl` | drc, lvs, pex, lef, bench `drv` with the extracted `birta_array` |
 | birta_dec | `xschem/birta_dec.sch` | `layout/birta_dec.tcl` | drc, lvs, pex, lef, bench `dec` |
-| birta_tx | not yet | not yet | listed, not laid out |
+| birta_tx | `xschem/birta_tx.sch` | not yet | listed, not laid out; its rows run on the schematic, benches `tran`, `tranlo`, `tran111`, `sp`, `op` |
 
 The benches are listed below. The tank inductor is a lumped model, `models/tank.spice`, which every bench that
 needs it includes, because the kit has no inductor model and the inductor is not part of any layout.
@@ -31,10 +31,15 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | gatecap | `benches/gatecap.sp` | birta_array | Cs in series with the gate net, for the size of Cs |
 | drv | `xschem/tb_drv.sch`, post script `benches/drv.py` | birta_drv with birta_array | driver output at nominal and low drive and in power-down, gate swing, driver current |
 | dec | `benches/dec.sp`, post script `benches/dec.py` | birta_dec | outputs away from their rail over all 16 inputs, current in power-down |
+| tran | `xschem/tb_tran.sch`, post script `benches/tran.py` | birta_tx | the eight codes stepped in one transient from a 0 dBm sine: Pout, efficiency, steps, span, fit, phase, settle, gate DC |
+| tranlo | `xschem/tb_tranlo.sch`, post script `benches/tran.py` | birta_tx | the same from a rail-to-rail square at RFIN |
+| tran111 | `xschem/tb_tran111.sch`, post script `benches/tran.py single` | birta_tx | ACW 111 alone, for the mismatch samples of row pout_mc |
+| sp | `xschem/tb_sp.sch`, post script `benches/spstage.py sp` | birta_tx | mixed-mode S12, S11 and S22 of the whole block at every code and trim |
+| op | `xschem/tb_op.sch` | birta_tx | supply current with PD high at every code, and at ACW 111 with PD low |
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 The faults found in the plan and the tests that cover them are in `doc/design_review.rst`. The datasheets
-are `doc/birta_unit.rst`, `doc/birta_array.rst`, `doc/birta_drv.rst` and `doc/birta_dec.rst`.
+are `doc/birta_tx.rst`, `doc/birta_unit.rst`, `doc/birta_array.rst`, `doc/birta_drv.rst` and `doc/birta_dec.rst`.
 
 ## 2. Tools
 
