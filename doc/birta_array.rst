@@ -135,8 +135,7 @@ unit rise to TopMetal2 buses that lead to the C1 plates. The capacitors fill a g
 with Cs and the input lead in a channel at the centre. ``layout/gds_fix.py`` adds the EXTBlock layer over each
 rppd, which Magic does not write and rule Rppd.d needs.
 
-The run of ``signoff run signoff/birta_tx.toml`` on 2026-12-23 passed drc, lvs (105 devices, 27 ports), pex
-(1234 fF of wiring) and lef for this cell.
+The ``signoff run`` of commit 55b31cf on a clean clone (2026-12-23) passed drc, lvs, pex and lef for this cell.
 
 4. Neutralization and trim
 ==========================
@@ -192,8 +191,8 @@ that on these figures too. A trim sized on the array's own coupling is not done 
 The bench ``spstage`` (``xschem/tb_spstage.sch`` and ``benches/spstage.py``) runs the extracted array with the
 tank, four 50 ohm ports and every code and trim, and converts to mixed mode. The worst code is ACW 000 at every
 corner. ``bin/birta trim`` picks the trim of the lowest worst-code S12 over the band at each corner and writes
-``cal/trim.csv``. The table gives the run of ``signoff run signoff/birta_tx.toml`` on 2026-12-23, worst over
-the three band points, in dB.
+``cal/trim.csv``. The table gives the ``signoff run`` of commit 55b31cf on a clean clone (CI form, 2026-12-23),
+worst over the three band points, in dB.
 
 .. list-table::
    :header-rows: 1
@@ -204,42 +203,42 @@ the three band points, in dB.
      - S12, default trim 1 (row s12_stage_default)
    * - tt
      - 3
-     - -47.6
-     - -42.4
+     - -49.9
+     - -41.4
    * - ss_hot
      - 1
-     - -56.1
-     - -56.1
+     - -62.8
+     - -62.8
    * - ff_cold
      - 3
-     - -43.5
-     - -37.1
+     - -43.3
+     - -35.8
    * - sf
      - 3
-     - -46.9
-     - -42.0
+     - -49.4
+     - -41.0
    * - fs
      - 2
-     - -50.1
-     - -42.9
+     - -53.0
+     - -41.8
 
 Both rows hold -30 dB at every corner and band point. Over 40 mismatch samples at tt the stretch row s12_mc
-gives -47.5 dB at 3 sigma. The S12 null lies near code 2.5 at tt, although the gate nets balance near code 1
+gives -49.9 dB at 3 sigma. The S12 null lies near code 3 at tt, although the gate nets balance near code 1
 (section 4), so part of the reverse path bypasses the gate nets. The likely path is the coupling between the
 input lead in the centre channel and the C1 plates and output buses beside it, which has not been extracted
 apart.
 
-The fault no_cc_side takes CCP out of every unit, in schematic and layout. Row s12_stage then reads -29.7 dB
-at ss_hot, 2.485 GHz, and fails, but only by 0.3 dB, because the trim and the array's wiring still neutralize
-part of Cgd. The mixed-mode conversion of ``benches/spstage.py`` agrees with an ideal-balun deck
-(``xschem/tb_spstage_balun.sch``) to 1e-8, a comparison that ``tests/test_spstage.py`` runs.
+The fault no_cc_side takes CCP out of every unit, in schematic and layout. Row s12_stage then reads -28.6 dB
+at ss_hot, 2.485 GHz, and fails at 8 of its 15 points, but only by up to 1.4 dB, because the trim and the
+array's wiring still neutralize part of Cgd. The mixed-mode conversion of ``benches/spstage.py`` agrees with an
+ideal-balun deck (``xschem/tb_spstage_balun.sch``) to 1e-8, a comparison that ``tests/test_spstage.py`` runs.
 
 6. Drain admittance
 ===================
 
 The bench ``benches/outadm.sp`` holds the drains at vdd/2 with 0.5 V of AC in opposite phase, at code 111, the
-default trim and the 50 ohm loads. It gives the admittance of one side that the tank sees: 18.84 mS and
-1061.5 fF at tt (``design/outadm.csv``). Less the eight units (342.5 fF), the default trim (10.6 fF) and the
-susceptance of the match by Eq. 6, 176 fF remain, the array's own wiring on the drain nets, which ``birta size``
-counts when it sizes C1 and C2. The loop of ``birta measure`` and ``birta size`` settled within one 10 nm step
-of the C1 side.
+default trim and the 50 ohm loads. It gives the admittance of one side that the tank sees: 18.91 mS and
+1061.6 fF at tt (``design/outadm.csv``). Less the eight units (342.5 fF), the default trim (10.6 fF) and the
+susceptance of the match by Eq. 6, 168 fF remain, the array's own wiring on the drain nets, which ``birta size``
+counts when it sizes C1 and C2. After the feedback resistor was shortened, the loop of ``birta measure``, ``birta size`` and
+``make`` settled in three passes, with Cs, C1 and C2 within 10 nm of their sides between the last two.

@@ -34,7 +34,7 @@ that covers it. Where that test does not exist yet, the last column says so and 
        of 50 kohm or more. BIRTA sizes the driver's current and swing against row 2 at ss_hot, with every
        DC path counted.
      - Rows pout and drain_eff of the bench ``tran`` hold at every corner and band point on the schematic of
-       the top (3.82 dBm and 27.1 % at worst, ss_hot). The power budget of ``birta size`` and the rows on the
+       the top (3.78 dBm and 26.9 % at worst, ss_hot). The power budget of ``birta size`` and the rows on the
        extracted top are not built yet.
    * - 2
      - The driver's output level rested on the balance of two current sources: 0.41 V at ss, 0.73 V at ff,
@@ -62,7 +62,7 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - ff_cold and ff_hot_low at the largest swing size row 4, ss_hot and ss_cold at the smallest swing size
        rows 1 and 2, all in one loop of ``birta size``. A self-biased run at 0.3 V drive with C1 = 4.2 pF and
        C2 = 0.9 pF gave 0.58 dB at ff_cold.
-     - Row step of the bench ``tran`` at every corner and band point on the schematic of the top (0.547 dB
+     - Row step of the bench ``tran`` at every corner and band point on the schematic of the top (0.552 dB
        at worst, ff_cold, 2.485 GHz). Not built yet: the crossing study at ff_hot_low.
    * - 5
      - Cc over Cgd moves by +14.1 % at ss_hot (cap_wcs) and -13.6 % at ff_cold (cap_bcs). Two bits of 5 %
@@ -145,7 +145,7 @@ netlist of ``birta_unit``, so their figures are for planning and are not sign-of
      - Holds by reading. The only drive of the plan is the 0 dBm sine, and with the divider of case 1 the gate
        swing scales one to one with the RFIN amplitude. Nothing was simulated with a square drive yet.
      - Rows step_lo, span_lo and pout_lo of the bench ``tranlo`` hold step, span and power with a
-       rail-to-rail square drive at ff_cold and ss_hot, on the schematic of the top (step 0.552 dB at worst,
+       rail-to-rail square drive at ff_cold and ss_hot, on the schematic of the top (step 0.557 dB at worst,
        ff_cold, 2.485 GHz).
    * - 3
      - S12 is signed off at a trim code looked up by the name of the simulation corner, which a real part does
@@ -215,7 +215,7 @@ change made, and the test or row that covers it now.
      - high
      - The limiting driver takes the same square to the same output.
      - Rows step_lo, span_lo and pout_lo of the bench ``tranlo`` on the schematic of the top, met at ff_cold
-       and ss_hot (step 0.552 dB at worst against 0.547 dB from the sine).
+       and ss_hot (step 0.557 dB at worst against 0.552 dB from the sine).
    * - 12
      - S12 was signed off at a trim code looked up by simulation corner, which a part cannot know. A cap_bcs
        part left at code 00 had Cc about 27 % low, near -28 dB.

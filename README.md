@@ -78,10 +78,24 @@ the packages pinned in `requirements.txt` and is remade only when that file chan
 up by hand, and an empty HOME is enough. `.ci/run` installs the Debian packages that the build needs, checks that
 the tools are on the PATH, and calls `make test`.
 
-The whole `.ci/run` of commit 0306799 on a clean clone took 19 min 8 s under `taskset -c 0-3` on 2026-12-23, of
-which the spec rows took 767 s and the three faults 337 s. The stretch row s12_mc runs 40 extracted samples of
-`spstage`. One run of `spstage` (32 sp points on the extracted `birta_array`) takes 22 to 30 s of one core, and one
-run of `drv` (three 168-cycle transients on the extracted `birta_drv` and `birta_array`) about 120 s.
+The whole `.ci/run` of commit 55b31cf on a clean clone took 32 min 56 s under `taskset -c 0-3` on 2026-12-23,
+of which the spec rows took 1502 s and the seven faults 400 s. The runs of the spec rows in that run, each on one core,
+are listed below.
+
+| bench | netlist | one run |
+|---|---|---|
+| tran | schematic of the top, 1028 cycles, 0 dBm sine | 105 to 127 s |
+| tranlo | schematic of the top, 1028 cycles, rail-to-rail square | 188 to 220 s |
+| tran | extracted leaf cells, 1018 cycles (`taskset -c 4,5`, one run at tt) | 369 s |
+| tran111 | schematic of the top, 96 cycles | 11 to 14 s |
+| sp | schematic of the top, 32 sp points | 15 to 18 s |
+| spstage | extracted `birta_array`, 32 sp points | 21 to 31 s |
+| drv | extracted `birta_drv` and `birta_array`, three 89-cycle transients | 72 to 92 s |
+| dec | extracted `birta_dec`, 16 operating points | 8 to 13 s |
+
+The top's rows run on its schematic until it is laid out. On the extracted netlists every run of the top grows by
+about 3.2 times, and the whole run is projected at about 65 minutes under `taskset -c 0-3`, over the 40-minute
+target (section 7 of `doc/birta_tx.rst`).
 
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
