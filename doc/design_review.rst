@@ -30,8 +30,9 @@ that covers it. Where that test does not exist yet, the last column says so and 
        drew 4.5 mA, and left 13.8 % block efficiency at tt against the 15 % of row 2. Sixteen 5 kohm gate
        bias resistors a side burnt 0.8 mW.
      - high
-     - The drive is 0 dBm from 100 ohm. Each gate net has one coupling capacitor and one feedback resistor
-       of 50 kohm or more. BIRTA sizes the driver's current and swing against row 2 at ss_hot, with every
+     - The drive is 0 dBm from 100 ohm. Each gate net has one coupling capacitor and one feedback resistor,
+       first 50 kohm and now 14.9 kohm, which shortens the settle of the gate DC (``doc/birta_array.rst``,
+       section 2). BIRTA sizes the driver's current and swing against row 2 at ss_hot, with every
        DC path counted.
      - Rows pout and drain_eff of the bench ``tran`` hold at every corner and band point on the schematic of
        the top (3.78 dBm and 26.9 % at worst, ss_hot). The power budget of ``birta size`` and the rows on the
