@@ -3,22 +3,16 @@
 # dec.py : decoder output errors and power-down current
 # ---------------------------------------------------------------------------
 
-import math
-import os
-import re
 import sys
 from pathlib import Path
+
+from waveform import Refused, environment, number
 
 WORDS   = range(8)
 UNITS   = range(8)
 BAND    = 0.1
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 OUTPUTS = [f"v(en{k})" for k in UNITS] + [f"v(enb{k})" for k in UNITS] + ["v(den)", "v(denb)"]
 COLUMNS = ["v(vdd)", "i(vdd)"] + OUTPUTS
-
-
-class Refused(Exception):
-    pass
 
 # ---------------------------------------------------------------------------
 # Truth table
@@ -53,15 +47,6 @@ def run_name(acw, pd):
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
-
-def number(text, where):
-    if not re.fullmatch(NUMBER, text):
-        raise Refused(f"{where}: '{text}' is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise Refused(f"{where}: '{text}' is out of range")
-    return value
-
 
 def read_point(path):
     """Named values of a one-point wrdata file of an op run."""
@@ -115,10 +100,7 @@ def figures(folder):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise Refused("SIGNOFF_DIR is not set")
-        values = figures(Path(folder))
+        values = figures(Path(environment("SIGNOFF_DIR")))
     except (Refused, OSError, UnicodeDecodeError) as error:
         sys.exit(f"dec: {error}")
     for name, value in values.items():

@@ -4,10 +4,11 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from waveform import Refused, environment, number
 
 CODES      = range(8)
 TRIMS      = range(4)
@@ -15,24 +16,10 @@ PORTS      = 4
 TRIM_TABLE = Path("cal/trim.csv")
 SIZES      = Path("design/sizes.tcl")
 FREQ_TOL   = 1e-6
-NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class Refused(Exception):
-    pass
 
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
-
-def number(text, where):
-    if not re.fullmatch(NUMBER, text):
-        raise Refused(f"{where}: '{text}' is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise Refused(f"{where}: '{text}' is out of range")
-    return value
-
 
 def read_sparameters(path, ports):
     """Frequency and {(i, j): Sij} of a one-point wrdata file of an sp run."""
@@ -97,12 +84,6 @@ def read_default_trim():
         raise Refused(f"{SIZES}: default trim '{found[0]}' is not one of 0 to {TRIMS[-1]}")
     return int(found[0])
 
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise Refused(f"{name} is not set")
-    return value
 
 # ---------------------------------------------------------------------------
 # Mixed mode

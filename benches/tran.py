@@ -53,8 +53,8 @@ def read_run(path, freq, extra=()):
     if len(times) < 2:
         raise Refused(f"{path}: fewer than two data rows")
 
-    # ngspice writes the step with six digits, so the grid is the one that
-    # the file itself shows, once that agrees with freq within STEP_TOL
+    # the grid is the one that the file itself shows, once that agrees with
+    # freq within STEP_TOL
     step = (times[-1] - times[0]) / (len(times) - 1)
     if abs(step * POINTS * freq - 1) > STEP_TOL:
         raise Refused(f"{path}: the time step is not 1/{POINTS} of a cycle at {freq:g} Hz")

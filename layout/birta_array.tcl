@@ -650,35 +650,11 @@ proc build {root cell} {
     draw::pin metal5 VSS $index 0 0 $strip $height ground
     puts "$cell: [draw::snap $width] x [draw::snap $height] um"
 
-    # -----------------------------------------------------------------------
-    # Views
-    # -----------------------------------------------------------------------
-
-    # Generated devices are named by a hash of their parameters, and unequal
-    # devices of two cells can share a name. Each is renamed after this cell,
-    # so that neither build/mag nor a merged GDS holds two cells of one name.
-    foreach child [cellname list children $cell] {
-        if {![string match birta_* $child]} {
-            cellname rename $child ${cell}_$child
-        }
-    }
-
-    select top cell
-    writeall force
-    gds write $root/build/gds/$cell.gds
-    lef write $root/build/lef/$cell.lef
+    draw::views $root $cell
 }
 
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 
-# A Tcl error would leave Magic at its prompt and exit 0, so catch it, drop
-# the views and exit 1.
-cellname rename (UNNAMED) birta_array
-if {[catch {build $root birta_array} message]} {
-    puts stderr "birta_array: $message\n$::errorInfo"
-    file delete -force $root/build/gds/birta_array.gds $root/build/lef/birta_array.lef
-    exit 1
-}
-quit -noprompt
+draw::run $root birta_array {build $root birta_array}

@@ -383,35 +383,11 @@ proc dec::build {root cell} {
     draw::pin metal1 VSS [incr index] 0 0 $width $rail ground
     puts "$cell: [draw::snap $width] x [draw::snap $height] um, $tracks tracks"
 
-    # -----------------------------------------------------------------------
-    # Views
-    # -----------------------------------------------------------------------
-
-    # Generated cells are named by a hash of their parameters, and unequal
-    # devices can share a name: this cell's 1 um, 4-finger NMOS hashes like
-    # the unit's 4 um, 8-finger switch. Each is renamed after this cell, so
-    # that neither build/mag nor a merged GDS holds two cells of one name.
-    foreach child [cellname list children $cell] {
-        cellname rename $child ${cell}_$child
-    }
-
-    select top cell
-    writeall force
-    gds write $root/build/gds/$cell.gds
-    lef write $root/build/lef/$cell.lef
+    draw::views $root $cell
 }
 
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 
-# A Tcl error would leave Magic at its prompt and exit 0, so catch it, drop
-# the views and exit 1.
-cellname rename (UNNAMED) birta_dec
-load birta_dec
-if {[catch {dec::build $root birta_dec} message]} {
-    puts stderr "birta_dec: $message\n$::errorInfo"
-    file delete -force $root/build/gds/birta_dec.gds $root/build/lef/birta_dec.lef
-    exit 1
-}
-quit -noprompt
+draw::run $root birta_dec {dec::build $root birta_dec}

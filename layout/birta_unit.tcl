@@ -239,36 +239,11 @@ proc build {root} {
     draw::pin metal1 VSS 8 0 0 $width $rail ground
     puts "birta_unit: [draw::snap $width] x [draw::snap $height] um"
 
-    # -----------------------------------------------------------------------
-    # Views
-    # -----------------------------------------------------------------------
-
-    # Generated devices are named by a hash of their parameters, and unequal
-    # devices of two cells can share a name. Each is renamed after this cell,
-    # so that neither build/mag nor a merged GDS holds two cells of one name.
-    foreach child [cellname list children $cell] {
-        if {![string match birta_* $child]} {
-            cellname rename $child ${cell}_$child
-        }
-    }
-
-    select top cell
-    writeall force
-    gds write $root/build/gds/$cell.gds
-    lef write $root/build/lef/$cell.lef
+    draw::views $root $cell
 }
 
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 
-# A Tcl error would leave Magic at its prompt and exit 0, so catch it, drop
-# the views and exit 1.
-cellname rename (UNNAMED) birta_unit
-load birta_unit
-if {[catch {build $root} message]} {
-    puts stderr "birta_unit: $message\n$::errorInfo"
-    file delete -force $root/build/gds/birta_unit.gds $root/build/lef/birta_unit.lef
-    exit 1
-}
-quit -noprompt
+draw::run $root birta_unit {build $root}

@@ -290,3 +290,37 @@ proc draw::rppd {name width length x y} {
     select clear
     return [list [expr {$x1 + 0.19}] [expr {$x2 - 0.19}]]
 }
+
+# ---------------------------------------------------------------------------
+# Views and run
+# ---------------------------------------------------------------------------
+
+# Generated devices are named by a hash of their parameters, and unequal
+# devices of two cells can share a name (the decoder's 1 um, 4-finger NMOS
+# hashes like the unit's 4 um, 8-finger switch). Each is renamed after its
+# cell, so that neither build/mag nor a merged GDS holds two cells of one name.
+proc draw::views {root cell} {
+    foreach child [cellname list children $cell] {
+        if {![string match birta_* $child]} {
+            cellname rename $child ${cell}_$child
+        }
+    }
+    select top cell
+    writeall force
+    gds write $root/build/gds/$cell.gds
+    lef write $root/build/lef/$cell.lef
+}
+
+# A Tcl error would leave Magic at its prompt and exit 0, so the build is
+# caught, its views are dropped and Magic exits 1.
+proc draw::run {root cell command} {
+    cellname rename (UNNAMED) $cell
+    load $cell
+    if {[catch {uplevel #0 $command} message]} {
+        puts stderr "$cell: $message\n$::errorInfo"
+        file delete -force $root/build/gds/$cell.gds $root/build/lef/$cell.lef
+        exit 1
+    }
+    quit -noprompt
+}
+

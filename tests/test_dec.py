@@ -2,7 +2,6 @@
 # test_dec.py : tests of the dec bench and its post script
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import os
 import re
 import shutil
@@ -13,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from modules import load_module
+
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests/cases"
 POST    = ROOT / "benches/dec.py"
@@ -22,13 +23,6 @@ KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 VDD     = 1.2
 WORDS   = range(8)
 UNITS   = range(8)
-
-
-def load_module(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 dec = load_module(POST)

@@ -2,7 +2,6 @@
 # test_drv.py : tests of the drv bench and its post script
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import re
@@ -13,6 +12,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from modules import load_module
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests/cases"
@@ -34,16 +35,6 @@ TT_HEADER = [
     ".lib cornerRES.lib res_typ",
     ".temp 27",
 ]
-
-
-def load_module(path):
-    # the post scripts import their shared reader from their own folder
-    if str(path.parent) not in sys.path:
-        sys.path.insert(0, str(path.parent))
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 drv = load_module(POST)

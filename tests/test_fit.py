@@ -2,7 +2,6 @@
 # test_fit.py : tests of birta fit and of its numpy refit
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import subprocess
 import tomllib
 from pathlib import Path
@@ -10,18 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from modules import load_module
+
 ROOT  = Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests"
 CASES = TESTS / "cases"
 BIRTA = ROOT / "bin/birta"
 RL    = 100.0
-
-
-def load_module(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 refit = load_module(TESTS / "refit.py")

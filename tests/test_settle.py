@@ -2,7 +2,6 @@
 # test_settle.py : tests of the settle time-constant reduction
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import subprocess
@@ -11,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from modules import load_module
+
 ROOT   = Path(__file__).resolve().parents[1]
 POST   = ROOT / "benches/settle.py"
 FREQ   = 2.4425e9
@@ -18,15 +19,6 @@ POINTS = 32
 STEP   = 1 / (POINTS * FREQ)
 VDD    = 1.2
 CYCLES = 200
-
-
-def load_module(path):
-    if str(path.parent) not in sys.path:
-        sys.path.insert(0, str(path.parent))
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 settle = load_module(POST)

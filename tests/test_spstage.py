@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import cmath
-import importlib.util
 import math
 import os
 import re
@@ -14,6 +13,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from modules import load_module
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests/cases"
@@ -31,13 +32,6 @@ TT_HEADER = [
     ".lib cornerRES.lib res_typ",
     ".temp 27",
 ]
-
-
-def load_module(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 spstage = load_module(POST)

@@ -2,7 +2,6 @@
 # test_tran.py : tests of the transient post script
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import subprocess
@@ -11,6 +10,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from modules import load_module
 
 ROOT   = Path(__file__).resolve().parents[1]
 POST   = ROOT / "benches/tran.py"
@@ -24,15 +25,6 @@ SETTLE = 4
 WINDOW = 8
 
 POWERS = [-10.0, -4.4, -1.3, 0.8, 2.3, 3.4, 4.2, 4.9]
-
-
-def load_module(path):
-    if str(path.parent) not in sys.path:
-        sys.path.insert(0, str(path.parent))
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 tran = load_module(POST)
