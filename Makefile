@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES   := design/sizes.tcl
 
 CELLS    := birta_unit birta_array birta_drv birta_dec birta_tx
-LAYOUTS  := birta_unit birta_array birta_drv birta_dec
+LAYOUTS  := birta_unit birta_array birta_drv birta_dec birta_tx
 BENCHES  := tb_spstage tb_spstage_balun tb_drv tb_tran tb_tranlo tb_tran111 tb_settle tb_sp tb_op
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -64,6 +64,9 @@ build/gds/birta_array.gds build/lef/birta_array.lef: build/gds/birta_unit.gds
 
 # The decoder takes its pin pitch from the unit's LEF.
 build/gds/birta_dec.gds build/lef/birta_dec.lef: build/gds/birta_unit.gds
+
+# The top places the three cells from build/mag.
+build/gds/birta_tx.gds build/lef/birta_tx.lef: build/gds/birta_array.gds build/gds/birta_drv.gds build/gds/birta_dec.gds
 
 build/netlist build/gds build/lef build/mag:
 	mkdir -p $@

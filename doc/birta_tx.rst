@@ -18,8 +18,63 @@ when k <= ACW, so ACW 000 enables one unit and ACW 111 all eight. The tapped-cap
 the stage's optimum load. The tank inductor is placed outside the cell between OUT_P, OUT_N and the centre tap
 LCT, which is decoupled to VSS inside. PD high turns the driver and every unit off.
 
-The top is drawn as a schematic (``xschem/birta_tx.sch``) and is not laid out yet. Until it is, signoff
-simulates its rows on that schematic, with the schematic netlists of the three cells below it.
+The top is drawn as a schematic (``xschem/birta_tx.sch``) and laid out by ``layout/birta_tx.tcl``, which places
+the three cells as built in ``build/mag``. Its rows are simulated on the extracted top (section 7 gives the
+extraction and its reason).
+
+1.1 Layout
+----------
+
+The layout is 294.04 by 196.42 um (57755 um2). The output stage lies at the centre, with its P half below the
+unit row and its N half above, so that the block is mirror-symmetric about the row's axis from Cs to RFOUT. The
+cells and the wiring between them are placed as follows.
+
+- ``birta_dec`` lies 6 um below the array, at the unit pitch. Each EN and ENB wire runs straight up on Metal3
+  from the decoder's Metal4 pin to its unit. In the array, ENB crosses the unit row on Metal4 in the free column
+  beside the unit's D_P tower, so both enables of a unit reach the array's bottom edge.
+- ``birta_drv`` lies beside the array's right edge, turned by 270 degrees so that DO_P and DO_N face the array and
+  its own axis lies on the array's. DO_P climbs to TopMetal2 and runs below the array to IN_P, DO_N above the
+  array to IN_N, as mirror images of equal length (3 um wide, 2.5 um clear of the array's edge).
+- DEN and DENB leave the decoder's left edge, run under the decoder and climb beside the array to the driver's
+  enable pins. TRIM0 and TRIM1 run from the array's right edge down to the block's bottom edge on Metal2.
+- VDD runs on Metal4 straps on both sides of the array, joined above it. They feed the unit row's supply at its
+  left pin and at a Metal4 tab at its right end, the decoder's rail at both ends and the driver at three points
+  of its near edge. VSS runs on Metal5 straps below the decoder, above the array and beyond the driver, joined by
+  the array's own side strips.
+- One p+ ring tied to VSS surrounds the block. The leaf cells keep their own rings.
+
+Every pin is labelled on metal in the top cell, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - edge
+   * - RFIN_P, RFIN_N
+     - TopMetal1
+     - right
+   * - RFOUT_P, RFOUT_N
+     - TopMetal1
+     - left
+   * - OUT_P, OUT_N
+     - TopMetal2
+     - left
+   * - LCT
+     - TopMetal2
+     - on the array's right strip
+   * - ACW0, ACW1, ACW2, PD
+     - Metal3
+     - left
+   * - TRIM0, TRIM1
+     - Metal2
+     - bottom
+   * - VDD
+     - Metal4
+     - strap above the array
+   * - VSS
+     - Metal5
+     - strap below the decoder
 
 2. Pins
 =======

@@ -202,6 +202,29 @@ proc build {root cell} {
     draw::rect metal7 0 $out_n_y1 $row_x2 $out_n_y2
 
     # -----------------------------------------------------------------------
+    # Enable crossings
+    # -----------------------------------------------------------------------
+
+    # ENB leaves each unit at its top edge, but the decoder lies along the
+    # bottom edge with EN. It crosses the row on Metal4 in the free column
+    # between the unit's D_P tower and the next unit's D_N tower, and comes
+    # back to its own x below the row, so EN and ENB reach the bottom edge
+    # at the decoder's pitch.
+    set enb_high [expr {$y1 + 0.35}]
+    set enb_low  [expr {$y0 - 0.35}]
+    for {set k 0} {$k < $units} {incr k} {
+        set x_enb [expr {$unit_x($k) + ($enb_x1 + $enb_x2) / 2.0}]
+        set x_col [expr {$unit_x($k) + ($dp_x + $unit_w + $dn_x) / 2.0}]
+        foreach y [list $enb_high $enb_low] {
+            draw::rect metal3 [expr {$x_enb - 0.2}] [expr {$y - 0.2}] [expr {$x_col + 0.3}] [expr {$y + 0.2}]
+            draw::via 3 [expr {$x_col - 0.1}] [expr {$y - 0.1}] [expr {$x_col + 0.1}] [expr {$y + 0.1}] 0.1 0.1
+        }
+        draw::rect metal3 [expr {$x_enb - 0.2}] [expr {$y1 - 0.4}] [expr {$x_enb + 0.2}] [expr {$enb_high + 0.2}]
+        draw::rect metal4 [expr {$x_col - 0.3}] [expr {$enb_low - 0.2}] [expr {$x_col + 0.3}] [expr {$enb_high + 0.2}]
+        set enb_jog($k) [list [expr {$x_enb - 0.41}] [expr {$x_col + 0.51}]]
+    }
+
+    # -----------------------------------------------------------------------
     # Input trees
     # -----------------------------------------------------------------------
 
@@ -572,6 +595,11 @@ proc build {root cell} {
     foreach {x lower upper} $right_vss {
         draw::rect metal5 $x $lower $xs $upper
     }
+    # VDD tab at the row's right end, so that the level above can feed the
+    # unit row's supply from both ends
+    set vdd_tab_y [expr {$y0 + ($pring + $unit_h) / 2.0}]
+    draw::tower 1 4 [expr {$bx2 - 0.45}] $vdd_tab_y
+    draw::rect metal4 [expr {$bx2 - 0.75}] [expr {$vdd_tab_y - 0.5}] $width [expr {$vdd_tab_y + 0.5}]
     foreach side {p n} {
         lassign $lct($side) x y
         draw::rect metal6 $x [expr {$y - 1.0}] [expr {$width - 0.5}] [expr {$y + 1.0}]
@@ -585,9 +613,12 @@ proc build {root cell} {
     # The bias resistors lie along the row, outside the rings. The output
     # end climbs to its bus and the gate end drops onto the rail clear of
     # the enable lines.
+    set blocked_p {}
+    set blocked_n {}
     for {set k 0} {$k < $units} {incr k} {
-        lappend blocked_en  [expr {$unit_x($k) + $en_x1 - 0.21}]  [expr {$unit_x($k) + $en_x2 + 0.21}]
-        lappend blocked_enb [expr {$unit_x($k) + $enb_x1 - 0.21}] [expr {$unit_x($k) + $enb_x2 + 0.21}]
+        lappend blocked_p [expr {$unit_x($k) + $en_x1 - 0.21}] [expr {$unit_x($k) + $en_x2 + 0.21}]
+        lappend blocked_p {*}$enb_jog($k)
+        lappend blocked_n {*}$enb_jog($k)
     }
     foreach name {RFP RFN} net {G_P G_N} sign {-1 1} {
         set y [expr {$name eq "RFP" ? $y0 - $res_gap - 0.43 : $y1 + $res_gap + 0.43}]
@@ -595,7 +626,7 @@ proc build {root cell} {
         draw::tower 2 7 $out_x $y
         set bus_y [expr {$name eq "RFP" ? $out_p_y1 : $out_n_y2}]
         draw::rect metal7 [expr {$out_x - 1.0}] [expr {$y - $sign * 1.0}] [expr {$out_x + 1.0}] $bus_y
-        set blocked [expr {$name eq "RFP" ? $blocked_en : $blocked_enb}]
+        set blocked [expr {$name eq "RFP" ? $blocked_p : $blocked_n}]
         set riser_x [clear_x $gate_x 0.2 $blocked]
         set rail_y [expr {$y0 + $mid($net)}]
         draw::rect metal2 [expr {$gate_x - 0.25}] [expr {$y - 0.25}] [expr {$riser_x + 0.25}] [expr {$y + 0.25}]
@@ -634,8 +665,8 @@ proc build {root cell} {
     for {set k 0} {$k < $units} {incr k} {
         set x1 [expr {$unit_x($k) + $enb_x1}]
         set x2 [expr {$unit_x($k) + $enb_x2}]
-        draw::rect metal3 $x1 [expr {$y1 - 0.4}] $x2 $height
-        draw::pin metal3 ENB$k [expr {$index + $k}] $x1 [expr {$height - 0.4}] $x2 $height
+        draw::rect metal3 $x1 0 $x2 [expr {$enb_low + 0.2}]
+        draw::pin metal3 ENB$k [expr {$index + $k}] $x1 0 $x2 0.4
     }
     incr index $units
     foreach bit {0 1} {
