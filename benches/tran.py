@@ -19,12 +19,17 @@ CODES_CSV = "tran_codes.csv"
 
 POINTS    = 32
 WINDOW    = 8
+WINDOWS   = 3
 LOAD_OHM  = 100.0
 FIT_RL    = 50.0
 STEP_TOL  = 1e-4
 GRID_TOL  = 0.01
 LOGIC_LOW  = 0.1
 LOGIC_HIGH = 0.9
+
+# settle figure
+RATIO_MAX = 0.9
+BOUND     = 10
 
 OUT    = ("v(rfout_p)", "v(rfout_n)")
 IN     = ("v(rfin_p)", "v(rfin_n)")
@@ -87,7 +92,7 @@ def segments(table, vdd):
 
 
 def windows(table, vdd, expected, path):
-    """Code to its two last windows of WINDOW cycles, as row ranges."""
+    """Code to its last WINDOWS windows of WINDOW cycles, as row ranges, oldest first."""
     found = segments(table, vdd)
     codes = [code for code, _, _ in found]
     if codes != expected:
@@ -96,10 +101,11 @@ def windows(table, vdd, expected, path):
     span = WINDOW * POINTS
     result = {}
     for code, first, end in found:
-        if end - first < 2 * span:
+        if end - first < WINDOWS * span:
             raise Refused(f"{path}: code {code} holds {end - first} samples, "
-                          f"fewer than two windows of {span}")
-        result[code] = (range(end - 2 * span, end - span), range(end - span, end))
+                          f"fewer than {WINDOWS} windows of {span}")
+        result[code] = [range(end - (WINDOWS - k) * span, end - (WINDOWS - k - 1) * span)
+                        for k in range(WINDOWS)]
     return result
 
 # ---------------------------------------------------------------------------
@@ -156,6 +162,24 @@ def wrapped(degrees):
     return (degrees + 180.0) % 360.0 - 180.0
 
 
+def settle_db(p1, p2, p3):
+    """Distance of p3 from the geometric limit of three window powers in dB (Aitken)."""
+    if not all(math.isfinite(level) for level in (p1, p2, p3)):
+        raise Refused(f"window powers {p1}, {p2}, {p3} dB are not all finite")
+    d1 = p2 - p1
+    d2 = p3 - p2
+    if d1 == 0 and d2 == 0:
+        return 0.0
+    if d1 != 0:
+        ratio = d2 / d1
+        if 0 < ratio < RATIO_MAX:
+            return abs(d2 * ratio / (1 - ratio))
+
+    # Windows that ring, grow or stall give no limit. Ten times the larger
+    # difference bounds the distance of any decay with r up to 0.9 (tau 76 cycles).
+    return BOUND * max(abs(d1), abs(d2))
+
+
 def fit_error_db(powers, folder):
     path = folder / CODES_CSV
     path.write_text("code,pout_dbm\n" + "".join(f"{code},{power:.6f}\n" for code, power in powers.items()))
@@ -177,13 +201,14 @@ def figures(folder, freq, vdd, kind):
 
     powers, settle, gate_dc, phases = {}, {}, {}, {}
     for code in expected:
-        first, last = spans[code]
-        powers[code] = dbm(power_w(table, last), f"{path}: code {code}")
-        settle[code] = abs(powers[code] - dbm(power_w(table, first), f"{path}: code {code}"))
+        levels = [dbm(power_w(table, rows), f"{path}: code {code}") for rows in spans[code]]
+        last = spans[code][-1]
+        powers[code] = levels[-1]
+        settle[code] = settle_db(*levels)
         gate_dc[code] = [mean(column(table, name, last)) for name in GATE]
         phases[code] = phase_deg(table, last)
 
-    top = spans[7][1]
+    top = spans[7][-1]
     supply = supply_w(table, top, vdd)
     if supply <= 0:
         raise Refused(f"{path}: no DC power drawn from VDD at code 7")

@@ -21,8 +21,10 @@ STEP   = 1 / (POINTS * FREQ)
 VDD    = 1.2
 
 # settle and window cycles of each synthetic code
-SETTLE = 4
-WINDOW = 8
+SETTLE  = 4
+WINDOW  = 8
+WINDOWS = 3
+CYCLES  = SETTLE + WINDOWS * WINDOW
 
 POWERS = [-10.0, -4.4, -1.3, 0.8, 2.3, 3.4, 4.2, 4.9]
 
@@ -47,12 +49,18 @@ def amplitude(power_dbm):
     return math.sqrt(2 * tran.LOAD_OHM * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def write_run(path, powers=POWERS, codes=None, cycles=None, phases=None, settle_db=0.0,
+def write_run(path, powers=POWERS, codes=None, cycles=None, phases=None, approach=None,
               supply_ma=9.0, drive=0.3, drive_ma=0.4, drive_angle=1.2, gate_dc=0.62,
               drop=None, garble=None, harmonics=True):
-    """A run in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    """A run in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames.
+
+    approach maps a code to the dB offset of each of its cycles from its
+    settled power. Every other code is settled from its first cycle.
+    """
     codes = list(range(len(powers))) if codes is None else codes
-    cycles = [SETTLE + 2 * WINDOW] * len(codes) if cycles is None else cycles
+    approach = approach or {}
+    if cycles is None:
+        cycles = [len(approach[code]) if code in approach else CYCLES for code in codes]
     phases = [0.0] * len(codes) if phases is None else phases
     names = ["time", *tran.COLUMNS]
     if drop:
@@ -62,11 +70,11 @@ def write_run(path, powers=POWERS, codes=None, cycles=None, phases=None, settle_
     index = 0
     for position, (code, power, count, phase) in enumerate(zip(codes, powers, cycles, phases)):
         peak = amplitude(power)
+        offsets = approach.get(code, [0.0] * count)
+        assert len(offsets) == count
         for sample in range(count * POINTS):
             angle = 2 * math.pi * index / POINTS
-            # the first window reads settle_db low, the second reads power
-            last = sample >= count * POINTS - WINDOW * POINTS
-            scale = 1.0 if last else 10 ** (-settle_db / 20)
+            scale = 10 ** (offsets[sample // POINTS] / 20)
             out = peak * scale * math.cos(angle + math.radians(phase))
             if harmonics:
                 out += 0.1 * peak * math.cos(2 * angle) + 0.05 * peak * math.sin(3 * angle)
@@ -121,6 +129,41 @@ def assert_refused(done, words):
     assert words in done.stderr
 
 # ---------------------------------------------------------------------------
+# Settling codes
+# ---------------------------------------------------------------------------
+
+def decay(error_db, tau, count, ringing=None):
+    """dB offset of each cycle of a code that settles with tau cycles."""
+    offsets = []
+    for cycle in range(count):
+        offset = error_db * math.exp(-cycle / tau)
+        if ringing:
+            offset *= math.cos(2 * math.pi * cycle / ringing)
+        offsets.append(offset)
+    return offsets
+
+
+def held(levels):
+    """dB offsets that hold each of the three windows at one level."""
+    return [levels[0]] * SETTLE + [level for level in levels for _ in range(WINDOW)]
+
+
+def window_levels(offsets):
+    """dB offsets of the three windows from the settled power, from the cycle amplitudes.
+
+    A cycle of constant amplitude adds exactly that amplitude to the
+    fundamental of a window, so a window reads the mean of its cycles.
+    """
+    amplitudes = [10 ** (offset / 20) for offset in offsets[-WINDOWS * WINDOW:]]
+    return [20 * math.log10(sum(amplitudes[k * WINDOW:(k + 1) * WINDOW]) / WINDOW) for k in range(WINDOWS)]
+
+
+def scaled(limit, share, tau, count):
+    """A decay whose third window lies share of limit from the settled power."""
+    unit = abs(window_levels(decay(-1.0, tau, count))[-1])
+    return decay(-share * limit / unit, tau, count)
+
+# ---------------------------------------------------------------------------
 # Hand calculations
 # ---------------------------------------------------------------------------
 
@@ -131,7 +174,7 @@ def test_fundamental_power_matches_the_time_domain_power_of_a_clean_sine(tmp_pat
     table = tran.read_run(folder / "tran.dat", FREQ)
     spans = tran.windows(table, VDD, list(range(8)), folder)
     for code in range(8):
-        samples = tran.difference(table, tran.OUT, spans[code][1])
+        samples = tran.difference(table, tran.OUT, spans[code][-1])
         direct = sum(value * value for value in samples) / len(samples) / tran.LOAD_OHM
         assert single(found, f"pout_acw{code}_dbm") == pytest.approx(10 * math.log10(direct / 1e-3), abs=1e-4)
         assert single(found, f"pout_acw{code}_dbm") == pytest.approx(POWERS[code], abs=1e-4)
@@ -189,11 +232,131 @@ def test_largest_phase_step_is_found_either_way_and_across_180_degrees(tmp_path,
     assert single(found, "phase_step_deg") == pytest.approx(largest, abs=1e-6)
 
 
-def test_settle_just_past_its_limit(tmp_path):
+# ---------------------------------------------------------------------------
+# Settle figure
+# ---------------------------------------------------------------------------
+
+# The figure is printed to 1e-5 dB. Aitken's limit of window powers in dB is
+# within 0.05 % of the exact distance for these decays, because the window
+# means are geometric in amplitude and only nearly so in dB.
+FIGURE_REL = 1e-3
+FIGURE_ABS = 2e-5
+
+
+@pytest.mark.parametrize("tau, count", [(12.0, 40), (43.0, 110)])
+def test_settle_figure_is_the_distance_of_the_third_window_from_the_settled_power(tmp_path, tau, count):
+    offsets = decay(-1.0, tau, count)
+    levels = window_levels(offsets)
+    found = figures(run_post(write_run(tmp_path / "run/tran.dat", approach={0: offsets})))
+    assert found["settle_db"][0] == pytest.approx(abs(levels[-1]), rel=FIGURE_REL, abs=FIGURE_ABS)
+    assert found["settle_db"][1:] == [0.0] * 7
+    assert single(found, "pout_acw0_dbm") == pytest.approx(POWERS[0] + levels[-1], abs=2e-5)
+
+
+def test_slow_decay_that_the_last_two_windows_hide_is_seen(tmp_path):
+    # tau 43 cycles: the last two windows differ by about half the limit
+    # while the third window is more than twice the limit off
     limit = row("settle")["max"]
-    found = figures(run_post(write_run(tmp_path / "run/tran.dat", settle_db=1.02 * limit)))
-    assert found["settle_db"] == pytest.approx([1.02 * limit] * 8, abs=1e-6)
-    assert max(found["settle_db"]) > limit
+    offsets = decay(-1.5, 43.0, 110)
+    levels = window_levels(offsets)
+    assert abs(levels[2] - levels[1]) < limit
+    assert abs(levels[2]) > 2 * limit
+    found = figures(run_post(write_run(tmp_path / "run/tran.dat", approach={0: offsets})))
+    assert found["settle_db"][0] > limit
+
+
+@pytest.mark.parametrize("share", [1.01, 0.99])
+def test_settle_figure_either_side_of_its_limit(tmp_path, share):
+    limit = row("settle")["max"]
+    offsets = scaled(limit, share, 20.0, 60)
+    exact = abs(window_levels(offsets)[-1])
+    assert (exact > limit) == (share > 1)
+    found = figures(run_post(write_run(tmp_path / "run/tran.dat", approach={3: offsets})))
+    assert found["settle_db"][3] == pytest.approx(exact, rel=FIGURE_REL, abs=FIGURE_ABS)
+    assert (found["settle_db"][3] > limit) == (share > 1)
+
+
+def test_rising_and_falling_approach_give_the_same_figure(tmp_path):
+    rising = decay(-2.0, 20.0, 60)
+    falling = decay(2.0, 20.0, 60)
+    found = figures(run_post(write_run(tmp_path / "run/tran.dat", approach={2: rising, 5: falling})))
+    assert found["settle_db"][2] == pytest.approx(found["settle_db"][5], rel=FIGURE_REL, abs=FIGURE_ABS)
+    assert found["settle_db"][2] == pytest.approx(abs(window_levels(rising)[-1]), rel=FIGURE_REL, abs=FIGURE_ABS)
+    assert found["settle_db"][2] > 0.01
+
+
+def test_ringing_reads_ten_times_the_larger_difference(tmp_path):
+    offsets = decay(0.5, 30.0, 60, ringing=20.0)
+    levels = window_levels(offsets)
+    first, second = levels[1] - levels[0], levels[2] - levels[1]
+    assert first * second < 0
+    found = figures(run_post(write_run(tmp_path / "run/tran.dat", approach={6: offsets})))
+    assert found["settle_db"][6] == pytest.approx(10 * max(abs(first), abs(second)), rel=FIGURE_REL, abs=FIGURE_ABS)
+
+
+@pytest.mark.parametrize("levels, figure", [
+    ((0.010, -0.004, 0.002), 0.14),
+    ((0.002, -0.004, 0.010), 0.14),
+    ((-0.003, 0.004, 0.001), 0.07),
+    ((0.001, 0.004, -0.003), 0.07),
+])
+def test_larger_difference_of_a_ring_is_taken_first_or_last(tmp_path, levels, figure):
+    found = figures(run_post(write_run(tmp_path / "run/tran.dat", approach={1: held(levels)})))
+    assert found["settle_db"][1] == pytest.approx(figure, abs=2e-5)
+
+
+@pytest.mark.parametrize("levels, figure", [
+    ((-0.3, -0.15, -0.075), 0.075),
+    ((0.3, 0.15, 0.075), 0.075),
+    ((-0.2, -0.02, -0.002), 0.002),
+    ((-0.3, -0.3, -0.28), 0.2),
+    ((-0.28, -0.3, -0.3), 0.2),
+    ((-0.01, -0.02, -0.04), 0.2),
+    ((-0.1, -0.1, -0.1), 0.0),
+])
+def test_settle_figure_by_hand(levels, figure):
+    # geometric r = 0.5 and 0.1 extrapolate, a stall at either end and a
+    # growth take ten times the larger difference
+    assert tran.settle_db(*levels) == pytest.approx(figure, abs=1e-12)
+
+
+def test_ratio_at_its_limit_takes_the_bound():
+    assert tran.settle_db(-2.0, -1.0, -0.1) == pytest.approx(10.0, abs=1e-12)
+    assert tran.settle_db(-2.0, -1.0, -0.1 - 1e-6) == pytest.approx(0.9 * 0.9 / 0.1, rel=1e-4)
+
+
+@pytest.mark.parametrize("tau", [50.0, 76.0])
+def test_bound_covers_a_decay_up_to_76_cycles(tau):
+    ratio = math.exp(-WINDOW / tau)
+    levels = [-(ratio ** k) for k in range(3)]
+    exact = ratio ** 2
+    assert tran.settle_db(*levels) >= exact * (1 - 1e-9)
+
+
+@pytest.mark.parametrize("levels", [(math.nan, 0.0, 0.0), (0.0, math.inf, 0.0), (0.0, 0.0, -math.inf)])
+def test_settle_figure_refuses_a_power_that_is_not_finite(levels):
+    with pytest.raises(tran.Refused, match="not all finite"):
+        tran.settle_db(*levels)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a slow ring whose crest spans the second and third "
+                                       "windows reads as a fast decay (r near 0), so the figure is near 0 "
+                                       "while the third window is 0.11 dB off its settled power")
+def test_ring_crest_across_the_last_two_windows_is_seen(tmp_path):
+    offsets = decay(0.5, 30.0, 40, ringing=32.0)
+    exact = abs(window_levels(offsets)[-1])
+    assert exact > 0.1
+    found = figures(run_post(write_run(tmp_path / "run/tran.dat", approach={4: offsets})))
+    assert found["settle_db"][4] >= exact
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: beyond tau 84 cycles (r above 10/11) ten times the "
+                                       "last difference is less than the distance left; the measured loop "
+                                       "is at most 43 cycles")
+def test_bound_covers_a_decay_of_100_cycles():
+    ratio = math.exp(-WINDOW / 100.0)
+    levels = [-(ratio ** k) for k in range(3)]
+    assert tran.settle_db(*levels) >= ratio ** 2
 
 
 def test_fit_error_that_is_largest_and_negative_counts_by_its_size(tmp_path):
@@ -231,10 +394,18 @@ def test_single_code_run_refuses_a_stepped_run(tmp_path):
 # Refused input
 # ---------------------------------------------------------------------------
 
-def test_run_shorter_than_two_windows_fails(tmp_path):
-    cycles = [SETTLE + 2 * WINDOW] * 7 + [2 * WINDOW - 1]
+@pytest.mark.parametrize("short", [0, 7])
+def test_run_short_of_three_windows_fails(tmp_path, short):
+    cycles = [CYCLES] * 8
+    cycles[short] = WINDOWS * WINDOW - 1
     done = run_post(write_run(tmp_path / "run/tran.dat", cycles=cycles))
-    assert_refused(done, "fewer than two windows")
+    assert_refused(done, f"code {short} holds")
+    assert "fewer than 3 windows" in done.stderr
+
+
+def test_single_code_run_short_of_three_windows_fails(tmp_path):
+    folder = write_run(tmp_path / "run/tran.dat", powers=[3.3], codes=[7], cycles=[2 * WINDOW])
+    assert_refused(run_post(folder, "single"), "fewer than 3 windows")
 
 
 def test_missing_code_fails(tmp_path):

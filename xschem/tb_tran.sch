@@ -79,9 +79,9 @@ C {code_shown.sym} -1100 -850 0 0 {name=SCHEDULE only_toplevel=false value="
 * Settle counts in cycles, at least five times the largest time constant of
 * the gate DC or LCT that benches/settle.py read for each code over the five
 * corners. Code 0 settles from the .op point and rings, each later code
-* starts from the settled state of the code before. Every code ends in two
-* 8-cycle windows.
-.param window  = 16
+* starts from the settled state of the code before. Every code ends in
+* three 8-cycle windows, whose powers give the settle figure by extrapolation.
+.param window  = 24
 .param settle0 = 220
 .param settle1 = 140
 .param settle2 = 140

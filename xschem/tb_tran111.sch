@@ -77,8 +77,8 @@ C {code_shown.sym} -1100 -1100 0 0 {name=PARAMETERS only_toplevel=false value="
 "}
 C {code_shown.sym} -1100 -850 0 0 {name=SCHEDULE only_toplevel=false value="
 * ACW 111 settles from the .op point with a time constant of 12 to 14
-* cycles at tt, ss_hot and ff_cold, then runs its two 8-cycle windows.
-.param window  = 16
+* cycles at tt, ss_hot and ff_cold, then runs its three 8-cycle windows.
+.param window  = 24
 .param settle0 = 80
 .param t8      = \{(settle0 + window)/freq\}
 "}
