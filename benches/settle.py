@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# settle.py : time constant of the gate DC after each code step
+# settle.py : settle time constants, power sensitivity and counts
 # ---------------------------------------------------------------------------
 
 import math
 import sys
 from pathlib import Path
 
-from tran import GATE, POINTS, RUNS, read_run, segments, windows
+from tran import GATE, POINTS, RUNS, dbm, power_w, read_run, segments, windows
 from waveform import Refused, environment, number
 
 DATA       = "settle.dat"
@@ -18,7 +18,13 @@ FIT_HIGH   = 0.3
 FIT_LOW    = 0.03
 FLOOR_V    = 50e-6
 MIN_POINTS = 5
-MULTIPLE   = 5
+
+# settle count
+RESIDUAL_DB     = 0.01
+ROUND           = 10
+SENSE_CODE      = 0
+MIN_R2          = 0.95
+MAX_CORRELATION = 0.95
 
 # ---------------------------------------------------------------------------
 # Reduction
@@ -31,6 +37,15 @@ def cycle_means(values):
     return [sum(values[start + k * POINTS:start + (k + 1) * POINTS]) / POINTS for k in range(count)]
 
 
+def envelope(levels):
+    """Largest deviation from the final level from each cycle to the end."""
+    final = sum(levels[-FINAL:]) / FINAL
+    found = [abs(level - final) for level in levels]
+    for k in range(len(found) - 2, -1, -1):
+        found[k] = max(found[k], found[k + 1])
+    return found
+
+
 def time_constant(levels, where):
     """Decay time constant in cycles of the envelope of levels about their final value.
 
@@ -40,16 +55,11 @@ def time_constant(levels, where):
     """
     if len(levels) < FINAL + FIRST + MIN_POINTS:
         raise Refused(f"{where}: {len(levels)} cycles are too few to read a time constant")
-    final = sum(levels[-FINAL:]) / FINAL
-    deviation = [abs(level - final) for level in levels]
-    envelope = deviation[:]
-    for k in range(len(envelope) - 2, -1, -1):
-        envelope[k] = max(envelope[k], envelope[k + 1])
-
-    peak = envelope[FIRST]
+    reach = envelope(levels)
+    peak = reach[FIRST]
     low = max(FIT_LOW * peak, FLOOR_V)
-    points = [(k, math.log(envelope[k])) for k in range(FIRST, len(levels) - FINAL)
-              if low < envelope[k] < FIT_HIGH * peak]
+    points = [(k, math.log(reach[k])) for k in range(FIRST, len(levels) - FINAL)
+              if low < reach[k] < FIT_HIGH * peak]
     if len(points) < MIN_POINTS:
         raise Refused(f"{where}: {len(points)} cycles lie between {FIT_HIGH:g} and {low / peak:.3g} of the "
                       f"peak deviation {1e3 * peak:.4f} mV, too few to read a time constant")
@@ -63,23 +73,115 @@ def time_constant(levels, where):
     return -1 / slope, peak
 
 
+def cycle_powers(table, first, end, where):
+    """Output power in dBm of each whole cycle, counted back from the last sample."""
+    count = (end - first) // POINTS
+    start = end - count * POINTS
+    return [dbm(power_w(table, range(start + k * POINTS, start + (k + 1) * POINTS)), where) for k in range(count)]
+
+
+def sensitivity(powers, gate, lct, where):
+    """Slopes of power (dB) against gate DC and LCT (V) along one settle, by least squares.
+
+    Both are fitted together because the power follows LCT as much as the
+    gate DC. The gate DC alone explains about half the power change at code 0.
+    The fit starts where the gate envelope falls below FIT_HIGH of its peak, as
+    the time constant does, because the first cycles from the .op point also
+    hold the start of the drive.
+    """
+    if not len(powers) == len(gate) == len(lct) or len(powers) < FINAL + FIRST + MIN_POINTS:
+        raise Refused(f"{where}: {len(powers)} cycles are too few to read the power sensitivity")
+    reach = envelope(gate)
+    start = next((k for k in range(FIRST, len(reach)) if reach[k] < FIT_HIGH * reach[FIRST]), len(reach))
+    if len(reach) - start < FINAL + MIN_POINTS:
+        raise Refused(f"{where}: {len(reach) - start} cycles follow the fall of the gate DC to "
+                      f"{FIT_HIGH:g} of its step, too few to read the power sensitivity")
+
+    def deviations(levels):
+        final = sum(levels[-FINAL:]) / FINAL
+        return [level - final for level in levels[start:]]
+
+    power, x, y = deviations(powers), deviations(gate), deviations(lct)
+    total = sum(p * p for p in power)
+    if total == 0:
+        raise Refused(f"{where}: the power does not move, so no sensitivity can be read")
+    xx = sum(a * a for a in x)
+    yy = sum(b * b for b in y)
+    xy = sum(a * b for a, b in zip(x, y))
+    if xx == 0 or yy == 0:
+        raise Refused(f"{where}: the gate DC or LCT does not move, so no sensitivity can be read")
+    correlation = xy / math.sqrt(xx * yy)
+    if abs(correlation) > MAX_CORRELATION:
+        raise Refused(f"{where}: gate DC and LCT move together (correlation {correlation:.3f}), "
+                      f"so their shares of the power cannot be told apart")
+
+    px = sum(p * a for p, a in zip(power, x))
+    py = sum(p * b for p, b in zip(power, y))
+    determinant = xx * yy - xy * xy
+    gate_slope = (px * yy - py * xy) / determinant
+    lct_slope = (py * xx - px * xy) / determinant
+
+    left = sum((p - gate_slope * a - lct_slope * b) ** 2 for p, a, b in zip(power, x, y))
+    fit = 1 - left / total
+    if fit < MIN_R2:
+        raise Refused(f"{where}: gate DC and LCT explain {100 * fit:.1f} % of the power change, "
+                      f"less than {100 * MIN_R2:g} %")
+    if gate_slope == 0 or lct_slope == 0:
+        raise Refused(f"{where}: a power sensitivity is zero")
+    return gate_slope, lct_slope, fit
+
+
+def settle_count(tau, step, residual):
+    """Cycles for a deviation of step to decay to residual with tau, up to a multiple of ROUND."""
+    for name, value in (("tau", tau), ("step", step), ("residual", residual)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise Refused(f"settle count: {name} {value!r} is not a finite number")
+    if tau <= 0 or step < 0 or residual <= 0:
+        raise Refused(f"settle count: tau {tau:g}, step {step:g} or residual {residual:g} is out of range")
+    if step <= residual:
+        return 0
+    return ROUND * math.ceil(tau * math.log(step / residual) / ROUND)
+
+
 def figures(folder, freq, vdd):
     path = folder / DATA
     table = read_run(path, freq, extra=(LCT,))
     expected = RUNS["stepped"]
     windows(table, vdd, expected, path)
 
-    values = []
+    levels = {}
     for code, first, end in segments(table, vdd):
         gate = [(p + n) / 2 for p, n in zip(table[GATE[0]][first:end], table[GATE[1]][first:end])]
-        gate_tau, gate_peak = time_constant(cycle_means(gate), f"{path}: code {code} gate DC")
-        lct_tau, _ = time_constant(cycle_means(table[LCT][first:end]), f"{path}: code {code} LCT")
-        tau = max(gate_tau, lct_tau)
+        levels[code] = (cycle_means(gate), cycle_means(table[LCT][first:end]),
+                        cycle_powers(table, first, end, f"{path}: code {code}"))
+
+    # sensitivity at the largest step
+    gate, lct, powers = levels[SENSE_CODE]
+    gate_sens, lct_sens, fit = sensitivity(powers, gate, lct, f"{path}: code {SENSE_CODE} power")
+    gate_residual = RESIDUAL_DB / abs(gate_sens)
+    lct_residual = RESIDUAL_DB / abs(lct_sens)
+    values = [
+        ("sens_gate_db_per_v", gate_sens),
+        ("sens_lct_db_per_v",  lct_sens),
+        ("sens_fit_r2",        fit),
+        ("residual_gate_mv",   1e3 * gate_residual),
+        ("residual_lct_mv",    1e3 * lct_residual),
+    ]
+
+    # Counts run from the edge while the step is read 2.5 to 3.5 cycles later.
+    # The first two windows, 16 cycles, lie between the count and the reported
+    # window and cover that lead.
+    for code, (gate, lct, _) in levels.items():
+        gate_tau, gate_step = time_constant(gate, f"{path}: code {code} gate DC")
+        lct_tau, lct_step = time_constant(lct, f"{path}: code {code} LCT")
+        count = max(settle_count(gate_tau, gate_step, gate_residual),
+                    settle_count(lct_tau, lct_step, lct_residual))
         values += [
             (f"tau_gate_acw{code}_cycles", gate_tau),
             (f"tau_lct_acw{code}_cycles",  lct_tau),
-            (f"step_gate_acw{code}_mv",    1e3 * gate_peak),
-            (f"settle_acw{code}_cycles",   10 * math.ceil(MULTIPLE * tau / 10)),
+            (f"step_gate_acw{code}_mv",    1e3 * gate_step),
+            (f"step_lct_acw{code}_mv",     1e3 * lct_step),
+            (f"settle_acw{code}_cycles",   count),
         ]
     return values
 
