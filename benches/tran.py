@@ -48,10 +48,18 @@ RUNS = {
 # Run and code segments
 # ---------------------------------------------------------------------------
 
+def flat_name(name):
+    """Probe name in an extracted top, where signoff joins the inner path with underscores."""
+    inner = re.fullmatch(r"v\(xdut\.(.+)\)", name)
+    return f"v(xdut.{inner.group(1).replace('.', '_')})" if inner else name
+
+
 def read_run(path, freq, extra=()):
     """Columns of a run whose samples lie on a uniform grid of POINTS a cycle."""
     table = read_table(path)
     for name in (*COLUMNS, *extra):
+        if name not in table and flat_name(name) in table:
+            table[name] = table[flat_name(name)]
         if name not in table:
             raise Refused(f"{path}: no column {name}")
     times = table["time"]

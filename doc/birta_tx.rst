@@ -144,9 +144,13 @@ the locked limits) and, where the row says so, at the three band points.
 
 The bench ``tran`` (``xschem/tb_tran.sch``) steps ACW from 000 to 111 inside one transient at 32 points a cycle.
 Code 000 settles from the ``.op`` point and each later code from the settled state of the code before. Each code
-then runs two windows of 8 cycles, and ``benches/tran.py`` takes the fundamental of the differential output
-voltage in each window by a 32-point DFT. The power of a code is that of its second window into the 100 ohm
-load, and row settle holds the change between the two windows. Efficiency counts every DC current from VDD at
+then runs three windows of 8 cycles, and ``benches/tran.py`` takes the fundamental of the differential output
+voltage in each window by a 32-point DFT. The power of a code is that of its third window into the 100 ohm
+load. Row settle holds the distance of that power from the geometric limit of the three window powers (Aitken's
+extrapolation, d2 r / (1 - r) with r = d2 / d1), or ten times the larger window difference where r is not
+between 0 and 0.9, which bounds the distance of any decay up to 76 cycles. The change between two windows alone
+is only 1 - exp(-8/tau) of the error left, so at tau = 43 cycles a change of 0.05 dB would hide 0.245 dB.
+Efficiency counts every DC current from VDD at
 ACW 111 (driver, decoder, output stage and bias paths). PAE takes off the RF power that RFIN draws from the
 source. The phase of each code is that of the output against the drive at RFIN. ``bin/birta fit`` fits P0 and
 R0 of Eq. 11 to the eight powers, with RL given as 50 ohm, and its largest absolute code error is

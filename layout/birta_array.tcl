@@ -390,9 +390,16 @@ proc build {root cell} {
             set c1_y [lindex $spot([expr {$row - 1}]\ $j) 1]
             set plate_edge [expr {$c1_y + $sign * $plate(c1) / 2.0}]
             set via_y [expr {$plate_edge + $sign * 1.66}]
-            draw::rect metal5 [expr {$x - 0.4}] [expr {$plate_edge - $sign * 0.5}] [expr {$x + 0.4}] [expr {$via_y + $sign * 0.4}]
-            draw::stack 5 6 $x $via_y
-            draw::rect metal6 [expr {$x - 0.82}] $via_y [expr {$x + 0.82}] $y
+
+            # The side's whole load current passes here, and one TopVia1
+            # cut (about 2.5 ohm) took 0.25 dB of the power, so the joint
+            # is a row of cuts along the gap.
+            set reach 5.0
+            draw::rect metal5 [expr {$x - $reach - 0.4}] [expr {$plate_edge - $sign * 0.5}] \
+                              [expr {$x + $reach + 0.4}] [expr {$via_y + $sign * 0.4}]
+            draw::rect metal6 [expr {$x - $reach - 0.82}] [expr {$via_y - 0.82}] [expr {$x + $reach + 0.82}] [expr {$via_y + 0.82}]
+            draw::rect via5   [expr {$x - $reach - 0.31}] [expr {$via_y - 0.31}] [expr {$x + $reach + 0.31}] [expr {$via_y + 0.31}]
+            draw::rect metal6 [expr {$x - $reach - 0.82}] $via_y [expr {$x + $reach + 0.82}] $y
             if {$j == -$sides} {
                 draw::rect metal6 0 [expr {$y - 1.0}] $x [expr {$y + 1.0}]
                 set rfout_y($side) $y

@@ -366,7 +366,12 @@ proc build {root cell} {
     set height [expr {$ring_y2 - $ring_y1}]
     puts "$cell: [draw::snap $width] x [draw::snap $height] um"
 
-    draw::views $root $cell
+    # Only the top is saved. Writing the leaf cells back would renew their
+    # timestamps, and a later build of a leaf alone then drew broken devices.
+    select top cell
+    save $cell
+    gds write $root/build/gds/$cell.gds
+    lef write $root/build/lef/$cell.lef
 }
 
 # ---------------------------------------------------------------------------

@@ -423,6 +423,20 @@ def test_missing_column_fails(tmp_path):
     assert_refused(done, "no column i(vdd)")
 
 
+def test_extracted_gate_names_read_alike(tmp_path):
+    schematic = figures(run_post(write_run(tmp_path / "schematic/tran.dat")))
+    folder = write_run(tmp_path / "extracted/tran.dat")
+    data = folder / "tran.dat"
+    data.write_text(data.read_text().replace("v(xdut.xarray.g_", "v(xdut.xarray_g_", 2))
+    assert "v(xdut.xarray_g_n)" in data.read_text()
+    assert figures(run_post(folder)) == schematic
+
+
+def test_missing_gate_column_fails(tmp_path):
+    done = run_post(write_run(tmp_path / "run/tran.dat", drop="v(xdut.xarray.g_n)"))
+    assert_refused(done, "no column v(xdut.xarray.g_n)")
+
+
 def test_garbled_number_fails(tmp_path):
     done = run_post(write_run(tmp_path / "run/tran.dat", garble=700))
     assert_refused(done, "is not a number")
