@@ -46,6 +46,13 @@ def envelope(levels):
     return found
 
 
+def step_size(levels, where):
+    """Largest deviation of levels from their final value after the first FIRST cycles."""
+    if len(levels) < FINAL + FIRST + MIN_POINTS:
+        raise Refused(f"{where}: {len(levels)} cycles are too few to read a step")
+    return envelope(levels)[FIRST]
+
+
 def time_constant(levels, where):
     """Decay time constant in cycles of the envelope of levels about their final value.
 
@@ -171,18 +178,21 @@ def figures(folder, freq, vdd):
     # Counts run from the edge while the step is read 2.5 to 3.5 cycles later.
     # The first two windows, 16 cycles, lie between the count and the reported
     # window and cover that lead.
+    # A step inside its residual needs no count, and its decay can be too
+    # small to fit, so its time constant is not read.
     for code, (gate, lct, _) in levels.items():
-        gate_tau, gate_step = time_constant(gate, f"{path}: code {code} gate DC")
-        lct_tau, lct_step = time_constant(lct, f"{path}: code {code} LCT")
-        count = max(settle_count(gate_tau, gate_step, gate_residual),
-                    settle_count(lct_tau, lct_step, lct_residual))
-        values += [
-            (f"tau_gate_acw{code}_cycles", gate_tau),
-            (f"tau_lct_acw{code}_cycles",  lct_tau),
-            (f"step_gate_acw{code}_mv",    1e3 * gate_step),
-            (f"step_lct_acw{code}_mv",     1e3 * lct_step),
-            (f"settle_acw{code}_cycles",   count),
-        ]
+        count = 0
+        for label, series, residual, name in (("gate", gate, gate_residual, "gate DC"),
+                                              ("lct", lct, lct_residual, "LCT")):
+            where = f"{path}: code {code} {name}"
+            step = step_size(series, where)
+            values.append((f"step_{label}_acw{code}_mv", 1e3 * step))
+            if step <= residual:
+                continue
+            tau, _ = time_constant(series, where)
+            values.append((f"tau_{label}_acw{code}_cycles", tau))
+            count = max(count, settle_count(tau, step, residual))
+        values.append((f"settle_acw{code}_cycles", count))
     return values
 
 

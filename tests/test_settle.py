@@ -118,14 +118,14 @@ def test_ringing_reads_as_the_decay_of_its_envelope_never_shorter():
 def test_time_constants_and_steps_of_gate_and_centre_tap(tmp_path):
     taus = (30.0, 12.0, 12.0, 12.0, 12.0, 12.0, 12.0, 8.0)
     lct_taus = (10.0, 10.0, 10.0, 10.0, 10.0, 10.0, 10.0, 16.0)
-    found = figures(run_post(write_run(tmp_path / "run/settle.dat", taus, lct_taus)))
+    found = figures(run_post(write_run(tmp_path / "run/settle.dat", taus, lct_taus, step=20e-3)))
     assert found["tau_gate_acw0_cycles"] == pytest.approx(30.0, rel=0.05)
     assert found["tau_lct_acw7_cycles"] == pytest.approx(16.0, rel=0.05)
     # the segment starts one sample after the edge, so its first whole cycle
     # is the second one, and a cycle mean sits half a cycle later
-    assert found["step_gate_acw1_mv"] == pytest.approx(3.0 * math.exp(-3.5 / 12.0), rel=0.01)
-    assert found["step_lct_acw1_mv"] == pytest.approx(3.0 * math.exp(-3.5 / 10.0), rel=0.01)
-    assert found["step_gate_acw0_mv"] == pytest.approx(3.0 * math.exp(-2.5 / 30.0), rel=0.01)
+    assert found["step_gate_acw1_mv"] == pytest.approx(20.0 * math.exp(-3.5 / 12.0), rel=0.01)
+    assert found["step_lct_acw1_mv"] == pytest.approx(20.0 * math.exp(-3.5 / 10.0), rel=0.01)
+    assert found["step_gate_acw0_mv"] == pytest.approx(20.0 * math.exp(-2.5 / 30.0), rel=0.01)
 
 
 # ---------------------------------------------------------------------------
@@ -284,9 +284,23 @@ def test_later_code_more_sensitive_than_code_0_gets_its_own_count(tmp_path):
     assert found["settle_acw7_cycles"] >= 60
 
 
-def test_a_step_under_the_floor_is_refused(tmp_path):
-    done = run_post(write_run(tmp_path / "run/settle.dat", step=40e-6))
-    assert_refused(done, "too few to read a time constant")
+def test_step_inside_the_residual_needs_no_time_constant(tmp_path):
+    found = figures(run_post(write_run(tmp_path / "run/settle.dat", steps=(20e-3,) + (40e-6,) * 7)))
+    assert found["settle_acw3_cycles"] == 0.0
+    assert "tau_gate_acw3_cycles" not in found
+    assert found["step_gate_acw3_mv"] < 0.04
+
+
+def test_deviation_that_grows_is_refused():
+    levels = [0.6 + 1e-3 * (1.02 ** cycle) * math.cos(math.pi * cycle) for cycle in range(120)]
+    with pytest.raises(settle.Refused):
+        settle.time_constant(levels, "growing")
+
+
+def test_decay_too_fast_to_fit_is_refused():
+    levels = [0.6 + 20e-3 * math.exp(-cycle / 0.3) for cycle in range(120)]
+    with pytest.raises(settle.Refused, match="too few to read a time constant"):
+        settle.time_constant(levels, "fast")
 
 
 def test_missing_centre_tap_column_fails(tmp_path):

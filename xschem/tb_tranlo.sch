@@ -68,20 +68,23 @@ C {code_shown.sym} -1100 -1100 0 0 {name=PARAMETERS only_toplevel=false value="
 .param tedge  = \{0.05/freq\}
 "}
 C {code_shown.sym} -1100 -850 0 0 {name=SCHEDULE only_toplevel=false value="
-* Settle counts in cycles, at least five times the largest time constant of
-* the gate DC or LCT that benches/settle.py read for each code over the five
-* corners. Code 0 settles from the .op point and rings, each later code
-* starts from the settled state of the code before. Every code ends in
-* three 8-cycle windows, whose powers give the settle figure by extrapolation.
+* Settle counts in cycles, tau ln(step / residual) for the gate DC and LCT
+* of each code from benches/settle.py on the extracted top at the five
+* corners, the residual being worth 0.01 dB. Only code 0, which settles from
+* the .op point, needs a count there (120 cycles at ss_hot). The later codes
+* start from the settled state of the code before with steps inside their
+* residual, and keep 10 cycles, the most that the schematic runs asked for.
+* Every code ends in three 8-cycle windows, whose powers give the settle
+* figure by extrapolation.
 .param window  = 24
-.param settle0 = 220
-.param settle1 = 140
-.param settle2 = 140
-.param settle3 = 140
-.param settle4 = 60
-.param settle5 = 60
-.param settle6 = 70
-.param settle7 = 70
+.param settle0 = 120
+.param settle1 = 10
+.param settle2 = 10
+.param settle3 = 10
+.param settle4 = 10
+.param settle5 = 10
+.param settle6 = 10
+.param settle7 = 10
 .param t1      = \{(settle0 + window)/freq\}
 .param t2      = \{t1 + (settle1 + window)/freq\}
 .param t3      = \{t2 + (settle2 + window)/freq\}
