@@ -135,6 +135,12 @@ unit rise to TopMetal2 buses that lead to the C1 plates. The capacitors fill a g
 with Cs and the input lead in a channel at the centre. ``layout/gds_fix.py`` adds the EXTBlock layer over each
 rppd, which Magic does not write and rule Rppd.d needs.
 
+EN and ENB of every unit reach the bottom edge at the decoder's pitch. ENB leaves the unit at its top edge, so
+it crosses the row on Metal4 in the free column between the unit's D_P tower and the next unit's D_N tower and
+returns to its own x below the row. A Metal4 tab at the right end of the row, under the side strips, lets the
+top feed the unit row's VDD from both ends. Each C2 top plate joins the C1 bottom plate beside it through a row
+of TopVia1 cuts 10.6 um long, because the whole load current of a side passes there (section 7).
+
 The ``signoff run`` of commit 55b31cf on a clean clone (2026-12-23) passed drc, lvs, pex and lef for this cell.
 
 4. Neutralization and trim
@@ -242,3 +248,21 @@ default trim and the 50 ohm loads. It gives the admittance of one side that the 
 susceptance of the match by Eq. 6, 168 fF remain, the array's own wiring on the drain nets, which ``birta size``
 counts when it sizes C1 and C2. After the feedback resistor was shortened, the loop of ``birta measure``, ``birta size`` and
 ``make`` settled in three passes, with Cs, C1 and C2 within 10 nm of their sides between the last two.
+
+7. Output lead loss
+===================
+
+The bench ``benches/leadloss.sp`` holds the drains at vdd/2 with 0.5 V of AC in opposite phase, with every unit
+off, the default trim and the 50 ohm loads, and prints the loss from the OUT pins, where the tank attaches, to
+RFOUT. The cell is extracted with wire resistance for this row, so the loss holds the output leads, the match
+plates and their vias, with a small share of the gate feedback resistors and the off units. Project row
+lead_loss asks at most 0.3 dB at every corner and band point.
+
+The first layout joined each C2 to its C1 through one TopVia1 cut. The bench gave 0.305 dB at tt, 2.4425 GHz
+(4121.6 uW into the drains, 3842.4 uW in the load), and 0.313 dB at worst (ss_hot, 2.485 GHz). The same bench on
+the cell extracted with capacitance alone gave 0.022 dB. A second reading of the tt run summed the power of
+every extracted wire resistor from the node voltages of the AC solution: 258 uW, of which 203 uW lay in one
+2.48 ohm resistor a side, the single TopVia1. That is 6.3 % of the input, or 0.28 dB, which with the 0.022 dB
+left without wire resistance accounts for the 0.305 dB within 0.01 dB. With the row of cuts the bench gives
+0.098 to 0.106 dB over the five corners and three band points (``signoff sim signoff/birta_tx.toml leadloss``,
+2026-12-23), with the worst at ss_hot, 2.485 GHz.

@@ -154,6 +154,13 @@ Every corner and band point meets the three rows. The smallest margin is that of
 2.485 GHz (0.614 V). The driver output falls by about 1 % over the band, and the gate swing holds within 0.296 to
 0.312 V over every corner and band point.
 
+With ``birta_array`` extracted with wire resistance (``doc/birta_tx.rst``, section 7) one run of the bench takes
+94 s of one core, and all 15 points would add about 20 minutes of core time to each run. The driver rows
+therefore run only at ss_hot and ff_cold, 2.485 GHz, where the table above puts the least driver output and the
+largest power-down output. The CI-form run of commit 29c3dd3 gave
+0.623 V (drv_out), 0.608 V (drv_out_lo) and 0.0077 V (drv_pd) at ss_hot, and 0.703 V, 0.700 V and 0.0089 V at
+ff_cold.
+
 Two figures were compared once with a hand calculation, in ``tests/test_drv.py``. Unloaded, DO is a rail-to-rail
 square at tt, whose fundamental is (2 / pi) VDD = 0.764 V, and the reduction reads it within 3 %. With 200 fF on
 each DO, the supply current rises over the unloaded run by 2 C VDD f = 1.172 mA at 2.4425 GHz, and the reduction

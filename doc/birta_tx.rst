@@ -159,87 +159,95 @@ R0 of Eq. 11 to the eight powers, with RL given as 50 ohm, and its largest absol
 The benches ``tranlo`` and ``tran111`` run the same way, the first with a rail-to-rail square at RFIN (edges of
 5 % of a cycle), the second at ACW 111 alone, for the 10 mismatch samples of row pout_mc.
 
-The settle count of each code is at least five times the slowest time constant of the gate DC and of LCT that
-the bench ``settle`` (``xschem/tb_settle.sch``, 300 cycles a code, reduced by ``benches/settle.py``) reads after
-that code's step at any of the five corners. The time constant is fitted to the envelope of the deviation from
-the final level, between 30 % and 3 % of its peak, so ringing reads as its decay. The table gives the runs of
-``signoff sim signoff/birta_tx.toml settle --corner C --at freq=2.4425e9`` on 2026-12-23, in cycles, on the
-schematic. They ran before the last pass of ``birta size``, with Cs, C1 and C2 within 1 % of the committed sizes.
+The settle count of each code is tau ln(step / residual), rounded up to a multiple of 10 cycles, for the gate DC
+and for LCT, whichever is larger. The bench ``settle`` (``xschem/tb_settle.sch``, 300 cycles a code, reduced by
+``benches/settle.py``) reads the step of each after the code's edge and its time constant, fitted to the envelope
+of the deviation from the final level between 30 % and 3 % of its peak, so ringing reads as its decay. The
+residual is the deviation whose power error is 0.01 dB, a fifth of row settle. It is set by the slopes of output
+power against gate DC and against LCT, fitted together by least squares over the settle of ACW 000, because the
+gate DC alone explained only about half of the power change there. A step at or below its residual needs no
+count, and its time constant is not read. The table gives the runs of ``signoff sim signoff/birta_tx.toml settle
+--at freq=2.4425e9`` on the extracted top at the five corners (2026-12-23).
 
 .. list-table::
    :header-rows: 1
 
-   * - code
+   * - figure
      - tt
      - ss_hot
      - ff_cold
      - sf
      - fs
-     - settle count
-   * - 000 (from .op)
-     - 34.1
-     - 43.1
-     - 26.4
-     - 35.0
-     - 31.1
-     - 220
-   * - 001
-     - 23.5
-     - 26.7
-     - 21.1
-     - 23.6
-     - 23.4
-     - 140
-   * - 010
-     - 22.8
-     - 25.7
-     - 7.3
-     - 22.5
-     - 22.2
-     - 140
-   * - 011
-     - 8.6
-     - 26.7
-     - 9.2
-     - 8.9
-     - 7.9
-     - 140
-   * - 100
-     - 9.9
-     - 11.9
-     - 9.9
-     - 10.1
-     - 9.8
-     - 60
-   * - 101
-     - 11.2
-     - 10.2
-     - 11.8
-     - 11.3
-     - 9.9
-     - 60
-   * - 110
-     - 12.3
-     - 12.4
-     - 12.2
-     - 12.4
-     - 12.2
-     - 70
-   * - 111
-     - 11.3
-     - 12.7
-     - 12.2
-     - 13.9
-     - 13.0
-     - 70
+   * - sensitivity to gate DC (dB/V)
+     - 2.80
+     - 1.80
+     - 2.22
+     - 2.34
+     - 2.47
+   * - sensitivity to LCT (dB/V)
+     - -1.06
+     - -0.84
+     - -1.32
+     - -1.65
+     - -0.47
+   * - residual of gate DC (mV)
+     - 3.57
+     - 5.54
+     - 4.50
+     - 4.28
+     - 4.04
+   * - residual of LCT (mV)
+     - 9.44
+     - 11.88
+     - 7.57
+     - 6.07
+     - 21.32
+   * - code 000 gate DC step (mV)
+     - 60.6
+     - 68.1
+     - 56.6
+     - 68.1
+     - 53.9
+   * - code 000 gate DC tau (cycles)
+     - 35.8
+     - 47.1
+     - 30.3
+     - 37.9
+     - 36.1
+   * - code 000 LCT step (mV)
+     - 71.2
+     - 70.6
+     - 72.9
+     - 80.0
+     - 61.5
+   * - code 000 LCT tau (cycles)
+     - 33.9
+     - 52.6
+     - 17.1
+     - 28.5
+     - 40.8
+   * - code 000 count (cycles)
+     - 110
+     - 120
+     - 80
+     - 110
+     - 100
 
-A stepped run is therefore 1028 cycles. ACW 111 alone, from the ``.op`` point, settled with 12 to 14 cycles at
+Every later code starts from the settled state of the code before, with a gate DC step of 0.32 to
+2.12 mV and an LCT step of 1.84 to 5.52 mV at every corner, each inside its residual, so the
+rule gives no count there. Code 000 is given 120 cycles, the count at ss_hot, and every later code 10 cycles,
+the most that the same rule asked for on the schematic of the top (at sf). With three windows a stepped run is
+382 cycles, against 1028 before. Note that the residual rests on the slopes read at code 000 alone. On the
+schematic at tt the LCT slope fitted at codes 010 to 101 was -1.6 to -2.0 dB/V. At -2.0 dB/V the residual of
+LCT is 5 mV, and the largest later step (5.52 mV at sf, code 001, whose LCT time constant read 49 cycles) would
+ask for 5 cycles, inside the 10 given. Row settle holds every code at every corner and band point in any case.
+ACW 111 alone, from the ``.op`` point, settled with 12 to 14 cycles at
 tt, ss_hot and ff_cold, so ``tran111`` settles for 80 cycles. The loop is this fast because the feedback
 resistor of each gate net is 14.9 kohm (section 2 of ``doc/birta_array.rst``). At 50 kohm the time constant at
 ACW 111 was about 42 cycles, and a stepped run needed about 2000 cycles.
 
 Two figures of ``benches/tran.py`` were compared once with a second reading of the same run, the code-7 window of
-``tran`` at tt, 2.4425 GHz, in the CI run of commit 55b31cf (section 5). The DFT fundamental gave 5.131 dBm into
+``tran`` at tt, 2.4425 GHz, in the CI run of commit 55b31cf on the schematic. The DFT fundamental gave 5.131 dBm into
 the load, and the mean of the squared differential voltage over 100 ohm gave 5.252 dBm, the rest (2.8 %) being
 the harmonics that the tank and match let through. The mean supply current of the same window, 8.501 mA at
 1.2 V, gives 31.95 % drain efficiency by hand, as the script printed. ``tests/test_tran.py`` holds the same
@@ -250,9 +258,9 @@ code-7 power of the stepped run.
 ==========
 
 The table gives every row of the top at every corner, worst over the band points, from the ``signoff run`` of
-commit 55b31cf on a clean clone under ``taskset -c 0-3`` (CI form, 2026-12-23). The top is not laid out, so every
-figure is that of its schematic with the schematic netlists of the cells below it. Rows that the specification
-holds at fewer corners show a dash elsewhere. Rows s12 and s12_default are in dB, so the worst is the largest.
+commit 29c3dd3 on a clean clone under ``taskset -c 0-3`` with an empty HOME (CI form, 2026-12-23). Every figure is
+that of the extracted top (section 7). Rows that the specification holds at fewer corners show a dash elsewhere.
+Rows s12 and s12_default are in dB, so the worst is the largest.
 
 .. list-table::
    :header-rows: 1
@@ -266,98 +274,98 @@ holds at fewer corners show a dash elsewhere. Rows s12 and s12_default are in dB
      - fs
    * - pout_tt
      - at least 0 dBm
-     - 5.083
+     - 4.317
      - -
      - -
      - -
      - -
    * - pout
      - at least -2 dBm
-     - 5.083
-     - 3.778
-     - 5.984
-     - 5.147
-     - 4.988
+     - 4.317
+     - 2.492
+     - 5.500
+     - 4.413
+     - 4.176
    * - drain_eff
      - at least 15 %
-     - 31.62
-     - 26.94
-     - 35.00
-     - 31.77
-     - 31.35
+     - 27.24
+     - 21.12
+     - 31.75
+     - 27.53
+     - 26.80
    * - s12
      - at most -30 dB
-     - -75.29
-     - -79.05
-     - -93.28
-     - -75.78
-     - -81.78
+     - -88.57
+     - -101.8
+     - -82.83
+     - -88.16
+     - -91.93
    * - step
      - at least 0.5 dB
-     - 0.667
-     - 0.789
-     - 0.552
-     - 0.658
-     - 0.663
+     - 0.748
+     - 0.892
+     - 0.607
+     - 0.733
+     - 0.760
    * - span
      - at least 12 dB
-     - 15.10
-     - 15.96
-     - 14.11
-     - 15.00
-     - 15.16
+     - 15.83
+     - 16.64
+     - 14.87
+     - 15.73
+     - 15.92
    * - fit
      - at most 1 dB
-     - 0.176
-     - 0.118
-     - 0.217
-     - 0.175
-     - 0.178
+     - 0.155
+     - 0.08911
+     - 0.213
+     - 0.159
+     - 0.150
    * - ipd
      - at most 1 uA
-     - 0.016
+     - 0.01591
      - -
      - -
      - -
      - -
    * - pae
      - at least 35 % (stretch)
-     - 30.78
-     - 25.95
-     - 34.26
-     - 30.93
-     - 30.49
+     - 26.40
+     - 20.10
+     - 31.04
+     - 26.70
+     - 25.94
    * - s22
      - at most -10 dB (stretch)
-     - -1.726
-     - -1.685
-     - -1.876
-     - -1.739
-     - -1.760
+     - -1.912
+     - -1.818
+     - -2.067
+     - -1.925
+     - -1.921
    * - phase_step
      - at most 5 deg (stretch)
-     - 0.920
-     - 1.731
-     - 1.079
-     - 0.897
-     - 0.881
+     - 1.251
+     - 0.09684
+     - 1.989
+     - 1.263
+     - 1.251
    * - settle
      - at most 0.05 dB
-     - 0.00009
-     - 0.00026
-     - 0.00008
-     - 0.00009
-     - 0.00011
+     - 0.01229
+     - 0.00903
+     - 0.00202
+     - 0.02178
+     - 0.00837
    * - drive_dc
      - at least 0.35, at most 0.85 V
-     - 0.609 to 0.618
-     - 0.606 to 0.613
-     - 0.618 to 0.630
-     - 0.635 to 0.653
-     - 0.582 to 0.584
+     - 0.612 to 0.619
+     - 0.609 to 0.613
+     - 0.619 to 0.630
+     - 0.639 to 0.652
+     - 0.584 to 0.585
    * - pout_mc
      - at least -2 dBm
-     - 5.073
+     - 4.310
      - -
      - -
      - -
@@ -365,51 +373,90 @@ holds at fewer corners show a dash elsewhere. Rows s12 and s12_default are in dB
    * - step_lo
      - at least 0.5 dB
      - -
-     - 0.802
-     - 0.557
+     - 0.908
+     - 0.625
      - -
      - -
    * - span_lo
      - at least 12 dB
      - -
-     - 15.96
-     - 14.09
+     - 16.66
+     - 14.87
      - -
      - -
    * - pout_lo
      - at least -2 dBm
      - -
-     - 3.828
-     - 6.015
+     - 2.597
+     - 5.546
      - -
      - -
    * - s12_default
      - at most -30 dB
-     - -87.40
-     - -79.05
-     - -75.75
-     - -86.10
-     - -88.20
+     - -80.14
+     - -101.8
+     - -75.20
+     - -79.80
+     - -80.52
 
-Every binding row and every project row of the top is met on the schematic. The smallest margins are those of
-step at ff_cold, 2.485 GHz (0.552 dB against 0.5 dB) and of step_lo at the same point (0.557 dB). The stretch
-rows pae (25.9 to 34.3 % against 35 %) and s22 (-1.7 dB against -10 dB) are missed at every corner. PAE is below
-the drain efficiency by the driver's RF input only, so it misses for the same reason that the efficiency is
-near 27 % at ss_hot. S22 is that of the output stage alone (section 5 of ``doc/birta_array.rst``), because the
-match transforms the load for power and not for a return loss. Row pout_mc gives 5.07 to 5.15 dBm over its 10
-samples at tt, 2.4425 GHz. The power-down current is 16 nA at every code at tt, decoder and leakage included.
+Every binding row and every project row of the top is met on the extracted top. The smallest margins are those
+of step at ff_cold, 2.485 GHz (0.607 dB against 0.5 dB), of drv_out_lo at ss_hot, 2.485 GHz (0.608 V against
+0.6 V, ``doc/birta_drv.rst``) and of drain_eff at ss_hot, 2.485 GHz (21.1 % against 15 %). The largest settle
+figure is 0.022 dB (sf, 2.4 GHz). Row pout_mc gives 4.31 to 4.36 dBm over its 10 samples at tt, 2.4425 GHz, and
+the power-down current is 16 nA at tt. The stretch rows pae (20.1 to 31.2 % against 35 %) and s22 (-2.2 to
+-1.8 dB against -10 dB) are missed at every corner, for the reasons given for the schematic: PAE sits below the
+drain efficiency, and the match transforms the load for power and not for a return loss. Row arrival is not
+measured, because its bench is not built yet (``signoff/pending``).
 
-The stepped run of ``tran`` on the extracted ``birta_drv``, ``birta_array`` and ``birta_dec`` at tt,
-2.4425 GHz (``signoff sim`` of a copy of the deck that places the three cells without the top, 2026-12-23, with the
-settle counts of a draft, 150 and 130 cycles at codes 001 and 011 in place of 140) gave 4.47 dBm, 28.3 % drain efficiency, a smallest step of
-0.756 dB, a span of 15.8 dB and a fit error of 0.154 dB. Extraction costs 0.7 dB at ACW 111, mostly through
-the wiring load on the gate nets and drains, and every row still holds there at tt.
+The table below compares the schematic of the top (CI run of commit 55b31cf, two windows and 1028 cycles a
+stepped run) with the extracted top (the run above, three windows and 382 cycles), worst over the band points.
+Extraction with capacitance on the top and wire resistance on the array costs 0.5 to 1.3 dB of power at ACW 111
+and 3 to 6 points of efficiency, while the span grows by about 0.7 dB and the smallest step by 0.05 to 0.10 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, extracted
+     - ss_hot, schematic
+     - ss_hot, extracted
+     - ff_cold, schematic
+     - ff_cold, extracted
+   * - pout (dBm)
+     - 5.083
+     - 4.317
+     - 3.778
+     - 2.492
+     - 5.984
+     - 5.500
+   * - drain_eff (%)
+     - 31.62
+     - 27.24
+     - 26.94
+     - 21.12
+     - 35.00
+     - 31.75
+   * - step (dB)
+     - 0.667
+     - 0.748
+     - 0.789
+     - 0.892
+     - 0.552
+     - 0.607
+   * - span (dB)
+     - 15.10
+     - 15.83
+     - 15.96
+     - 16.64
+     - 14.11
+     - 14.87
 
 6. Faults
 =========
 
 The faults of the top are patches under ``tests/faults/``, built by ``make`` in a copy and judged by one project
-copy of a row each. The table gives the same CI run.
+copy of a row each. The table gives the run of section 5, except for no_cc_side (see below).
 
 .. list-table::
    :header-rows: 1
@@ -421,33 +468,41 @@ copy of a row each. The table gives the same CI run.
    * - open_enable
      - unit 4 of ``birta_array`` held off, schematic and layout
      - step_tt
-     - caught, -0.019 dB
+     - caught, 0.007 dB
    * - open_enable_first
      - unit 0 held off
      - fit_tt
-     - caught, 27.0 dB
+     - caught, 20.0 dB
+   * - no_cc_side
+     - one side's Cc removed from ``birta_unit``
+     - s12_stage_hot (ss_hot, 2.4425 GHz)
+     - -28.8 dB on a patched copy by ``signoff sim``
    * - half_nmos
      - input NMOS of every unit 8 to 4 um in ``design/sizes.tcl``
-     - pout_tt
-     - miss, 3.33 dBm against 0 dBm
+     - pout_tt_mid
+     - miss, 2.29 dBm against 0 dBm
    * - half_nmos_corners
      - the same patch
      - pout_slow (ss_hot)
-     - miss, 1.68 dBm against -2 dBm
+     - miss, 0.14 dBm against -2 dBm
 
-Halving the input NMOS costs 1.84 dB at tt and 2.14 dB at ss_hot, where it bites most of the slow corners
-(1.91 dB at sf, from stand-in runs on the schematic). The design keeps more margin than that, so both entries
-stand as listed misses in ``signoff/pending``, with the figures of ``signoff sim ... tran --schematic`` on a
-patched copy. Signoff also refuses to judge them while the row fails for want of a layout.
+The run of section 5 judged no_cc_side on a copy of s12_stage at tt, 2.4425 GHz, and did not catch it: with the
+array extracted with wire resistance the patched copy gave -30.72 dB there. A run of ``signoff sim ... spstage
+--samples 0 --at freq=2.4425e9`` on a patched copy gave -30.72 dB at tt, -28.80 dB at ss_hot, -29.79 dB at
+ff_cold, -30.48 dB at sf and -29.62 dB at fs, so the copy of the row now sits at ss_hot, where the fault bites
+most. Halving the input NMOS costs 2.0 dB at tt and 2.4 dB at ss_hot on the extracted top. The design keeps
+more margin than that, so both half_nmos entries stand as listed misses in ``signoff/pending``.
 
 7. Run time
 ===========
 
-The whole ``.ci/run`` of commit 55b31cf took 32 min 56 s under ``taskset -c 0-3``, of which the spec rows took
-1502 s and the seven faults 400 s. One stepped run of ``tran`` (1028 cycles) takes 105 to 127 s of one core on the
-schematic, one of ``tranlo`` 188 to 220 s because the square's edges shorten the time step, and one of ``tran``
-on the extracted leaf cells 369 s (under ``taskset -c 4,5``, 1018 cycles). When the top is laid
-out and its rows move to the extracted netlist, every run of the top grows by about 3.2 times. The 27 stepped
-runs of the spec and faults then come to about 11600 core-seconds, and the whole run is projected at about 65
-minutes under ``taskset -c 0-3``, over the 40-minute target and over the hour that CI allows. The layout of the
-top must therefore come with a budget lever, chosen and recorded then.
+One stepped run of ``tran`` (1028 cycles, two windows, tt, 2.4425 GHz) was timed on the extracted top before
+the rows moved there, each on one core. It took 841 s on the top's "rc" extraction with KLU, over 21 minutes with
+the default solver (stopped), and 429 s on the top's "c" extraction with KLU. With "rc" on the top the whole run
+projected well over the 40-minute target, so the top is extracted with "c" and ``birta_array`` with "rc". The
+array holds the RF input tree and the output leads, so rows lead_loss (``doc/birta_array.rst``, section 7) and
+arrival run on it. The settle counts of section 4 then cut a stepped run from 1028 to 382 cycles, and the driver
+rows run at the two corners where they bind (``doc/birta_drv.rst``).
+
+The whole ``.ci/run`` of commit 29c3dd3 took 31 min 14 s under ``taskset -c 0-3``, of which the spec rows took
+1593 s and the seven faults 201 s. The runs of that ``signoff run``, each on one core, are listed in the README.

@@ -34,9 +34,8 @@ that covers it. Where that test does not exist yet, the last column says so and 
        first 50 kohm and now 14.9 kohm, which shortens the settle of the gate DC (``doc/birta_array.rst``,
        section 2). BIRTA sizes the driver's current and swing against row 2 at ss_hot, with every
        DC path counted.
-     - Rows pout and drain_eff of the bench ``tran`` hold at every corner and band point on the schematic of
-       the top (3.78 dBm and 26.9 % at worst, ss_hot). The power budget of ``birta size`` and the rows on the
-       extracted top are not built yet.
+     - Rows pout and drain_eff of the bench ``tran`` hold at every corner and band point on the extracted top
+       (2.49 dBm and 21.1 % at worst, ss_hot, 2.485 GHz). The power budget of ``birta size`` is not built yet.
    * - 2
      - The driver's output level rested on the balance of two current sources: 0.41 V at ss, 0.73 V at ff,
        1.06 V at sf and 0.13 V at fs, with a 3-sigma mismatch offset near 160 mV. At sf and fs no room was
@@ -44,17 +43,18 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - high
      - The driver is a pair of inverters, each self-biased by an rppd resistor from output to input.
      - Row drive_dc of the bench ``tran`` at every code, corner and band point, and row pout_mc over 10
-       mismatch samples of ``tran111``, on the schematic of the top.
+       mismatch samples of ``tran111``, on the extracted top (0.584 to 0.652 V, and 4.31 dBm at worst).
    * - 3
      - The common-mode loop from LCT to the PMOS gate bias had poles near 7 MHz and 32 MHz. At 60 degrees of
        margin it settled with about 50 ns, while the transient bench settled for 16 ns, so power read up to
        0.8 dB off and drifted in the window.
      - high
      - No amplifier loop closes through the output stage. Its gate nets sit at the inverters' trip point
-       through a high-value rppd from each drain net. The settle count is at least five measured time
-       constants.
-     - Row settle of the bench ``tran``, at most 0.05 dB between the two windows at every code, corner and
-       band point. The settle counts come from the bench ``settle`` (``doc/birta_tx.rst``, section 4).
+       through a high-value rppd from each drain net. The settle count of each code comes from its measured
+       time constant and step (finding 18).
+     - Row settle of the bench ``tran``, at most 0.05 dB from the settled power at every code, corner and
+       band point on the extracted top (0.022 dB at worst). The settle counts come from the bench ``settle``
+       on the extracted top (``doc/birta_tx.rst``, section 4).
    * - 4
      - The top step from 7 to 8 units was 0.39 dB at ff_cold and 0.41 dB at ff_hot_low with ideal drive,
        and a larger driver swing at the fast corners takes more. Only ss_hot, the corner with the most step
@@ -63,8 +63,8 @@ that covers it. Where that test does not exist yet, the last column says so and 
      - ff_cold and ff_hot_low at the largest swing size row 4, ss_hot and ss_cold at the smallest swing size
        rows 1 and 2, all in one loop of ``birta size``. A self-biased run at 0.3 V drive with C1 = 4.2 pF and
        C2 = 0.9 pF gave 0.58 dB at ff_cold.
-     - Row step of the bench ``tran`` at every corner and band point on the schematic of the top (0.552 dB
-       at worst, ff_cold, 2.485 GHz). Not built yet: the crossing study at ff_hot_low.
+     - Row step of the bench ``tran`` at every corner and band point on the extracted top (0.607 dB at worst,
+       ff_cold, 2.485 GHz). Not built yet: the crossing study at ff_hot_low.
    * - 5
      - Cc over Cgd moves by +14.1 % at ss_hot (cap_wcs) and -13.6 % at ff_cold (cap_bcs). Two bits of 5 %
        cover only 15 %, a 5 % step of one side's NMOS Cc (1.3 fF) is below the smallest cap_cmim (2.1 fF),
@@ -146,8 +146,8 @@ netlist of ``birta_unit``, so their figures are for planning and are not sign-of
      - Holds by reading. The only drive of the plan is the 0 dBm sine, and with the divider of case 1 the gate
        swing scales one to one with the RFIN amplitude. Nothing was simulated with a square drive yet.
      - Rows step_lo, span_lo and pout_lo of the bench ``tranlo`` hold step, span and power with a
-       rail-to-rail square drive at ff_cold and ss_hot, on the schematic of the top (step 0.557 dB at worst,
-       ff_cold, 2.485 GHz).
+       rail-to-rail square drive at ff_cold and ss_hot, on the extracted top (step 0.625 dB at worst,
+       ff_cold, 2.4 GHz).
    * - 3
      - S12 is signed off at a trim code looked up by the name of the simulation corner, which a real part does
        not carry. A cap_bcs part left at the wrong code has Cc about 27 % low and may miss row 3.
@@ -209,27 +209,31 @@ change made, and the test or row that covers it now.
      - A limiting chain of two inverters a side drives each gate net through a series Cs.
      - Rows drv_out and drv_out_lo of the bench ``drv`` (at least 0.6 V at DO at every corner and band point,
        at the nominal drive and 3 dB below) on the extracted ``birta_array``, met at every corner (0.614 V
-       at worst). Rows step and drain_eff wait for the top.
+       at worst in the run of commit 0306799, and 0.608 V at ss_hot, 2.485 GHz, with the array extracted with
+       wire resistance). Rows step and drain_eff hold on the extracted top.
    * - 11
      - With a rail-to-rail LO at RFIN, a passive divider from RFIN raised the gate swing to 0.50 V, and the top
        step at ff_cold fell to 0.38 dB and the span to 12.3 dB.
      - high
      - The limiting driver takes the same square to the same output.
-     - Rows step_lo, span_lo and pout_lo of the bench ``tranlo`` on the schematic of the top, met at ff_cold
-       and ss_hot (step 0.557 dB at worst against 0.552 dB from the sine).
+     - Rows step_lo, span_lo and pout_lo of the bench ``tranlo`` on the extracted top, met at ff_cold and
+       ss_hot (step 0.625 dB at worst against 0.607 dB from the sine).
    * - 12
      - S12 was signed off at a trim code looked up by simulation corner, which a part cannot know. A cap_bcs
        part left at code 00 had Cc about 27 % low, near -28 dB.
      - high
      - Row 3 is also held at one default code at every corner, and the fixed Cc is centred for tt.
      - Row s12_stage_default holds on the extracted ``birta_array`` at every corner, and row s12_default on
-       the schematic of the top (bench ``sp``).
+       the extracted top (bench ``sp``, -75.2 dB at worst).
    * - 13
      - With capacitance-only extraction each gate net is one node, so the arrival spread reads zero for any
        routing, and 2 ohm of output lead (3 % of the power at ss_hot) goes unseen.
      - medium
-     - The top is extracted with "rc".
-     - Not built yet: row arrival and the power rows on the rc top.
+     - The cell that holds the RF tree and the output leads is extracted with "rc". A timed run moved that from
+       the top to ``birta_array`` (finding 17).
+     - Row lead_loss of the bench ``leadloss`` on the "rc" array, at most 0.3 dB at every corner and band
+       point (0.106 dB at worst, after a single TopVia1 in each RFOUT path was found to cost 0.25 dB).
+       Not built yet: row arrival.
    * - 14
      - Magic extracts each gate finger as its own device, and a 100-cycle code-transient then took 17.6 s
        against 3.9 s on the schematic. The plan's 540 code-transients needed 79 minutes on 2 cores.
@@ -254,6 +258,56 @@ change made, and the test or row that covers it now.
      - Cs and the driver are sized on the extracted ``birta_array``.
      - The bench ``gatecap`` gives the gate net of the extracted array (563 fF a side at tt), ``birta size``
        sets Cs from it for the gate swing, ``tests/test_size.py`` checks that by hand, and the stretch row
-       gate_swing prints the swing at every corner. Rows pout and drain_eff hold on the schematic of the top
-       and wait for its layout.
+       gate_swing prints the swing at the driver rows' corners. Rows pout and drain_eff hold on the extracted
+       top.
 
+
+4. Top, sizer and budget
+========================
+
+The change of plan for the top's layout, the sizer's order, the datasheet as the tool's input and the settle
+counts was worked through once more, with the budget recomputed from timed runs. Findings 17 and 18 concern the
+laid-out top and are covered below. Findings 19 to 21 (the sizer's order, the guard-ring finder and the
+datasheet parser) are covered with the sizer and the layout checks, and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 17
+     - The budget assumed that the extracted top costs 3.2 times its schematic, a factor measured on leaf
+       cells with "c". With wire resistance the array alone went from 54 to 1,265 nodes, and a 100-cycle
+       transient from 26 s to 106 s (41 s with KLU), so the whole run came to 52 to 66 minutes under 4 cores
+       with KLU.
+     - high
+     - KLU under ``[spice]``. The budget is set from one timed stepped run on the top's own extraction. The
+       faults are judged on one-point copies of their rows (pout_tt_mid, s12_stage_tt), project rows are
+       narrowed where a measurement shows where they bind, and the top falls back to "c" with the array on
+       "rc" where "rc" on the top cannot fit.
+     - One stepped ``tran`` of 1028 cycles at tt, 2.4425 GHz took 841 s on the top's "rc" extraction with KLU,
+       over 21 minutes with the default solver (stopped there), and 429 s on its "c" extraction with KLU. The
+       top is therefore extracted with "c" and ``birta_array`` with "rc", where rows lead_loss (bench
+       ``leadloss``) and arrival run. The timing of the whole ``.ci/run`` is in the README.
+   * - 18
+     - Row settle held the change between the last two 8-cycle windows, which is only 1 - exp(-8/tau) of the
+       error left. At tau = 43 cycles 0.05 dB passed a code-000 power 0.245 dB off, and at ff_cold, code
+       111, it passed 0.054 dB, more than row step's margin there.
+     - high
+     - Three windows a code. The figure is the distance of the third window's power from the geometric limit
+       of the three (Aitken), or ten times the larger difference where the windows do not decay with a
+       ratio between 0 and 0.9. The settle count of each code is tau ln(step / residual), the residual
+       being worth 0.01 dB by the measured sensitivity of the power.
+     - ``tests/test_tran.py`` holds the figure to the exact distance on synthetic decays of tau 12 and 43
+       cycles, a decay that the last two windows hide, cases either side of 0.05 dB, a rising and a falling
+       approach, ringing, and runs short of three windows, which fail. Two listed misses stay as expected
+       failures there: a slow ring whose crest spans the last two windows reads near zero, and the ten-times
+       bound reads short beyond tau of about 84 cycles. ``tests/test_settle.py`` holds the count rule
+       (either side of the residual, by hand, the larger of gate and LCT in both orders, missing or garbled
+       figures), with the listed miss that the sensitivity is read at code 000 alone. The bench ``settle``
+       was rerun on the extracted top at the five corners (``doc/birta_tx.rst``, section 4), and row settle
+       holds every code at every corner and band point on the extracted top.

@@ -17,7 +17,7 @@ writes from the extracted cells. The driver's widths are chosen in `design/targe
 | birta_array | `xschem/birta_array.sch` | `layout/birta_array.tcl` | drc, lvs, pex, lef, benches `spstage`, `arraycap`, `outadm`, `gatecap` |
 | birta_drv | `xschem/birta_drv.sch` | `layout/birta_drv.tcl` | drc, lvs, pex, lef, bench `drv` with the extracted `birta_array` |
 | birta_dec | `xschem/birta_dec.sch` | `layout/birta_dec.tcl` | drc, lvs, pex, lef, bench `dec` |
-| birta_tx | `xschem/birta_tx.sch` | not yet | listed, not laid out; its rows run on the schematic, benches `tran`, `tranlo`, `tran111`, `sp`, `op` |
+| birta_tx | `xschem/birta_tx.sch` | `layout/birta_tx.tcl` | drc, lvs, pex, lef, benches `tran`, `tranlo`, `tran111`, `sp`, `op` on the extracted top |
 
 The benches are listed below. The tank inductor is a lumped model, `models/tank.spice`, which every bench that
 needs it includes, because the kit has no inductor model and the inductor is not part of any layout.
@@ -29,6 +29,7 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | arraycap | `benches/arraycap.sp` | birta_array | cross over same-side coupling of the array at every trim |
 | outadm | `benches/outadm.sp` | birta_array | admittance that the tank sees at the drains |
 | gatecap | `benches/gatecap.sp` | birta_array | Cs in series with the gate net, for the size of Cs |
+| leadloss | `benches/leadloss.sp` | birta_array | loss from the OUT pins to RFOUT with every unit off, on the array extracted with wire resistance |
 | drv | `xschem/tb_drv.sch`, post script `benches/drv.py` | birta_drv with birta_array | driver output at nominal and low drive and in power-down, gate swing, driver current |
 | dec | `benches/dec.sp`, post script `benches/dec.py` | birta_dec | outputs away from their rail over all 16 inputs, current in power-down |
 | tran | `xschem/tb_tran.sch`, post script `benches/tran.py` | birta_tx | the eight codes stepped in one transient from a 0 dBm sine: Pout, efficiency, steps, span, fit, phase, settle, gate DC |
@@ -79,24 +80,30 @@ the packages pinned in `requirements.txt` and is remade only when that file chan
 up by hand, and an empty HOME is enough. `.ci/run` installs the Debian packages that the build needs, checks that
 the tools are on the PATH, and calls `make test`.
 
-The whole `.ci/run` of commit 55b31cf on a clean clone took 32 min 56 s under `taskset -c 0-3` on 2026-12-23,
-of which the spec rows took 1502 s and the seven faults 400 s. The runs of the spec rows in that run, each on one core,
-are listed below.
+Every row of the top runs on its extracted netlist. The top is extracted with capacitance alone and
+`birta_array` with wire resistance, where rows lead_loss and arrival run. One stepped `tran` of 1028 cycles at
+tt took 841 s on the top's "rc" extraction with KLU against 429 s on its "c" extraction, so "rc" on the top would
+have put the whole run well over the 40-minute target (section 7 of `doc/birta_tx.rst`).
 
-| bench | netlist | one run |
-|---|---|---|
-| tran | schematic of the top, 1028 cycles, 0 dBm sine | 105 to 127 s |
-| tranlo | schematic of the top, 1028 cycles, rail-to-rail square | 188 to 220 s |
-| tran | extracted leaf cells, 1018 cycles (`taskset -c 4,5`, one run at tt) | 369 s |
-| tran111 | schematic of the top, 96 cycles | 11 to 14 s |
-| sp | schematic of the top, 32 sp points | 15 to 18 s |
-| spstage | extracted `birta_array`, 32 sp points | 21 to 31 s |
-| drv | extracted `birta_drv` and `birta_array`, three 89-cycle transients | 72 to 92 s |
-| dec | extracted `birta_dec`, 16 operating points | 8 to 13 s |
+The whole `.ci/run` of commit 29c3dd3 on a clean clone with an empty HOME took 31 min 14 s under
+`taskset -c 0-3` on 2026-12-23, of which the spec rows took 1593 s and the seven faults 201 s. The runs of
+that `signoff run`, each on one core, are listed below, with the corners at which each ran.
 
-The top's rows run on its schematic until it is laid out. On the extracted netlists every run of the top grows by
-about 3.2 times, and the whole run is projected at about 65 minutes under `taskset -c 0-3`, over the 40-minute
-target (section 7 of `doc/birta_tx.rst`).
+| bench | netlist | corners | one run |
+|---|---|---|---|
+| tran | extracted top, 382 cycles, 0 dBm sine | five, three band points | 116 to 125 s |
+| tranlo | extracted top, 382 cycles, rail-to-rail square | ss_hot, ff_cold, three band points | 188 to 205 s |
+| tran111 | extracted top, 104 cycles | tt, 10 samples | 33 to 37 s |
+| sp | extracted top, 32 sp points | five, three band points | 44 to 54 s |
+| op | extracted top | tt | 39 s |
+| spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 22 to 27 s |
+| leadloss | `birta_array` with wire resistance, one AC point | five, three band points | 14 to 54 s |
+| drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 94 s |
+| dec | extracted `birta_dec`, 16 operating points | five | 7 s |
+| unitcap | extracted `birta_unit`, one AC point | five | under 1 s |
+
+Each fault that builds the design (a patched copy, `make`, extraction and one run of its row) took 150 to 161 s,
+no_cc_side 40 s, and each fit fault 2 s.
 
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
