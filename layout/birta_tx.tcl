@@ -43,6 +43,18 @@ proc top::centre {box} {
     return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
 }
 
+# Metal1 stubs past both ends of a cell's rail, each with a stack up to
+# metal top at reach beyond the end; returns the rail's centre line.
+proc top::rail_ends {rail x1 x2 reach top} {
+    lassign $rail - b - d
+    set y [expr {($b + $d) / 2.0}]
+    draw::rect metal1 [expr {$x1 - $reach - 0.6}] $b [expr {$x1 + 0.5}] $d
+    draw::rect metal1 [expr {$x2 - 0.5}] $b [expr {$x2 + $reach + 0.6}] $d
+    draw::tower 1 $top [expr {$x1 - $reach}] $y 0.6
+    draw::tower 1 $top [expr {$x2 + $reach}] $y 0.6
+    return $y
+}
+
 proc top::place {cell instance x y orient} {
     draw::area $x $y $x $y
     getcell $cell
@@ -244,14 +256,7 @@ proc build {root cell} {
     draw::rect metal5 [expr {$array_r - $strap_w}] $vss_b1 $array_r $top_2
 
     # decoder rail ends
-    lassign [top::placed $dec VSS $dec_x $dec_y 0] a b c d
-    set y [expr {($b + $d) / 2.0}]
-    set left  [expr {$dec_x - 1.2}]
-    set right [expr {$dec_x + $dec_w + 1.2}]
-    draw::rect metal1 [expr {$left - 0.6}] $b [expr {$dec_x + 0.5}] $d
-    draw::rect metal1 [expr {$dec_x + $dec_w - 0.5}] $b [expr {$right + 0.6}] $d
-    draw::tower 1 5 $left $y 0.6
-    draw::tower 1 5 $right $y 0.6
+    top::rail_ends [top::placed $dec VSS $dec_x $dec_y 0] $dec_x [expr {$dec_x + $dec_w}] 1.2 5
 
     # driver tab on its far edge
     lassign [top::placed $drv VSS $drv_x $drv_y 270] a b c d
@@ -281,14 +286,7 @@ proc build {root cell} {
     draw::rect metal4 [expr {$array_r - 0.3}] [expr {$array_y + $a}] $vdd_r2 [expr {$array_y + $b}]
 
     # decoder rail ends
-    lassign [top::placed $dec VDD $dec_x $dec_y 0] a b c d
-    set y [expr {($b + $d) / 2.0}]
-    set left  [expr {$dec_x - 1.5}]
-    set right [expr {$dec_x + $dec_w + 1.5}]
-    draw::rect metal1 [expr {$left - 0.6}] $b [expr {$dec_x + 0.5}] $d
-    draw::rect metal1 [expr {$dec_x + $dec_w - 0.5}] $b [expr {$right + 0.6}] $d
-    draw::tower 1 4 $left $y 0.6
-    draw::tower 1 4 $right $y 0.6
+    set y [top::rail_ends [top::placed $dec VDD $dec_x $dec_y 0] $dec_x [expr {$dec_x + $dec_w}] 1.5 4]
     draw::rect metal4 $vdd_l1 [expr {$y - 0.5}] [expr {$dec_x - 1.2}] [expr {$y + 0.5}]
     draw::rect metal4 [expr {$dec_x + $dec_w + 1.2}] [expr {$y - 0.5}] $vdd_r2 [expr {$y + 0.5}]
 
