@@ -247,10 +247,11 @@ proc build {root cell} {
     # VSS
     # -----------------------------------------------------------------------
 
-    # Metal5 straps below the decoder, above the array and beyond the
-    # driver. The array's side strips carry VSS between them.
-    draw::rect metal5 $array_x $vss_b1 $vss_r2 $vss_b2
-    draw::rect metal5 $array_x $top_1 $vss_r2 $top_2
+    # Metal5 straps below the decoder and above the array, out over the
+    # ring's corners, and beyond the driver. The array's side strips carry
+    # VSS between them.
+    draw::rect metal5 $ring_x1 $ring_y1 $ring_x2 $vss_b2
+    draw::rect metal5 $ring_x1 $top_1 $ring_x2 $ring_y2
     draw::rect metal5 $vss_r1 $vss_b1 $vss_r2 $top_2
     draw::rect metal5 $array_x $vss_b1 [expr {$array_x + $strap_w}] $top_2
     draw::rect metal5 [expr {$array_r - $strap_w}] $vss_b1 $array_r $top_2
@@ -306,10 +307,7 @@ proc build {root cell} {
     # Block ring
     # -----------------------------------------------------------------------
 
-    # The VSS straps below and above reach out over the ring's corners.
     draw::tap_ring psub $ring_x1 $ring_y1 $ring_x2 $ring_y2 [list $ring_w $ring_w $ring_w $ring_w]
-    draw::rect metal5 $ring_x1 $ring_y1 $ring_x2 $vss_b2
-    draw::rect metal5 $ring_x1 $top_1 $ring_x2 $ring_y2
     foreach x [list [expr {$ring_x1 + $ring_w / 2.0}] [expr {$ring_x2 - $ring_w / 2.0}]] {
         foreach y [list [expr {$ring_y1 + $ring_w / 2.0}] [expr {$ring_y2 - $ring_w / 2.0}]] {
             draw::tower 1 5 $x $y 0.6
