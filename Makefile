@@ -19,7 +19,7 @@ TBS      := $(BENCHES:%=build/netlist/%.spice)
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
-.PHONY: all netlist layout lef venv check-fit test clean
+.PHONY: all netlist layout lef venv check-fit check-guard test clean
 
 all: netlist layout
 
@@ -86,8 +86,12 @@ venv: $(VENV)/ready
 check-fit: $(VENV)/ready
 	$(PYTHON) tests/check_fit.py
 
+check-guard: build/gds/birta_tx.gds
+	klayout -b -r layout/check_guard.py -rd gds=build/gds/birta_tx.gds
+
 test: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) check-guard
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
