@@ -130,15 +130,16 @@ def net_names(extractor, layer, polygon):
 # Rings
 # ---------------------------------------------------------------------------
 
-def closed_rings(extractor, layer, kind):
-    """Every hole of the merged taps as a ring: kind, hole polygon, area, net names."""
+def closed_rings(extractor, layer, kind, wells):
+    """Every hole of the merged taps as a ring: kind, hole, area, nets and the wells under it."""
     rings = []
     for polygon in layer.merged().each():
         names = net_names(extractor, layer, polygon)
+        well = wells.interacting(pya.Region(polygon))
         for hole in range(polygon.holes()):
             inside = pya.Polygon(list(polygon.each_point_hole(hole)))
             rings.append({"kind": kind, "hole": inside, "area": inside.area(),
-                          "names": names, "box": polygon.bbox()})
+                          "names": names, "box": polygon.bbox(), "well": well})
     return rings
 
 
@@ -183,7 +184,8 @@ def check(path):
             device = devices.setdefault((kind, name), {"kind": kind, "name": name, "boxes": []})
             device["boxes"].append(box)
 
-    rings = closed_rings(extractor, ptap, "p+") + closed_rings(extractor, ntap, "n-well")
+    wells = flat(NWELL).merged()
+    rings = closed_rings(extractor, ptap, "p+", wells) + closed_rings(extractor, ntap, "n-well", wells)
     say(f"{path}: {len(devices)} MOS devices ({gates.count()} gates), "
         f"{sum(r['kind'] == 'p+' for r in rings)} closed p+ rings, "
         f"{sum(r['kind'] == 'n-well' for r in rings)} closed n-well rings")
@@ -213,6 +215,8 @@ def check(path):
             if strangers:
                 problems.add(f"its innermost {describe(ring, dbu)} also encloses "
                              f"{len(strangers)} {OTHER[kind]} device(s), first {strangers[0]}")
+            if kind == "pmos" and not pya.Region(box).not_inside(ring["well"]).is_empty():
+                problems.add(f"its innermost {describe(ring, dbu)} lies on another n-well")
             if ring["names"] != {RING_NET[kind]}:
                 problems.add(f"its innermost {describe(ring, dbu)} is not tied to {RING_NET[kind]} alone")
         for problem in sorted(problems):

@@ -43,6 +43,7 @@ FAILING = {
     "wrong_net":    "its innermost p+ ring (2.00, 2.00) to (5.40, 5.00) um on VDD is not tied to VSS alone",
     "no_block":     "guard_top: no closed p+ ring encloses every device of the block",
     "inner_untied": "its innermost p+ ring (2.00, 2.00) to (5.40, 5.00) um on no labelled net",
+    "split_well":   "XP (pmos, 2 gates) at (8.70, 3.50) um: its innermost n-well ring (6.00, 1.00) to (11.40, 6.00) um on VDD lies on another n-well",
     "no_device":    "FAIL: " + str(CASES / "guard_no_device.txt") + ": no MOS device in guard_top",
     "two_tops":     "2 top cells (stray, guard_top), expected one",
     "truncated":    "cannot read",

@@ -206,6 +206,17 @@ def inner_untied():
     return case
 
 
+def split_well():
+    """PMOS on its own n-well island inside a ring drawn on another."""
+    case = Case("split_well")
+    nmos_group(case)
+    cell = case.child("XP", 7.0, 2.0, "pmos_group")
+    mos(case, cell, "pmos", 1.0, 1.0)
+    ring(case, cell, "n-well", -1.0, -1.0, 4.4, 4.0, "VDD")
+    block_ring(case)
+    return case
+
+
 def two_tops():
     case = Case("two_tops")
     nmos_group(case)
@@ -224,7 +235,7 @@ def truncated():
 
 
 for make in (passing, cut_open, wrong_type, shared, no_ring, no_device, untied, wrong_net,
-             no_block_ring, inner_untied, two_tops):
+             no_block_ring, inner_untied, split_well, two_tops):
     make().write()
 
 truncated()
