@@ -266,9 +266,9 @@ change made, and the test or row that covers it now.
 ========================
 
 The change of plan for the top's layout, the sizer's order, the datasheet as the tool's input and the settle
-counts was worked through once more, with the budget recomputed from timed runs. Findings 17 and 18 concern the
-laid-out top and are covered below. Findings 19 to 21 (the sizer's order, the guard-ring finder and the
-datasheet parser) are covered with the sizer and the layout checks, and stand in ``signoff/pending`` until then.
+counts was worked through once more, with the budget recomputed from timed runs. Findings 17, 18 and 20 concern
+the laid-out top and are covered below. Findings 19 and 21 (the sizer's order and the datasheet parser) are
+covered with the sizer, and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -311,3 +311,19 @@ datasheet parser) are covered with the sizer and the layout checks, and stand in
        figures), with the listed miss that the sensitivity is read at code 000 alone. The bench ``settle``
        was rerun on the extracted top at the five corners (``doc/birta_tx.rst``, section 4), and row settle
        holds every code at every corner and band point on the extracted top.
+   * - 20
+     - Every leaf cell draws its own rings, so a fault that removes only the top's block ring leaves each MOS
+       inside a ring of its type and a finder passes, and with one unit's ring removed the block ring still
+       encloses the unit. A rule read per cell fails the top, which holds only instances.
+     - high
+     - The finder works on the flattened top. Each MOS needs an innermost closed ring of its own type that
+       encloses no device of the other type, and one p+ ring encloses the block. Two faults, no_guard_ring
+       (every ring) and no_unit_ring (the unit's NMOS ring).
+     - ``make check-guard`` (``layout/check_guard.py``) passes on the built top: 244 MOS devices of 620 gates,
+       12 closed p+ rings and 11 closed n-well rings. It also requires each ring's taps to be wired to VSS
+       (p+) or VDD (n-well) alone, and a PMOS's ring to lie on the PMOS's own n-well. ``tests/test_guard.py``
+       runs it on the layouts that ``tests/cases/make_guard_cases.py`` writes: a passing ring, a ring cut
+       open, a ring of the wrong type, one ring round both types, no ring, an untied ring, a ring on the
+       wrong net, no block ring, an untied ring inside a tied one, a PMOS on another n-well than its ring,
+       no device, two top cells and a truncated file. Every case but the first fails. ``signoff run``
+       catches both faults (the patched tops give 245 and 56 failing items).
