@@ -266,3 +266,130 @@ every extracted wire resistor from the node voltages of the AC solution: 258 uW,
 left without wire resistance accounts for the 0.305 dB within 0.01 dB. With the row of cuts the bench gives
 0.098 to 0.106 dB over the five corners and three band points (``signoff sim signoff/birta_tx.toml leadloss``,
 2026-12-23), with the worst at ss_hot, 2.485 GHz.
+
+8. RF arrival
+=============
+
+The bench ``benches/arrival.sp`` (post script ``benches/arrival.py``) drives IN_P and IN_N of the array extracted
+with wire resistance in opposite phase from 50 ohm a side, with the tank and the 50 ohm loads, and solves one AC
+point at each of the four trim codes. Every unit is on (ACW 111), because all eight units then add into the output,
+so the arrival at every unit counts. The trim codes are all solved because the trim bank abuts unit 7 and loads
+the far end of the gate rails, and the code in use comes from ``cal/trim.csv``.
+
+In the extraction each gate net is split into many nodes, and every gate finger has its own. The post script
+takes the gate net of a side as the net on the far plate of the cap_cmim that IN_P or IN_N feeds (Cs). Unit k is
+formed by the input devices whose gate is on that net and whose channel reaches VSS through a switch driven by
+EN<k> (NMOS) or VDD through a switch driven by ENB<k> (PMOS). The trim switches, whose channel touches the gate
+net, are not inputs. A run fails unless exactly units 0 to 7 are found, each with NMOS and PMOS inputs on both
+sides.
+
+The arrival phase of a unit on one side is the phase, against that side's source voltage, of the mean of the
+voltages at the unit's gate fingers, each weighted by its width. The spread of a side is the width of the
+shortest arc that holds the eight arrivals, so a set that straddles 180 degrees is read correctly. The figure
+``spread_deg`` is the largest spread over both sides and the four trim codes, and project row arrival holds it to
+at most 1 degree at every corner and band point.
+
+The table gives ``spread_deg`` in degrees from ``signoff sim signoff/birta_tx.toml arrival`` on commit 9d83261
+(2026-12-23). Side P and trim code 3 give the largest spread at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 2.4 GHz
+     - 2.4425 GHz
+     - 2.485 GHz
+   * - tt
+     - 0.378
+     - 0.386
+     - 0.394
+   * - ss_hot
+     - 0.389
+     - 0.397
+     - 0.404
+   * - ff_cold
+     - 0.360
+     - 0.368
+     - 0.376
+   * - sf
+     - 0.368
+     - 0.376
+     - 0.384
+   * - fs
+     - 0.392
+     - 0.400
+     - 0.408
+
+The worst point is fs, 2.485 GHz, at 0.408 degree. Side N stays between 0.222 and 0.284 degree. At the trim code
+that ``cal/trim.csv`` gives each corner the spread is at most 0.394 degree (tt, 2.485 GHz).
+
+The arrival phases of the same run at tt, 2.4425 GHz and trim code 3 are listed below, in degrees against the
+source. The phase includes the common lag of the 50 ohm source and Cs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - side P
+     - -12.660
+     - -12.661
+     - -12.688
+     - -12.746
+     - -12.840
+     - -12.883
+     - -12.945
+     - -13.046
+   * - side N
+     - -12.901
+     - -12.904
+     - -12.938
+     - -12.958
+     - -12.967
+     - -12.998
+     - -13.057
+     - -13.158
+
+The arrival grows later from unit 0 to unit 7 on both sides, toward the trim bank, and the spread rises with each
+trim switch that conducts (0.280 degree at code 0 and 0.386 degree at code 3, tt, 2.4425 GHz). The tree is drawn
+with equal branches, so the rise toward unit 7 points to the load at the end of the row.
+
+Runs at tt, 2.4425 GHz with ``--at`` varied the source and the code. With a source of 1 ohm and of 500 ohm in
+place of 50 ohm the spread was 0.3858 and 0.3862 degree. The source lies ahead of Cs and the root of the tree,
+so the figure does not depend on its impedance over that range. At ACW 000, 011 and 110 only units 0 to ACW
+drive, and the spread over those units was 0, 0.077 and 0.280 degree (side P, trim code 3).
+
+The script ``benches/review/arrival_elmore.py`` recomputes the spread of one run as Elmore delays, the first
+moments of the RC network of each gate net driven at Cs. It takes every extracted resistor between pieces of the
+net, every capacitance to another net weighted by its Miller share 1 - V(other)/V(node) from the bench's AC
+solution, and the load of each MOS finger on the net, solved for that finger alone at the bench's DC levels and
+AC terminal voltages. It fails when the two spreads differ by more than a factor of 1.4 either way, so a factor of
+2 is caught, and ``tests/test_arrival.py`` checks that on a small test cell. The comparison at tt, 2.4425 GHz,
+trim code 3, of the run above is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - side
+     - gate-net load, Elmore (fF)
+     - spread, Elmore (deg)
+     - spread, bench (deg)
+   * - P
+     - 526.3
+     - 0.390
+     - 0.386
+   * - N
+     - 525.5
+     - 0.261
+     - 0.257
+
+The ratio of the two figures is 1.010, and the phase of each unit from Cs agrees within 0.035 degree.
+
+One run of the bench (four AC points) takes 3.8 s of ngspice and 0.2 s for the post script on one core. All 15 points with ``-j 2`` took 38.6 s, extraction included.

@@ -405,8 +405,9 @@ of step at ff_cold, 2.485 GHz (0.607 dB against 0.5 dB), of drv_out_lo at ss_hot
 figure is 0.022 dB (sf, 2.4 GHz). Row pout_mc gives 4.31 to 4.36 dBm over its 10 samples at tt, 2.4425 GHz, and
 the power-down current is 16 nA at tt. The stretch rows pae (20.1 to 31.2 % against 35 %) and s22 (-2.2 to
 -1.8 dB against -10 dB) are missed at every corner, for the reasons given for the schematic: PAE sits below the
-drain efficiency, and the match transforms the load for power and not for a return loss. Row arrival is not
-measured, because its bench is not built yet (``signoff/pending``).
+drain efficiency, and the match transforms the load for power and not for a return loss. Row arrival runs on
+``birta_array`` extracted with wire resistance and is met at every corner and band point (0.408 degree at worst,
+fs, 2.485 GHz, ``doc/birta_array.rst``, section 8).
 
 The table below compares the schematic of the top (CI run of commit 55b31cf, two windows and 1028 cycles a
 stepped run) with the extracted top (the run above, three windows and 382 cycles), worst over the band points.
