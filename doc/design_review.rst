@@ -164,8 +164,9 @@ netlist of ``birta_unit``, so their figures are for planning and are not sign-of
      - Holds by construction of the extraction. By hand, 2 ohm of lead in series with the 60 ohm load at
        each drain takes 3.3 % of the power, which at ss_hot is more than the 0.4 points of efficiency margin
        that the first chain runs left.
-     - ``birta_tx`` is listed with parasitics ``rc`` in ``signoff/birta_tx.toml``, so the arrival row and the
-       power rows run on wire resistance. Pending under ``birta:arrival``.
+     - ``birta_array``, which holds the RF tree and the output leads, is extracted with "rc" (finding 17).
+       Row arrival runs on it and is met at every corner and band point (0.408 degree at worst, fs,
+       2.485 GHz), and row lead_loss covers the leads.
 
 The figures of case 1 come from ``chain_inv_*.cir`` and ``chain_div_*.cir``, run for 400 cycles at 32 points
 a cycle at codes 1, 7 and 8 units and reduced by ``fundamental.py``. Every run settled to within 0.001 dB
@@ -233,7 +234,10 @@ change made, and the test or row that covers it now.
        the top to ``birta_array`` (finding 17).
      - Row lead_loss of the bench ``leadloss`` on the "rc" array, at most 0.3 dB at every corner and band
        point (0.106 dB at worst, after a single TopVia1 in each RFOUT path was found to cost 0.25 dB).
-       Not built yet: row arrival.
+       Row arrival of the bench ``arrival`` on the "rc" array, at most 1 degree at every corner and band
+       point (0.360 to 0.408 degree in the runs of commit 9d83261). An Elmore calculation from the extracted
+       tree (``benches/review/arrival_elmore.py``) gives 0.390 degree against the bench's 0.386 at tt,
+       2.4425 GHz.
    * - 14
      - Magic extracts each gate finger as its own device, and a 100-cycle code-transient then took 17.6 s
        against 3.9 s on the schematic. The plan's 540 code-transients needed 79 minutes on 2 cores.
