@@ -19,7 +19,7 @@ TBS      := $(BENCHES:%=build/netlist/%.spice)
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
-.PHONY: all netlist layout lef venv check-fit test clean
+.PHONY: all netlist layout lef venv check-fit lvs-klayout test clean
 
 all: netlist layout
 
@@ -86,10 +86,18 @@ venv: $(VENV)/ready
 check-fit: $(VENV)/ready
 	$(PYTHON) tests/check_fit.py
 
+# The kit's own KLayout LVS deck on the top, in addition to sign-off's LVS.
+lvs-klayout: build/gds/birta_tx.gds build/netlist/birta_tx.spice
+	python3 layout/lvs_klayout.py birta_tx
+
+# Sign-off still runs after a failed lvs-klayout, so that CI prints both,
+# and the test then fails on either.
 test: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \
-	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	python3 layout/lvs_klayout.py birta_tx; lvs=$$?; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \
+	  echo "--- signoff/pending"; cat signoff/pending; \
+	  if [ $$lvs -ne 0 ]; then echo "make test: lvs-klayout failed"; exit 1; fi; exit $$status
 
 clean:
 	rm -rf build
