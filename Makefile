@@ -19,7 +19,7 @@ TBS      := $(BENCHES:%=build/netlist/%.spice)
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
-.PHONY: all netlist layout lef venv check-fit check-guard test clean
+.PHONY: all netlist layout lef venv check-fit check-guard lvs-klayout test clean
 
 all: netlist layout
 
@@ -89,11 +89,24 @@ check-fit: $(VENV)/ready
 check-guard: build/gds/birta_tx.gds
 	klayout -b -r layout/check_guard.py -rd gds=build/gds/birta_tx.gds
 
+# The kit's own KLayout LVS deck on the top, in addition to sign-off's LVS.
+lvs-klayout: build/gds/birta_tx.gds build/netlist/birta_tx.spice
+	python3 layout/lvs_klayout.py birta_tx
+
+# Sign-off still runs after a failed lvs-klayout, so that CI prints both. A
+# failed lvs-klayout is open while signoff/pending holds birta:klayout_lvs,
+# and a pass with that row still listed fails, as sign-off treats its rows.
 test: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) check-guard
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \
-	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	python3 layout/lvs_klayout.py birta_tx; lvs=$$?; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \
+	  echo "--- signoff/pending"; cat signoff/pending; \
+	  if grep -q '^birta:klayout_lvs ' signoff/pending; then \
+	    if [ $$lvs -eq 0 ]; then echo "make test: lvs-klayout passed, remove the pending row birta:klayout_lvs"; exit 1; fi; \
+	    echo "make test: lvs-klayout failed, open under birta:klayout_lvs"; \
+	  elif [ $$lvs -ne 0 ]; then echo "make test: lvs-klayout failed"; exit 1; fi; \
+	  exit $$status
 
 clean:
 	rm -rf build
