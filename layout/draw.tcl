@@ -299,14 +299,25 @@ proc draw::rppd {name width length x y} {
 # devices of two cells can share a name (the decoder's 1 um, 4-finger NMOS
 # hashes like the unit's 4 um, 8-finger switch). Each is renamed after its
 # cell, so that neither build/mag nor a merged GDS holds two cells of one name.
+#
+# Only the cell and the devices it generated are saved. writeall also wrote
+# back the cells placed from build/mag, and the array wrote the unit's PMOS
+# cells at 10 nm, which cut their fingers to 4.99 um in the top.
 proc draw::views {root cell} {
+    set own {}
     foreach child [cellname list children $cell] {
         if {![string match birta_* $child]} {
             cellname rename $child ${cell}_$child
+            lappend own ${cell}_$child
         }
     }
+    foreach child $own {
+        load $child
+        save $child
+    }
+    load $cell
     select top cell
-    writeall force
+    save $cell
     gds write $root/build/gds/$cell.gds
     lef write $root/build/lef/$cell.lef
 }

@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[1]
 READER   = ROOT / "layout/lvs_report.py"
+LABELS   = ROOT / "layout/top_labels.py"
 DECK     = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs")
 TIMEOUT  = 900
 MATCH    = "Congratulations! Netlists match."
@@ -107,6 +108,16 @@ def klayout(arguments, timeout):
                               errors="replace", timeout=timeout)
     except subprocess.TimeoutExpired:
         raise Refused(f"klayout ran past {timeout} s") from None
+
+
+def top_labels(gds, copy, timeout):
+    """The GDS written again with the labels of its top cell alone."""
+    copy.unlink(missing_ok=True)
+    result = klayout([str(LABELS), "-rd", f"input={gds}", "-rd", f"output={copy}"], timeout)
+    output = (result.stdout + result.stderr).strip().splitlines()
+    if result.returncode != 0 or not copy.is_file():
+        raise Refused((output or [f"top_labels.py exited {result.returncode}"])[-1])
+    return output[-1]
 
 
 def error_lines(text):
@@ -276,6 +287,7 @@ def main(argv=None):
         "log":       run_dir / f"{cell}.log",
         "extracted": run_dir / f"{cell}_extracted.cir",
         "output":    run_dir / f"{cell}.out",
+        "labels":    run_dir / f"{cell}.gds",
     }
 
     try:
@@ -288,7 +300,8 @@ def main(argv=None):
         files["netlist"].write_text(kit_netlist(source.read_text(), source))
 
         print(f"lvs-klayout: {cell}, {gds} against {source}")
-        matched, wall = run_deck(deck, cell, gds, files["netlist"], files, args.timeout)
+        print(f"lvs-klayout: {top_labels(gds, files['labels'], args.timeout)}")
+        matched, wall = run_deck(deck, cell, files["labels"], files["netlist"], files, args.timeout)
         print(f"lvs-klayout: the deck ran {wall:.1f} s, report {files['report']}")
         report = read_report(files["report"], args.timeout)
         show(report)

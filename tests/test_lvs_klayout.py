@@ -224,7 +224,13 @@ def test_garbled_gds_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout" * 20)
     status, last, _ = run(tmp_path, gds=garbled)
-    assert status == 1 and last.startswith("lvs-klayout: FAIL the deck exited")
+    assert status == 1 and last.startswith(f"lvs-klayout: FAIL top-labels: cannot read {garbled}")
+
+
+def test_deck_that_exits_with_an_error_fails(tmp_path):
+    status, last, _ = run(tmp_path, gds=ROOT / "build/gds/birta_unit.gds")
+    assert status == 1 and last.startswith(f"lvs-klayout: FAIL the deck exited 1:")
+    assert f"Cell name {CELL} not found" in last
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -272,20 +278,40 @@ def test_garbled_report_fails(tmp_path, decoder_run, name, cut):
 # Built cells
 # ---------------------------------------------------------------------------
 
-PORTS = ("The deck's flat mode joins the unit's pin labels to the array's net names (EN,EN0 and D_P,OUT_P), "
-         "and its strict port check flags each such port.")
-WIDTH = ("The unit's PMOS fingers are 4.99 um wide in birta_tx.gds (W 19.96 and 79.84 against 20 and 80), "
-         "because the array's Magic run writes two of the unit's device cells back to build/mag at 10 nm. "
-         "With that mended, the port check fails as in birta_array.")
-
-
-@pytest.mark.parametrize("cell", [
-    "birta_unit",
-    "birta_drv",
-    "birta_dec",
-    pytest.param("birta_array", marks=pytest.mark.xfail(reason=PORTS, strict=True)),
-    pytest.param("birta_tx", marks=pytest.mark.xfail(reason=WIDTH, strict=True)),
-])
+@pytest.mark.parametrize("cell", ["birta_unit", "birta_drv", "birta_dec", "birta_array", "birta_tx"])
 def test_built_cell_matches(tmp_path, cell):
     status, last, output = run(tmp_path, cell=cell)
     assert (status, last) == (0, "lvs-klayout: PASS"), output
+
+
+# ---------------------------------------------------------------------------
+# Top labels
+# ---------------------------------------------------------------------------
+
+def top_labels(source, copy):
+    result = subprocess.run(["klayout", "-b", "-r", str(ROOT / "layout/top_labels.py"),
+                             "-rd", f"input={source}", "-rd", f"output={copy}"],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout.strip().splitlines()[-1]
+
+
+def test_top_labels_keeps_the_tops_labels_only(tmp_path):
+    status, last = top_labels(ROOT / "build/gds/birta_array.gds", tmp_path / "copy.gds")
+    assert status == 0
+    kept, removed = map(int, re.fullmatch(r"top-labels: (\d+) labels of birta_array kept, "
+                                          r"(\d+) labels of its cells removed", last).groups())
+    assert kept >= 27 and removed > 0
+    assert (tmp_path / "copy.gds").stat().st_size > 0
+
+
+def test_top_labels_fails_on_a_top_without_labels(tmp_path):
+    status, last = top_labels(ROOT / "tests/cases/guard_none.txt", tmp_path / "copy.gds")
+    assert (status, last) == (1, f"top-labels: {ROOT / 'tests/cases/guard_none.txt'}: the top cell guard_top has no label")
+    assert not (tmp_path / "copy.gds").exists()
+
+
+def test_top_labels_fails_on_an_unreadable_file(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("BOUNDARY\nLAYER one\n")
+    status, last = top_labels(garbled, tmp_path / "copy.gds")
+    assert status == 1 and last.startswith(f"top-labels: cannot read {garbled}")
