@@ -76,6 +76,31 @@ Every pin is labelled on metal in the top cell, as listed below.
      - Metal5
      - strap below the decoder
 
+1.2 Layout checks
+-----------------
+
+Besides the DRC, LVS and extraction of sign-off, two checks run on the top's GDS in ``make test``. The table
+gives their results on the build of commit b6c01b4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - rule
+     - result
+   * - ``make check-guard``
+     - every MOS device has an innermost closed ring of its own type that encloses no device of the other type,
+       wired to VSS (p+) or VDD (n-well, on the device's own n-well), and one p+ ring encloses the block
+     - pass: 244 devices of 620 gates, 12 closed p+ rings and 11 closed n-well rings
+   * - ``make lvs-klayout``
+     - the kit's KLayout LVS deck in flat mode with its strict port check, the top cell's labels alone
+     - pass: 191 devices and 99 nets paired, no warning
+
+The kit's deck found that the unit's PMOS fingers in the top were 4.99 um wide, not 5.00 um, because the array's
+build wrote the unit's device cells back to ``build/mag`` at a 10 nm grid and the top placed them from there.
+Every cell now saves only itself and the devices it generates. Sign-off's LVS had passed the narrower fingers.
+The figures of section 5 were simulated before that mend.
+
 2. Pins
 =======
 
@@ -457,7 +482,8 @@ and 3 to 6 points of efficiency, while the span grows by about 0.7 dB and the sm
 =========
 
 The faults of the top are patches under ``tests/faults/``, built by ``make`` in a copy and judged by one project
-copy of a row each. The table gives the run of section 5, except for no_cc_side (see below).
+copy of a row each, or by the guard-ring finder. The table gives the run of section 5, except for no_cc_side
+(see below) and the two ring faults, which were judged by ``signoff run --only faults`` on commit eaca168.
 
 .. list-table::
    :header-rows: 1
@@ -486,6 +512,14 @@ copy of a row each. The table gives the run of section 5, except for no_cc_side 
      - the same patch
      - pout_slow (ss_hot)
      - miss, 0.14 dBm against -2 dBm
+   * - no_guard_ring
+     - every ``draw::tap_ring`` call removed from every layout script
+     - ``make check-guard``
+     - caught, 245 failing items
+   * - no_unit_ring
+     - the NMOS ring of ``birta_unit`` removed, the block ring kept
+     - ``make check-guard``
+     - caught, 56 failing items (each unit NMOS has the block ring, which also encloses PMOS)
 
 The run of section 5 judged no_cc_side on a copy of s12_stage at tt, 2.4425 GHz, and did not catch it: with the
 array extracted with wire resistance the patched copy gave -30.72 dB there. A run of ``signoff sim ... spstage

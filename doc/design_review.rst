@@ -331,3 +331,30 @@ covered with the sizer, and stand in ``signoff/pending`` until then.
        wrong net, no block ring, an untied ring inside a tied one, a PMOS on another n-well than its ring,
        no device, two top cells and a truncated file. Every case but the first fails. ``signoff run``
        catches both faults (the patched tops give 245 and 56 failing items).
+
+5. Findings of the layout checks
+================================
+
+The kit's KLayout LVS deck, first run on the top with ``make lvs-klayout``, found one fault that the plan's
+reviews had not, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 22
+     - In the ``birta_tx.gds`` built from commit 6d05904 every unit PMOS finger was 4.99 um wide (W 19.96 and
+       79.84 um against 20 and 80 um). The array's Magic run wrote two of the unit's device cells back to
+       ``build/mag`` at a 10 nm grid, which cut off their 5 nm ends, and the top placed them from there.
+       ``birta_unit.gds`` and ``birta_array.gds`` were exact, and sign-off's LVS passed the top.
+     - medium
+     - Every layout script saves only its own cell and the devices it generates (``draw::views``), as the top
+       already did.
+     - ``make lvs-klayout`` on the top (191 devices and 99 nets paired) and the built cells in
+       ``tests/test_lvs_klayout.py``. The rebuilt leaf GDS files equal the earlier ones on every layer, and
+       the top differs only in the unit PMOS rows.

@@ -14,10 +14,10 @@ writes from the extracted cells. The driver's widths are chosen in `design/targe
 | cell | schematic | layout | sign-off |
 |---|---|---|---|
 | birta_unit | `xschem/birta_unit.sch` | `layout/birta_unit.tcl` | drc, lvs, pex, lef, bench `unitcap` |
-| birta_array | `xschem/birta_array.sch` | `layout/birta_array.tcl` | drc, lvs, pex, lef, benches `spstage`, `arraycap`, `outadm`, `gatecap` |
+| birta_array | `xschem/birta_array.sch` | `layout/birta_array.tcl` | drc, lvs, pex, lef, benches `spstage`, `arraycap`, `outadm`, `gatecap`, `leadloss`, `arrival` |
 | birta_drv | `xschem/birta_drv.sch` | `layout/birta_drv.tcl` | drc, lvs, pex, lef, bench `drv` with the extracted `birta_array` |
 | birta_dec | `xschem/birta_dec.sch` | `layout/birta_dec.tcl` | drc, lvs, pex, lef, bench `dec` |
-| birta_tx | `xschem/birta_tx.sch` | `layout/birta_tx.tcl` | drc, lvs, pex, lef, benches `tran`, `tranlo`, `tran111`, `sp`, `op` on the extracted top |
+| birta_tx | `xschem/birta_tx.sch` | `layout/birta_tx.tcl` | drc, lvs, pex, lef, benches `tran`, `tranlo`, `tran111`, `sp`, `op` on the extracted top; `make check-guard` and `make lvs-klayout` |
 
 The benches are listed below. The tank inductor is a lumped model, `models/tank.spice`, which every bench that
 needs it includes, because the kit has no inductor model and the inductor is not part of any layout.
@@ -30,6 +30,7 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | outadm | `benches/outadm.sp` | birta_array | admittance that the tank sees at the drains |
 | gatecap | `benches/gatecap.sp` | birta_array | Cs in series with the gate net, for the size of Cs |
 | leadloss | `benches/leadloss.sp` | birta_array | loss from the OUT pins to RFOUT with every unit off, on the array extracted with wire resistance |
+| arrival | `benches/arrival.sp`, post script `benches/arrival.py` | birta_array | spread of the RF arrival phase over the eight units at ACW 111 and every trim code, on the array extracted with wire resistance |
 | drv | `xschem/tb_drv.sch`, post script `benches/drv.py` | birta_drv with birta_array | driver output at nominal and low drive and in power-down, gate swing, driver current |
 | dec | `benches/dec.sp`, post script `benches/dec.py` | birta_dec | outputs away from their rail over all 16 inputs, current in power-down |
 | tran | `xschem/tb_tran.sch`, post script `benches/tran.py` | birta_tx | the eight codes stepped in one transient from a 0 dBm sine: Pout, efficiency, steps, span, fit, phase, settle, gate DC |
@@ -52,7 +53,7 @@ The project needs the tools below on the PATH, with the IHP SG13G2 kit under `$P
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, specification rows and faults |
 | xschem | schematic netlists |
 | Magic | layout from the Tcl scripts under `layout/`, GDS and LEF |
-| KLayout | the kit's DRC deck, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff`, the kit's LVS deck, run by `make lvs-klayout`, and the guard-ring finder `make check-guard` |
 | ngspice | simulation, run by `signoff` |
 | tclsh 8.6 | BIRTA, `bin/birta` |
 | GNU make | the build |
@@ -75,10 +76,24 @@ The tests are run with
     make test
 
 which builds the design, makes the Python venv `.venv` when it is missing, runs the unit tests under `tests/`
-with pytest from that venv, runs `signoff run signoff/birta_tx.toml` and prints `signoff/pending`. The venv holds
+with pytest from that venv, runs `make check-guard` and `make lvs-klayout`, runs `signoff run
+signoff/birta_tx.toml` and prints `signoff/pending`. The venv holds
 the packages pinned in `requirements.txt` and is remade only when that file changes. Nothing else needs to be set
 up by hand, and an empty HOME is enough. `.ci/run` installs the Debian packages that the build needs, checks that
 the tools are on the PATH, and calls `make test`.
+
+Two layout checks of the top run beside sign-off's DRC and LVS, each in a few seconds.
+
+| command | check |
+|---|---|
+| `make check-guard` | `layout/check_guard.py` on the flattened top GDS: every MOS device has an innermost closed ring of its own type (p+ taps wired to VSS round an NMOS, n+ taps on the device's n-well wired to VDD round a PMOS) that encloses no device of the other type, and one p+ ring wired to VSS encloses the block. Each failing device is named by its instance path, with its place. |
+| `make lvs-klayout` | the kit's KLayout LVS deck in flat mode, with its strict port check, on a copy of the top GDS that keeps the top cell's labels alone (`layout/top_labels.py`), against the schematic netlist with xschem's calls of the kit devices written as the deck's elements (`layout/lvs_klayout.py`). The report and the copies are written to `build/lvs/birta_tx/`. |
+
+The copy for the kit's deck is needed because the deck joins every label on a net into the net's name in flat
+mode, so the unit's D_P label on the top's OUT_P net gave a port named 'D_P,OUT_P' that the port check refused.
+Labels hold no mask data, so every shape reaches the deck unchanged. `make test` fails when `make lvs-klayout`
+fails, after sign-off has run, unless `signoff/pending` holds the row birta:klayout_lvs, and also fails when
+that row is held while the check passes.
 
 Every row of the top runs on its extracted netlist. The top is extracted with capacitance alone and
 `birta_array` with wire resistance, where rows lead_loss and arrival run. One stepped `tran` of 1028 cycles at
@@ -98,6 +113,7 @@ that `signoff run`, each on one core, are listed below, with the corners at whic
 | op | extracted top | tt | 39 s |
 | spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 22 to 27 s |
 | leadloss | `birta_array` with wire resistance, one AC point | five, three band points | 14 to 54 s |
+| arrival | `birta_array` with wire resistance, four AC points | five, three band points | 4 s of ngspice (commit 9d83261, not part of the run above) |
 | drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 94 s |
 | dec | extracted `birta_dec`, 16 operating points | five | 7 s |
 | unitcap | extracted `birta_unit`, one AC point | five | under 1 s |
