@@ -99,7 +99,10 @@ gives their results on the build of commit b6c01b4.
 The kit's deck found that the unit's PMOS fingers in the top were 4.99 um wide, not 5.00 um, because the array's
 build wrote the unit's device cells back to ``build/mag`` at a 10 nm grid and the top placed them from there.
 Every cell now saves only itself and the devices it generates. Sign-off's LVS had passed the narrower fingers.
-The figures of section 5 were simulated before that mend.
+The figures of section 5 were simulated before that mend. The CI run of commit b6c01b4, after it, gave the worst
+figures below within 0.01 dB or 0.01 points of section 5: pout 2.50 dBm and drain_eff 21.1 % (ss_hot,
+2.485 GHz), step 0.607 dB, span 14.86 dB, fit 0.213 dB, settle 0.022 dB, s12 -82.8 dB, s12_default -75.2 dB,
+step_lo 0.625 dB, pout_lo 2.60 dBm and lead_loss 0.106 dB, with row arrival at 0.408 degree (fs, 2.485 GHz).
 
 2. Pins
 =======

@@ -100,9 +100,10 @@ Every row of the top runs on its extracted netlist. The top is extracted with ca
 tt took 841 s on the top's "rc" extraction with KLU against 429 s on its "c" extraction, so "rc" on the top would
 have put the whole run well over the 40-minute target (section 7 of `doc/birta_tx.rst`).
 
-The whole `.ci/run` of commit 29c3dd3 on a clean clone with an empty HOME took 31 min 14 s under
-`taskset -c 0-3` on 2026-12-23, of which the spec rows took 1593 s and the seven faults 201 s. The runs of
-that `signoff run`, each on one core, are listed below, with the corners at which each ran.
+The whole `.ci/run` of commit b6c01b4 on a clean clone with an empty HOME took 33 min 14 s under
+`taskset -c 0-3` on 2026-12-23, of which the unit tests took 180 s, the spec rows 1546 s and the nine faults
+235 s. The runs of the `signoff run` of commit 29c3dd3 (31 min 14 s in all), each on one core, are listed below,
+with the corners at which each ran.
 
 | bench | netlist | corners | one run |
 |---|---|---|---|
@@ -113,13 +114,14 @@ that `signoff run`, each on one core, are listed below, with the corners at whic
 | op | extracted top | tt | 39 s |
 | spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 22 to 27 s |
 | leadloss | `birta_array` with wire resistance, one AC point | five, three band points | 14 to 54 s |
-| arrival | `birta_array` with wire resistance, four AC points | five, three band points | 4 s of ngspice (commit 9d83261, not part of the run above) |
+| arrival | `birta_array` with wire resistance, four AC points | five, three band points | 3 to 5 s (run of b6c01b4) |
 | drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 94 s |
 | dec | extracted `birta_dec`, 16 operating points | five | 7 s |
 | unitcap | extracted `birta_unit`, one AC point | five | under 1 s |
 
 Each fault that builds the design (a patched copy, `make`, extraction and one run of its row) took 150 to 161 s,
-no_cc_side 40 s, and each fit fault 2 s.
+no_cc_side 40 s, and each fit fault 2 s. The two ring faults (a patched copy, the layouts and `make check-guard`)
+took 18 s together in a run of `signoff run --only faults`.
 
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
