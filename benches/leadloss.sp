@@ -14,6 +14,11 @@
 .param freq = 2.4425e9
 .param trim = 1
 
+* KLU failed the operating point of 9 of the 15 runs of one CI run, on an rc
+* extraction of the array whose nodes Magic had numbered otherwise, and
+* Sparse solved the same deck in a second (0.1004 dB at tt, 2.4 GHz).
+.option sparse
+
 VDD     VDD      0        {vdd}
 VOP     DRIVE_P  0        {vdd/2}  ac 0.5
 VON     DRIVE_N  0        {vdd/2}  ac 0.5 180

@@ -113,7 +113,7 @@ with the corners at which each ran.
 | sp | extracted top, 32 sp points | five, three band points | 44 to 54 s |
 | op | extracted top | tt | 39 s |
 | spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 22 to 27 s |
-| leadloss | `birta_array` with wire resistance, one AC point | five, three band points | 14 to 54 s |
+| leadloss | `birta_array` with wire resistance, one AC point | five, three band points | 14 to 54 s with KLU; all 15 in 9.5 s with Sparse (`signoff sim`, 4 cores, after 2852e4d) |
 | arrival | `birta_array` with wire resistance, four AC points | five, three band points | 3 to 5 s (run of b6c01b4) |
 | drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 94 s |
 | dec | extracted `birta_dec`, 16 operating points | five | 7 s |
