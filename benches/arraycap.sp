@@ -28,14 +28,14 @@ VON1    OUT_N1   0        {vdd/2}
 RLP1    RFOUT_P1 0        50
 RLN1    RFOUT_N1 0        50
 XDUT1   IN IN OUT_P1 OUT_N1 RFOUT_P1 RFOUT_N1 LCT EN0 EN EN EN EN EN EN EN
-+       ENB0 ENB ENB ENB ENB ENB ENB ENB TRIM0 TRIM1 VDD 0  birta_array
++       ENB0 ENB ENB ENB ENB ENB ENB ENB TRIM0 TRIM1 0 VDD 0  birta_array
 
 VOP2    OUT_P2   0        {vdd/2}
 VON2    OUT_N2   0        {vdd/2}  ac 1
 RLP2    RFOUT_P2 0        50
 RLN2    RFOUT_N2 0        50
 XDUT2   IN IN OUT_P2 OUT_N2 RFOUT_P2 RFOUT_N2 LCT EN0 EN EN EN EN EN EN EN
-+       ENB0 ENB ENB ENB ENB ENB ENB ENB TRIM0 TRIM1 VDD 0  birta_array
++       ENB0 ENB ENB ENB ENB ENB ENB ENB TRIM0 TRIM1 0 VDD 0  birta_array
 
 .control
 set num_threads = 1

@@ -46,7 +46,7 @@ VENB6   ENB6     0        {acw >= 6 ? 0 : vdd}
 VENB7   ENB7     0        {acw >= 7 ? 0 : vdd}
 
 XDUT    IN_P IN_N OUT_P OUT_N RFOUT_P RFOUT_N LCT EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7
-+       ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 TRIM0 TRIM1 VDD 0  birta_array
++       ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 TRIM0 TRIM1 0 VDD 0  birta_array
 
 * .control cannot read a parameter, so freq is handed over as a vector.
 .csparam fband = {freq}

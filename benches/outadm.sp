@@ -26,7 +26,7 @@ VEN     EN       0        {vdd}
 VENB    ENB      0        0
 
 XDUT    IN_P IN_N OUT_P OUT_N RFOUT_P RFOUT_N LCT EN EN EN EN EN EN EN EN
-+       ENB ENB ENB ENB ENB ENB ENB ENB TRIM0 TRIM1 VDD 0  birta_array
++       ENB ENB ENB ENB ENB ENB ENB ENB TRIM0 TRIM1 0 VDD 0  birta_array
 
 .control
 set num_threads = 1

@@ -384,7 +384,8 @@ proc ::birta::size::format_sizes {targets chosen result figures_path targets_pat
         lappend values array.trim$bit.w [format %.2f $side] array.trim$bit.l [format %.2f $side]
     }
     lappend values array.trim.default [dict get $targets trim.default]
-    foreach key {array.tgn.w array.tgn.nf array.tgp.w array.tgp.nf array.invn.w array.invn.nf array.invp.w array.invp.nf} {
+    foreach key {array.tgn.w array.tgn.nf array.tgp.w array.tgp.nf array.invn.w array.invn.nf array.invp.w array.invp.nf
+                 array.clg.w array.clg.nf array.clt.w array.clt.nf} {
         lappend values $key [dict get $chosen $key]
     }
     foreach {key value} $values {

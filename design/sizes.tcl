@@ -56,6 +56,10 @@ set size(array.invn.w)       1.0
 set size(array.invn.nf)      1
 set size(array.invp.w)       2.0
 set size(array.invp.nf)      1
+set size(array.clg.w)        1.0
+set size(array.clg.nf)       1
+set size(array.clt.w)        1.0
+set size(array.clt.nf)       1
 
 # ---------------------------------------------------------------------------
 # birta_drv

@@ -82,6 +82,15 @@ set chosen(array.invn.nf) 1
 set chosen(array.invp.w)  2.0
 set chosen(array.invp.nf) 1
 
+# Power-down clamps: PD holds each gate net at VSS, and TRIMB holds the
+# plate of an off trim bit there. A plate clamp has under 1 kohm against the
+# 6 kohm of the smaller trim plate at 2.44 GHz, so the plate stays at VSS
+# under the drain swing and the off switch stays off.
+set chosen(array.clg.w)   1.0
+set chosen(array.clg.nf)  1
+set chosen(array.clt.w)   1.0
+set chosen(array.clt.nf)  1
+
 # The driver of the plan (6 / 15 and 8 / 20 um) gave 0.47 V at DO at ss_hot
 # into the extracted array, and 0.43 V with the drive 3 dB low, against the
 # 0.6 V of rows drv_out and drv_out_lo. Both stages are now 16 / 40 um, with

@@ -78,7 +78,7 @@ proc build {root cell} {
     set units 8
 
     set length $size(unit.l)
-    foreach key {tgn tgp invn invp} {
+    foreach key {tgn tgp invn invp clg clt} {
         set fingers($key) $size(array.$key.nf)
         set finger($key)  [draw::finger array.$key $size(array.$key.w) $fingers($key)]
     }
@@ -503,6 +503,36 @@ proc build {root cell} {
     }
     set tg_w  [expr {0.3 + $fingers(tgn) * $pitch}]
     set inv_x(0) [expr {$x - $cap_gap + 0.8}]
+
+    # Clamps beside each switch, under the same plate: the off plate's clamp
+    # in every slot, and the gate net's clamp in the slots of bit 0.
+    foreach key {clg clt} {
+        if {$finger($key) > $finger(tgn)} {
+            error "array.$key.w gives fingers of $finger($key) um, longer than the $finger(tgn) um of the trim switches' row"
+        }
+        set clamp_w($key) [expr {0.3 + $fingers($key) * $pitch}]
+    }
+    set clamp_gap 0.4
+    set slot_count [llength $slots]
+    for {set k 0} {$k < $slot_count} {incr k} {
+        lassign [lindex $slots $k] bit S centre
+        set at [expr {$centre + $tg_w / 2.0 + $clamp_gap}]
+        set placed_clamps [list clt $at]
+        set at [expr {$at + $clamp_w(clt) + $clamp_gap}]
+        if {$bit == 0} {
+            lappend placed_clamps clg $at
+            set at [expr {$at + $clamp_w(clg) + $clamp_gap}]
+        }
+        if {$k + 1 < $slot_count} {
+            set limit [expr {[lindex $slots [expr {$k + 1}] 2] - $tg_w / 2.0}]
+        } else {
+            set limit [expr {$inv_x(0) - 0.3}]
+        }
+        if {$at > $limit} {
+            error "array.clt.w and array.clg.w give clamps [format %.2f [expr {$at - $limit}]] um too wide for the slot of trim bit $bit $S"
+        }
+        set clamps($k) $placed_clamps
+    }
     set inv_w [expr {0.3 + max($fingers(invn), $fingers(invp)) * $pitch}]
     set inv_x(1) [expr {$inv_x(0) + $inv_w + 1.2}]
     set bw    [expr {$inv_x(1) + $inv_w + 1.7 - $bx}]
@@ -526,8 +556,10 @@ proc build {root cell} {
         set line_t($bit)  [list [expr {$y0 + [lindex $trim_y($bit) 0]}]  [expr {$y0 + [lindex $trim_y($bit) 1]}]]
         set line_tb($bit) [list [expr {$y0 + [lindex $trimb_y($bit) 0]}] [expr {$y0 + [lindex $trimb_y($bit) 1]}]]
     }
+    set line_pd [list [expr {$y0 + $nmos_y1 - 0.36}] [expr {$y0 + $nmos_y1 - 0.02}]]
 
     # Transmission gates and their capacitors
+    set k 0
     foreach slot $slots {
         lassign $slot bit S centre
         set net G_$S
@@ -566,6 +598,39 @@ proc build {root cell} {
         draw::tower 3 5 [expr {$cap_x + $half - 0.6}] [expr {$y0 + $mid($out)}]
         draw::tower 3 6 $cap_x $island
         draw::rect metal6 [expr {$cap_x - 0.82}] $island [expr {$cap_x + 0.82}] [expr {$y0 + $cap_y}]
+
+        # The off plate's clamp reaches TRIMB on a Metal2 column over its
+        # source, and the gate net's clamp reaches PD on the line below.
+        foreach {key x1} $clamps($k) {
+            set name [expr {$key eq "clt" ? "MCT$bit$S" : "MCG$S"}]
+            set clamp [draw::mos $name sg13_lv_nmos $finger($key) $fingers($key) $length $x1 [expr {$y0 + $nmos_y1}] bottom]
+            foreach x [draw::stripes $clamp 0] {draw::stretch $clamp $x [expr {$y0 + $nring - 0.3}]}
+            set x [lindex [dict get $clamp stripes] 0]
+            set pad [lindex [draw::gate_via $clamp $x] 0]
+            set drains [draw::stripes $clamp 1]
+            foreach x $drains {draw::stripe_via $clamp $x}
+            if {$key eq "clt"} {
+                gate_lead [lindex [dict get $clamp stripes] 0] [expr {$pad - 0.05}] $line_tb($bit)
+                foreach x $drains {
+                    draw::rect metal2 [expr {$x - 0.13}] [dict get $clamp m1] [expr {$x + 0.13}] [expr {$island + 0.15}]
+                    draw::via 2 [expr {$x - 0.1}] [expr {$island - 0.1}] [expr {$x + 0.1}] [expr {$island + 0.1}] 0.03 0.05
+                }
+                draw::rect metal3 [expr {$first - 0.13}] [expr {$island - 0.15}] [expr {[lindex $drains end] + 0.13}] [expr {$island + 0.15}]
+            } else {
+                # The lead is stretched down over the TRIM line to reach
+                # Metal2's least area.
+                gate_lead [lindex [dict get $clamp stripes] 0] [expr {$pad - 0.3}] $line_pd
+                set rail $net
+                foreach x $drains {
+                    draw::rect metal2 [expr {$x - 0.13}] [dict get $clamp m1] [expr {$x + 0.13}] [expr {$y0 + $high($rail)}]
+                    draw::via 2 [expr {$x - 0.1}] [expr {$y0 + $low($rail) + 0.1}] [expr {$x + 0.1}] [expr {$y0 + $high($rail) - 0.1}] 0.03 0.05
+                }
+                if {![info exists pd_x1]} {
+                    set pd_x1 [expr {[lindex [dict get $clamp stripes] 0] - 0.3}]
+                }
+            }
+        }
+        incr k
     }
 
     # Inverters from TRIM to TRIMB
@@ -682,6 +747,10 @@ proc build {root cell} {
         draw::pin metal3 TRIM$bit $index [expr {$width - 0.4}] $a $width $b
         incr index
     }
+    lassign $line_pd a b
+    draw::rect metal3 $pd_x1 $a $width $b
+    draw::pin metal3 PD $index [expr {$width - 0.4}] $a $width $b
+    incr index
     draw::rect metal1 0 [expr {$y0 + $pring}] [expr {$x0 + 0.1}] $y1
     draw::pin metal1 VDD $index 0 [expr {$y0 + $pring}] 2.0 $y1 power
     incr index

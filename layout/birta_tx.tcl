@@ -76,7 +76,7 @@ proc build {root cell} {
     # -----------------------------------------------------------------------
 
     set array [top::shapes birta_array {IN_P IN_N OUT_P OUT_N RFOUT_P RFOUT_N LCT VDD
-        EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 TRIM0 TRIM1}]
+        EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 TRIM0 TRIM1 PD}]
 
     # The array's VDD tab at the row's right end is the only Metal4 on its
     # right edge.
@@ -228,6 +228,14 @@ proc build {root cell} {
         set x [expr {($p + $r) / 2.0}]
         draw::via 3 [expr {$x - 0.1}] [expr {$pin_y - 0.1}] [expr {$x + 0.1}] [expr {$pin_y + 0.1}] 0.05 0.05
     }
+
+    # The array's PD clamps take DENB where it climbs past the array's edge.
+    lassign [top::placed $array PD $array_x $array_y 0] a b c d
+    lassign [top::placed $drv ENB $drv_x $drv_y 270] - q - s
+    if {$d > ($q + $s) / 2.0 - 0.5 || $b < $under(DENB) + 0.5} {
+        error "the array's PD pin ($b $d) lies outside the climb of DENB ($under(DENB) to [expr {($q + $s) / 2.0}])"
+    }
+    draw::rect metal3 $a $b [expr {$denb_x + 0.15}] $d
 
     # -----------------------------------------------------------------------
     # Trim lines

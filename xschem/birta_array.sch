@@ -29,6 +29,7 @@ C {ipin.sym} -800 30 0 0 {name=p_ENB6 lab=ENB6}
 C {ipin.sym} -800 60 0 0 {name=p_ENB7 lab=ENB7}
 C {ipin.sym} -800 90 0 0 {name=p_TRIM0 lab=TRIM0}
 C {ipin.sym} -800 120 0 0 {name=p_TRIM1 lab=TRIM1}
+C {ipin.sym} -800 210 0 0 {name=p_PD lab=PD}
 C {iopin.sym} -800 150 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -800 180 0 0 {name=p_VSS lab=VSS}
 C {birta_unit.sym} 0 -300 0 0 {name=XU0}
@@ -368,3 +369,75 @@ C {lab_pin.sym} 2020 170 0 0 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 200 2 0 {name=l136 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 2020 230 0 0 {name=l137 sig_type=std_logic lab=TRIMB1}
 C {lab_pin.sym} 2020 200 0 0 {name=l138 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MCGP
+l="tcleval($size(unit.l)u)"
+w="tcleval($size(array.clg.w)u)"
+ng="tcleval($size(array.clg.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 370 0 0 {name=l139 sig_type=std_logic lab=G_P}
+C {lab_pin.sym} 1180 400 2 0 {name=l140 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1220 430 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 400 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MCGN
+l="tcleval($size(unit.l)u)"
+w="tcleval($size(array.clg.w)u)"
+ng="tcleval($size(array.clg.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 370 0 0 {name=l143 sig_type=std_logic lab=G_N}
+C {lab_pin.sym} 1380 400 2 0 {name=l144 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1420 430 0 0 {name=l145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 400 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MCT0P
+l="tcleval($size(unit.l)u)"
+w="tcleval($size(array.clt.w)u)"
+ng="tcleval($size(array.clt.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 370 0 0 {name=l147 sig_type=std_logic lab=TP0}
+C {lab_pin.sym} 1580 400 2 0 {name=l148 sig_type=std_logic lab=TRIMB0}
+C {lab_pin.sym} 1620 430 0 0 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 400 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MCT0N
+l="tcleval($size(unit.l)u)"
+w="tcleval($size(array.clt.w)u)"
+ng="tcleval($size(array.clt.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 370 0 0 {name=l151 sig_type=std_logic lab=TN0}
+C {lab_pin.sym} 1780 400 2 0 {name=l152 sig_type=std_logic lab=TRIMB0}
+C {lab_pin.sym} 1820 430 0 0 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 400 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MCT1P
+l="tcleval($size(unit.l)u)"
+w="tcleval($size(array.clt.w)u)"
+ng="tcleval($size(array.clt.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 370 0 0 {name=l155 sig_type=std_logic lab=TP1}
+C {lab_pin.sym} 1980 400 2 0 {name=l156 sig_type=std_logic lab=TRIMB1}
+C {lab_pin.sym} 2020 430 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 400 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MCT1N
+l="tcleval($size(unit.l)u)"
+w="tcleval($size(array.clt.w)u)"
+ng="tcleval($size(array.clt.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 370 0 0 {name=l159 sig_type=std_logic lab=TN1}
+C {lab_pin.sym} 2180 400 2 0 {name=l160 sig_type=std_logic lab=TRIMB1}
+C {lab_pin.sym} 2220 430 0 0 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 400 0 0 {name=l162 sig_type=std_logic lab=VSS}

@@ -18,6 +18,7 @@ L 4 140 -170 120 -170 {}
 L 4 140 -150 120 -150 {}
 L 4 140 -130 120 -130 {}
 L 4 140 -110 120 -110 {}
+L 4 140 -90 120 -90 {}
 L 4 -140 -150 -120 -150 {}
 L 4 -140 -130 -120 -130 {}
 L 4 -140 -110 -120 -110 {}
@@ -63,6 +64,7 @@ B 5 -142.5 127.5 -137.5 132.5 {name=ENB6 dir=in}
 B 5 -142.5 147.5 -137.5 152.5 {name=ENB7 dir=in}
 B 5 -142.5 167.5 -137.5 172.5 {name=TRIM0 dir=in}
 B 5 -142.5 187.5 -137.5 192.5 {name=TRIM1 dir=in}
+B 5 137.5 -92.5 142.5 -87.5 {name=PD dir=in}
 B 5 -2.5 -232.5 2.5 -227.5 {name=VDD dir=inout}
 B 5 -2.5 227.5 2.5 232.5 {name=VSS dir=inout}
 T {@symname} -60 -10 0 0 0.3 0.3 {}
@@ -74,6 +76,7 @@ T {OUT_N} 115 -176 0 1 0.15 0.15 {}
 T {RFOUT_P} 115 -156 0 1 0.15 0.15 {}
 T {RFOUT_N} 115 -136 0 1 0.15 0.15 {}
 T {LCT} 115 -116 0 1 0.15 0.15 {}
+T {PD} 115 -96 0 1 0.15 0.15 {}
 T {EN0} -115 -156 0 0 0.15 0.15 {}
 T {EN1} -115 -136 0 0 0.15 0.15 {}
 T {EN2} -115 -116 0 0 0.15 0.15 {}

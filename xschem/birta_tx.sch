@@ -58,6 +58,7 @@ C {lab_pin.sym} 140 -170 0 0 {name=l30 sig_type=std_logic lab=OUT_N}
 C {lab_pin.sym} 140 -150 0 0 {name=l31 sig_type=std_logic lab=RFOUT_P}
 C {lab_pin.sym} 140 -130 0 0 {name=l32 sig_type=std_logic lab=RFOUT_N}
 C {lab_pin.sym} 140 -110 0 0 {name=l33 sig_type=std_logic lab=LCT}
+C {lab_pin.sym} 140 -90 0 0 {name=l60 sig_type=std_logic lab=DENB}
 C {lab_pin.sym} 0 -230 3 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 230 1 0 {name=l35 sig_type=std_logic lab=VSS}
 C {birta_dec.sym} -600 400 0 0 {name=XDEC}

@@ -34,6 +34,7 @@ C {lab_pin.sym} 140 -170 0 0 {name=p22 sig_type=std_logic lab=OUT_N}
 C {lab_pin.sym} 140 -150 0 0 {name=p23 sig_type=std_logic lab=RFOUT_P}
 C {lab_pin.sym} 140 -130 0 0 {name=p24 sig_type=std_logic lab=RFOUT_N}
 C {lab_pin.sym} 140 -110 0 0 {name=p25 sig_type=std_logic lab=LCT}
+C {lab_pin.sym} 140 -90 0 0 {name=p53 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 0 -230 3 0 {name=p26 sig_type=std_logic lab=VDD}
 C {gnd.sym} 0 230 0 0 {name=g1 lab=GND}
 C {tank.sym} 400 -150 0 0 {name=XTANK}

@@ -1,5 +1,5 @@
 * written by tests/cases/make_arrival_cases.py: an extracted-like birta_array for the arrival tests
-.subckt birta_array IN_P IN_N OUT_P OUT_N RFOUT_P RFOUT_N LCT EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 TRIM0 TRIM1 VDD VSS
+.subckt birta_array IN_P IN_N OUT_P OUT_N RFOUT_P RFOUT_N LCT EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 TRIM0 TRIM1 PD VDD VSS
 XCSP IN_P g_p__a_4317_15620t0 cap_cmim l=16.94u w=16.94u
 Rwproot g_p__a_4317_15620t0 g_p__a_4317_15620n1 3
 Rwpfb g_p__a_4317_15620n1 g_p 30
@@ -9,6 +9,8 @@ Rwptg g_p__a_4317_15620n30 g_p__a_4317_15620t40 2
 XTPN g_p__a_4317_15620t40 TRIM0 tp0 VSS sg13_lv_nmos w=5u l=0.13u
 XTPP tp0 trimb0 g_p__a_4317_15620t40 VDD sg13_lv_pmos w=5u l=0.13u
 XCTP tp0 OUT_N cap_cmim l=2.61u w=2.61u
+XMCTP tp0 trimb0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCGP g_p__a_4317_15620t40 PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XCSN IN_N g_n cap_cmim l=16.94u w=16.94u
 Rwnroot g_n g_n__a_4661_15620n1 3
 Rwnfb g_n__a_4661_15620n1 g_n__a_4661_15620t90 30
@@ -18,6 +20,8 @@ Rwntg g_n__a_4661_15620n30 g_n__a_4661_15620t40 2
 XTNN g_n__a_4661_15620t40 TRIM0 tn0 VSS sg13_lv_nmos w=5u l=0.13u
 XTNP tn0 trimb0 g_n__a_4661_15620t40 VDD sg13_lv_pmos w=5u l=0.13u
 XCTN tn0 OUT_P cap_cmim l=2.61u w=2.61u
+XMCTN tn0 trimb0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCGN g_n__a_4661_15620t40 PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XIN0 trimb0 TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XIP0 trimb0 TRIM0 VDD VDD sg13_lv_pmos w=2u l=0.13u
 Cwgg g_p__a_4317_15620n1 g_n__a_4661_15620n1 1e-15

@@ -23,7 +23,7 @@ FINGERS = [("nmos", 2), ("nmos", 2), ("pmos", 5), ("pmos", 5)]
 
 def ports(units):
     return (["IN_P", "IN_N", "OUT_P", "OUT_N", "RFOUT_P", "RFOUT_N", "LCT"]
-            + [f"EN{k}" for k in units] + [f"ENB{k}" for k in units] + ["TRIM0", "TRIM1", "VDD", "VSS"])
+            + [f"EN{k}" for k in units] + [f"ENB{k}" for k in units] + ["TRIM0", "TRIM1", "PD", "VDD", "VSS"])
 
 
 def gate_piece(side, unit, finger):
@@ -81,6 +81,8 @@ def array_lines(units=UNITS, garble=False, half=None):
             f"XT{upper}N {PIECE[side]}t40 TRIM0 {switch} VSS sg13_lv_nmos w=5u l=0.13u",
             f"XT{upper}P {switch} trimb0 {PIECE[side]}t40 VDD sg13_lv_pmos w=5u l=0.13u",
             f"XCT{upper} {switch} OUT_{other} cap_cmim l=2.61u w=2.61u",
+            f"XMCT{upper} {switch} trimb0 VSS VSS sg13_lv_nmos w=1u l=0.13u",
+            f"XMCG{upper} {PIECE[side]}t40 PD VSS VSS sg13_lv_nmos w=1u l=0.13u",
         ]
     lines += [
         "XIN0 trimb0 TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u",
