@@ -216,13 +216,15 @@ proc ::birta::size::trim_ff {targets sides code cap} {
 # Cross over same-side coupling of one side of the array, from the unit's
 # figures at each corner. The unit's wiring is what its extracted cross
 # coupling holds beyond its own cap_cmim, and stays when that cap is resized.
-proc ::birta::size::ratios {targets figures unit_side trim_sides} {
+# array_ff is what the extracted array couples across beyond its units and
+# its trim (fF a side, either sign).
+proc ::birta::size::ratios {targets figures unit_side trim_sides {array_ff 0.0}} {
     set units [dict get $targets units]
     set result [dict create]
     dict for {corner row} $figures {
         set cap [dict get $row cap]
         set wiring [expr {[dict get $row cc_ff] - [mim_ff $targets [dict get $row cc_w_um] $cap]}]
-        set cross [expr {$units * ([mim_ff $targets $unit_side $cap] + $wiring)}]
+        set cross [expr {$units * ([mim_ff $targets $unit_side $cap] + $wiring) + $array_ff}]
         set same [expr {$units * [dict get $row cgd_ff]}]
         set codes {}
         for {set code 0} {$code < 4} {incr code} {
@@ -236,12 +238,12 @@ proc ::birta::size::ratios {targets figures unit_side trim_sides} {
 # Every corner needs a code within half an LSB of the null. Returns a dict
 # of corner -> {best_code residual limit default_residual} and whether all
 # corners are covered.
-proc ::birta::size::coverage {targets figures unit_side trim_sides} {
+proc ::birta::size::coverage {targets figures unit_side trim_sides {array_ff 0.0}} {
     set default [dict get $targets trim.default]
     set units [dict get $targets units]
     set covered 1
     set table [dict create]
-    dict for {corner codes} [ratios $targets $figures $unit_side $trim_sides] {
+    dict for {corner codes} [ratios $targets $figures $unit_side $trim_sides $array_ff] {
         set row [dict get $figures $corner]
         set same [expr {$units * [dict get $row cgd_ff]}]
         set limit [expr {[mim_ff $targets [lindex $trim_sides 0] [dict get $row cap]] / $same / 2.0}]
@@ -276,15 +278,25 @@ proc ::birta::size::compute {targets figures outadm arraycap gatecap} {
     set w [expr {2.0 * $pi * [dict get $targets freq]}]
 
     # trim bits of one and two LSB, and the unit Cc that puts the default
-    # code on the null at tt
+    # code on the null of the extracted array at tt
     set same_tt [expr {$units * [dict get $tt cgd_ff]}]
     set lsb [expr {[dict get $targets trim.lsb] * $same_tt}]
     set trim_sides [list [mim_side $targets $lsb] [mim_side $targets [expr {2.0 * $lsb}]]]
     set wiring [expr {[dict get $tt cc_ff] - [mim_ff $targets [dict get $tt cc_w_um] typ]}]
-    set unit_cc [expr {[dict get $tt cgd_ff] - $wiring - [trim_ff $targets $trim_sides $default typ] / $units}]
+
+    # The array's own cross coupling is arraycap's ratio at tt and the default
+    # code, the mean of codes 000 and 111, less the units' and the trim's
+    # with the unit as it was drawn for those figures.
+    set drawn [ratios $targets [dict create tt $tt] [dict get $tt cc_w_um] $trim_sides]
+    set measured [dict get $arraycap tt]
+    set ratio_tt [expr {([lindex $measured $default] + [lindex $measured [expr {4 + $default}]]) / 2.0}]
+    set array_ff [expr {($ratio_tt - [lindex [dict get $drawn tt] $default]) * $same_tt}]
+
+    set unit_cc [expr {[dict get $tt cgd_ff] - $wiring
+                       - ([trim_ff $targets $trim_sides $default typ] + $array_ff) / $units}]
     set unit_side [mim_side $targets $unit_cc]
 
-    lassign [coverage $targets $figures $unit_side $trim_sides] covered table
+    lassign [coverage $targets $figures $unit_side $trim_sides $array_ff] covered table
     if {!$covered} {
         set lines {}
         dict for {corner row} $table {
@@ -295,9 +307,22 @@ proc ::birta::size::compute {targets figures outadm arraycap gatecap} {
         error "birta: the trim does not reach every corner within half an LSB\n[join $lines \n]"
     }
 
+    # The measured ratios are moved by the change of the unit Cc from the one
+    # drawn for them, so a pass that resizes the unit is judged on the array
+    # it will draw. Once the sizes stop changing the move is zero.
     set measured {}
     if {$arraycap ne ""} {
-        lassign [measured_coverage $arraycap] covered measured
+        set moved [dict create]
+        dict for {corner codes} $arraycap {
+            set row [dict get $figures $corner]
+            set cap [dict get $row cap]
+            set shift [expr {([mim_ff $targets $unit_side $cap] - [mim_ff $targets [dict get $row cc_w_um] $cap])
+                             / [dict get $row cgd_ff]}]
+            set shifted {}
+            foreach ratio $codes {lappend shifted [expr {$ratio + $shift}]}
+            dict set moved $corner $shifted
+        }
+        lassign [measured_coverage $moved] covered measured
         if {!$covered} {
             set lines {}
             dict for {corner row} $measured {
@@ -339,7 +364,7 @@ proc ::birta::size::compute {targets figures outadm arraycap gatecap} {
     }
     set cs [expr {$gate * $swing / ([dict get $targets drv_out] - $swing)}]
 
-    dict create unit_side $unit_side trim_sides $trim_sides lsb $lsb wiring $wiring \
+    dict create unit_side $unit_side trim_sides $trim_sides lsb $lsb wiring $wiring array_ff $array_ff \
         cout $cout wiring_out $wiring_out susceptance $susceptance rin $rin \
         gate $gate cs_ff $cs cs_side [mim_side $targets $cs] \
         c1 [mim_split $targets [expr {$c1 * 1e15}]] c2 [mim_split $targets [expr {$c2 * 1e15}]] \
@@ -413,6 +438,8 @@ proc ::birta::size::format_sizes {targets chosen result figures_path targets_pat
     lappend lines [format "# C1 %.3f pF and C2 %.3f pF a side (Eqs. 6 and 7), trim LSB %.2f fF, unit wiring %.2f fF" \
         [expr {1e12 * [dict get $result c1_f]}] [expr {1e12 * [dict get $result c2_f]}] \
         [dict get $result lsb] [dict get $result wiring]]
+    lappend lines [format "# array cross coupling beyond the units and the trim %+.2f fF a side (arraycap at tt)" \
+        [dict get $result array_ff]]
     lappend lines "#" "# corner     best code   residual   half LSB   default code"
     dict for {corner row} [dict get $result coverage] {
         lassign $row best residual limit default

@@ -23,22 +23,22 @@ set size(unit.pin.nf)      4
 set size(unit.psw.w)       40.0
 set size(unit.psw.nf)      8
 
-set size(unit.cc.w)        2.54
-set size(unit.cc.l)        2.54
+set size(unit.cc.w)        2.63
+set size(unit.cc.l)        2.63
 
 # ---------------------------------------------------------------------------
 # birta_array
 # ---------------------------------------------------------------------------
 
-set size(array.cs.w)         16.94
-set size(array.cs.l)         16.94
+set size(array.cs.w)         17.10
+set size(array.cs.l)         17.10
 set size(array.rfb.w)        0.5
 set size(array.rfb.l)        29.5
-set size(array.c1.w)         28.33
-set size(array.c1.l)         28.33
+set size(array.c1.w)         27.92
+set size(array.c1.l)         27.92
 set size(array.c1.m)         5
-set size(array.c2.w)         14.70
-set size(array.c2.l)         14.70
+set size(array.c2.w)         14.31
+set size(array.c2.l)         14.31
 set size(array.c2.m)         1
 set size(array.cct.w)        27.16
 set size(array.cct.l)        27.16
@@ -103,22 +103,23 @@ set size(dec.p.w)            2.0
 # Figures of the sizing
 # ---------------------------------------------------------------------------
 #
-# Rin a side 57.9 ohm (Eq. 4), tank B less the drains 8.29 mS, drains 0.521 pF a side
-# of which the array's own wiring 168.3 fF (outadm)
-# gate net 563.3 fF a side (gatecap), Cs 433.3 fF for 0.30 V at the gates from 0.69 V
-# C1 6.041 pF and C2 0.326 pF a side (Eqs. 6 and 7), trim LSB 10.63 fF, unit wiring 3.39 fF
+# Rin a side 57.9 ohm (Eq. 4), tank B less the drains 8.15 mS, drains 0.530 pF a side
+# of which the array's own wiring 170.8 fF (outadm)
+# gate net 573.9 fF a side (gatecap), Cs 441.4 fF for 0.30 V at the gates from 0.69 V
+# C1 5.870 pF and C2 0.309 pF a side (Eqs. 6 and 7), trim LSB 10.64 fF, unit wiring 3.40 fF
+# array cross coupling beyond the units and the trim -5.83 fF a side (arraycap at tt)
 #
 # corner     best code   residual   half LSB   default code
 # tt                 1       0.2 %      4.5 %         +0.2 %
-# ss_hot             0       0.0 %      5.0 %        +10.1 %
-# ff_cold            2       1.7 %      4.0 %         -9.6 %
-# sf                 1       0.1 %      4.5 %         -0.1 %
-# fs                 1       0.5 %      4.5 %         +0.5 %
+# ss_hot             0       0.4 %      5.0 %        +10.5 %
+# ff_cold            2       2.2 %      4.0 %        -10.1 %
+# sf                 1       0.2 %      4.5 %         -0.2 %
+# fs                 1       0.4 %      4.5 %         +0.4 %
 #
 # measured on the extracted array (arraycap), worst of codes 000 and 111
 # corner     best code   residual   half step
-# tt                 1       1.9 %      2.7 %
-# ss_hot             0       0.9 %      2.8 %
-# ff_cold            3       0.1 %      2.5 %
-# sf                 1       2.3 %      2.6 %
-# fs                 1       1.6 %      2.7 %
+# tt                 1       0.3 %      3.5 %
+# ss_hot             0       1.3 %      3.5 %
+# ff_cold            2       2.8 %      3.3 %
+# sf                 1       0.3 %      3.4 %
+# fs                 1       0.7 %      3.6 %

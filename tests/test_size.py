@@ -85,13 +85,31 @@ def test_drains_were_measured_on_the_match_as_sized():
 # Trim range, recomputed by hand from the figures
 # ---------------------------------------------------------------------------
 
-def ratios(size_values, rows, target):
+def arraycap(path=ARRAY):
+    rows = [line.split(",") for line in Path(path).read_text().splitlines() if not line.startswith("#")][1:]
+    return {row[0]: [float(x) for x in row[1:]] for row in rows}
+
+
+def array_coupling(size_values, rows, target, measured):
+    """What the array couples across beyond its units and trim, in fF a side,
+    from arraycap at tt and the default code against the unit as drawn."""
+    default = int(size_values["array.trim.default"])
+    drawn = ratios(size_values, {"tt": rows["tt"]}, target, unit_w=rows["tt"]["cc_w_um"], array_ff=0.0)["tt"]
+    ratio = (measured["tt"][default] + measured["tt"][4 + default]) / 2
+    return (ratio - drawn[default]) * target["units"] * rows["tt"]["cgd_ff"]
+
+
+def ratios(size_values, rows, target, unit_w=None, array_ff=None):
     units = target["units"]
+    if unit_w is None:
+        unit_w = size_values["unit.cc.w"]
+    if array_ff is None:
+        array_ff = array_coupling(size_values, figures(), target, arraycap())
     result = {}
     for corner, row in rows.items():
         cap = row["cap"]
         wiring = row["cc_ff"] - mim_ff(row["cc_w_um"], cap, target)
-        cross = units * (mim_ff(size_values["unit.cc.w"], cap, target) + wiring)
+        cross = units * (mim_ff(unit_w, cap, target) + wiring) + array_ff
         bits = [mim_ff(size_values["array.trim0.w"], cap, target), mim_ff(size_values["array.trim1.w"], cap, target)]
         trims = [bits[0] * (code & 1) + bits[1] * (code >> 1) for code in range(4)]
         result[corner] = [(cross + trim) / (units * row["cgd_ff"]) for trim in trims]
@@ -125,6 +143,40 @@ def test_coverage_table_in_sizes_matches_the_hand_figures():
         assert int(best) == int(np.argmin([abs(r - 1) for r in codes]))
         assert float(residual) == pytest.approx(100 * abs(codes[int(best)] - 1), abs=0.06)
         assert float(default) == pytest.approx(100 * (codes[int(size_values["array.trim.default"])] - 1), abs=0.06)
+
+
+def unit_side_by_hand(size_values, rows, target, measured):
+    units, tt = target["units"], rows["tt"]
+    default = int(size_values["array.trim.default"])
+    wiring = tt["cc_ff"] - mim_ff(tt["cc_w_um"], "typ", target)
+    bits = [mim_ff(size_values["array.trim0.w"], "typ", target), mim_ff(size_values["array.trim1.w"], "typ", target)]
+    trim = bits[0] * (default & 1) + bits[1] * (default >> 1)
+    cc = tt["cgd_ff"] - wiring - (trim + array_coupling(size_values, rows, target, measured)) / units
+    area, edge = target["mim.area"], 4 * target["mim.edge"]
+    return round((-edge + math.sqrt(edge ** 2 + 4 * area * cc)) / (2 * area), 2)
+
+
+def test_unit_cc_by_hand():
+    target = targets()
+    size_values = sizes(SIZES)
+    assert unit_side_by_hand(size_values, figures(), target, arraycap()) == size_values["unit.cc.w"]
+    printed = re.search(r"^# array cross coupling beyond the units and the trim ([-+\d.]+) fF", SIZES.read_text(), re.M)
+    assert float(printed[1]) == pytest.approx(array_coupling(size_values, figures(), target, arraycap()), abs=0.006)
+
+
+@pytest.mark.parametrize("scale, sense", [(1.015, -1), (0.985, 1)])
+def test_array_coupling_moves_the_unit_cc(tmp_path, scale, sense):
+    # A tt array that couples 1.5 % more across needs a smaller unit Cc, one
+    # that couples 1.5 % less a larger one.
+    measured = arraycap()
+    path = write_arraycap(tmp_path, "tt", [scale * r for r in measured["tt"]])
+    done, out = size(tmp_path, arraycap=path)
+    assert done.returncode == 0, done.stderr
+    committed = sizes(SIZES)["unit.cc.w"]
+    moved = sizes(out)["unit.cc.w"]
+    assert (moved - committed) * sense >= 0.02
+    measured["tt"] = [scale * r for r in measured["tt"]]
+    assert moved == unit_side_by_hand(sizes(SIZES), figures(), targets(), measured)
 
 
 def write_targets(tmp_path, **changes):
@@ -278,12 +330,17 @@ def test_tank_model_uses_the_targets_inductance():
 # Bad inputs
 # ---------------------------------------------------------------------------
 
+def tt_cgd(text, value):
+    """The figures with the Cgd of tt written as value."""
+    return re.sub(r"^(tt,typ,[^,]+,)[^,]+", lambda match: match[1] + value, text, count=1, flags=re.M)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda t: re.sub(r"^tt,.*\n", "", t, flags=re.M), "no figures at the corner tt"),
     (lambda t: t.replace("tt,typ,", "tt,nocap,"), "unknown cap corner"),
-    (lambda t: t.replace("14.768", "14,768"), "expected 6 fields"),
-    (lambda t: t.replace("14.768", "1x.768"), "must be a number"),
-    (lambda t: t.replace("14.768", "-14.768"), "must be positive"),
+    (lambda t: tt_cgd(t, "14,768"), "expected 6 fields"),
+    (lambda t: tt_cgd(t, "1x.768"), "must be a number"),
+    (lambda t: tt_cgd(t, "-14.768"), "must be positive"),
     (lambda t: t + "tt,typ,2.54,14.768,13.469,42.809\n", "given twice"),
     (lambda t: t.replace("cdrain_ff", "cdrain"), "the header must be"),
 ])
