@@ -67,6 +67,26 @@ C {code_shown.sym} -700 -700 0 0 {name=PARAMETERS only_toplevel=false value="
 .param acw  = 7
 .param down = 1
 "}
+C {code_shown.sym} -1200 -700 0 0 {name=START only_toplevel=false value="
+* KLU failed the operating point of an all-units-off deck in 9 of 15 runs
+* of one extraction, so this bench solves with Sparse. The card follows the
+* klu option that signoff writes at the top of the deck, so it wins.
+.option sparse
+
+* starting point, every net at VSS (rail 0) or VDD (rail 1)
+* The level is scaled in the card, because a .param that uses vdd fails on
+* reset once signoff has set vdd again after the .control section.
+.param rail      = 0
+.param railstart = 1
+.if (railstart == 1)
+.nodeset all=\{rail*vdd\}
+.else
+
+* Under KLU the PD-low point fell back to the transient op unless the
+* output pins started at mid-supply, so they start there for that point.
+.nodeset v(out_p)=\{vdd/2\} v(out_n)=\{vdd/2\} v(lct)=\{vdd/2\}
+.endif
+"}
 C {code_shown.sym} -700 -550 0 0 {name=TRIM only_toplevel=false value="tcleval(
 * default trim code, from design/sizes.tcl
 .param trim = $size(array.trim.default)
@@ -78,28 +98,40 @@ set num_threads = 1
 * The ACW, PD and TRIM gates leak about 0.1 nA each, so each figure is the
 * power drawn from every source, over VDD. A source at 0 V only returns
 * current that VDD has already delivered.
-* A failed op leaves its vectors empty. The length test is then false,
-* so no figure is printed for it.
+* A failed op leaves its vectors empty. The length test is then false, so
+* no figure follows the point's marker and benches/op.py fails the run.
 
-* power-down current, every code
+* power-down current, every code from both rails
 foreach code 0 1 2 3 4 5 6 7
-  alterparam acw = $code
-  alterparam down = 1
-  reset
-  op
-  if length(i(vdd)) > 0
-    let power = v(vdd)*i(vdd) + v(acw0)*i(vacw0) + v(acw1)*i(vacw1) + v(acw2)*i(vacw2)
-    let power = power + v(trim0)*i(vtrim0) + v(trim1)*i(vtrim1) + v(pd)*i(vpd)
-    let ipd = -1e6*power/v(vdd)
-    echo \\"ipd_ua = $&ipd\\"
+  foreach rail 0 1
+    if $rail = 0
+      set side = vss
+    else
+      set side = vdd
+    end
+    alterparam rail = $rail
+    alterparam acw = $code
+    alterparam down = 1
+    alterparam railstart = 1
+    reset
+    echo \\"op_point pd=1 code=$code start=$side\\"
+    op
+    if length(i(vdd)) > 0
+      let power = v(vdd)*i(vdd) + v(acw0)*i(vacw0) + v(acw1)*i(vacw1) + v(acw2)*i(vacw2)
+      let power = power + v(trim0)*i(vtrim0) + v(trim1)*i(vtrim1) + v(pd)*i(vpd)
+      let ipd = -1e6*power/v(vdd)
+      echo \\"ipd_ua = $&ipd\\"
+    end
+    destroy all
   end
-  destroy all
 end
 
 * quiescent current at ACW 111
 alterparam acw = 7
 alterparam down = 0
+alterparam railstart = 0
 reset
+echo \\"op_point pd=0 code=7 start=mid\\"
 op
 if length(i(vdd)) > 0
   let power = v(vdd)*i(vdd) + v(acw0)*i(vacw0) + v(acw1)*i(vacw1) + v(acw2)*i(vacw2)
@@ -108,5 +140,6 @@ if length(i(vdd)) > 0
   echo \\"iq_ma = $&iq\\"
 end
 destroy all
+echo \\"op_end\\"
 .endc
 "}
