@@ -38,7 +38,7 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | tran111 | `xschem/tb_tran111.sch`, post script `benches/tran.py single` | birta_tx | ACW 111 alone, for the mismatch samples of row pout_mc |
 | settle | `xschem/tb_settle.sch`, post script `benches/settle.py` | birta_tx | time constant and step of the gate DC and LCT after each code step, the power sensitivity to both at ACW 000, and the settle count of each code for tran; run by hand |
 | sp | `xschem/tb_sp.sch`, post script `benches/spstage.py sp` | birta_tx | mixed-mode S12, S11 and S22 of the whole block at every code and trim |
-| op | `xschem/tb_op.sch` | birta_tx | supply current with PD high at every code, and at ACW 111 with PD low |
+| op | `xschem/tb_op.sch`, post script `benches/op.py` | birta_tx | supply current with PD high at every code, started from every net at VSS and at VDD, the spread of the two starts, and the supply current at ACW 111 with PD low |
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 The faults found in the plan and the tests that cover them are in `doc/design_review.rst`. The datasheets
@@ -111,7 +111,7 @@ with the corners at which each ran.
 | tranlo | extracted top, 382 cycles, rail-to-rail square | ss_hot, ff_cold, three band points | 188 to 205 s |
 | tran111 | extracted top, 104 cycles | tt, 10 samples | 33 to 37 s |
 | sp | extracted top, 32 sp points | five, three band points | 44 to 54 s |
-| op | extracted top | tt | 39 s |
+| op | extracted top | tt | 39 s with KLU and 9 points, 28 s with Sparse and 17 points (`signoff sim`, after fd93332) |
 | spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 22 to 27 s |
 | leadloss | `birta_array` with wire resistance, one AC point | five, three band points | 14 to 54 s with KLU; all 15 in 9.5 s with Sparse (`signoff sim`, 4 cores, after 2852e4d) |
 | arrival | `birta_array` with wire resistance, four AC points | five, three band points | 3 to 5 s (run of b6c01b4) |
