@@ -54,10 +54,10 @@ def flat_name(name):
     return f"v(xdut.{inner.group(1).replace('.', '_')})" if inner else name
 
 
-def read_run(path, freq, extra=()):
+def read_run(path, freq, extra=(), columns=COLUMNS):
     """Columns of a run whose samples lie on a uniform grid of POINTS a cycle."""
     table = read_table(path)
-    for name in (*COLUMNS, *extra):
+    for name in (*columns, *extra):
         if name not in table and flat_name(name) in table:
             table[name] = table[flat_name(name)]
         if name not in table:
