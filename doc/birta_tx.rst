@@ -282,6 +282,57 @@ the harmonics that the tank and match let through. The mean supply current of th
 reductions to hand values on synthetic runs, and the 10 samples of ``tran111`` (5.07 to 5.15 dBm) bracket the
 code-7 power of the stepped run.
 
+4.1 Wake-up
+-----------
+
+The wake-up time is the time from the 50 % point of PD's falling edge to the start of the first window from which
+every later window lies within 0.05 dB of the settled output power. The windows are one cycle long and follow one
+another from the first sample at or after that 50 % point. The power of each is the fundamental of the
+differential load voltage into 100 ohm, from a 32-point DFT as in ``tran``. The settled power is the mean of the
+last 40 windows, which must agree within 0.005 dB, or the run is refused as too short. Every window is judged, so a
+ringing approach counts until its last exit from the band, and the figure is resolved to one window (one cycle).
+
+The bench ``wake`` (``xschem/tb_wake.sch``, reduced by ``benches/wake.py``) runs the extracted top at ACW 111 with
+the default trim and the 0 dBm sine of ``tran`` at RFIN. The transient starts from the operating point with PD
+high, holds PD high for 20 cycles, lets it fall in 50 ps and runs 600 cycles more. No row holds the figure, and the
+bench is run by hand at each corner with::
+
+    signoff sim signoff/birta_tx.toml wake --corner ss_hot --at freq=2.4425e9
+
+The table gives the runs of commit b93e23e on the extracted top at 2.4425 GHz (2026-12-23), each on one core.
+The power-down state of this commit is held by leakage alone. The operating point with PD high needed gmin
+stepping at both corners and put OUT_P, OUT_N, LCT and both gate nets at 1.08 V at ss_hot and 1.06 V at ff_cold,
+not at VSS, so these figures will change once the power-down clamps hold those nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+     - ff_cold
+   * - wake-up time (ns)
+     - 32.75
+     - 23.34
+   * - wake-up time (cycles)
+     - 80.0
+     - 57.0
+   * - settled power (dBm)
+     - 2.53
+     - 5.50
+   * - spread of the last 40 windows (dB)
+     - below 0.00001
+     - below 0.00001
+   * - time of the signoff sim run (s)
+     - 266
+     - 277
+
+The figure at ss_hot was compared once with a second reading of the same run. numpy's FFT of each window put
+window 79 at -0.0518 dB and window 80 at -0.0487 dB from the settled power, and half the peak-to-peak
+differential voltage of the same windows gave -0.0507 dB and -0.0477 dB. Both readings make window 79 the last
+one outside the band, so the wake-up ends 80 cycles after the first sample at or after PD's 50 % point. That
+sample lies 0.00144 cycles after the 50 % point, which gives 80.00144 cycles, as the script printed. ``tests/cases/wake_ss_hot_windows.csv`` holds the FFT reading of every window of that run, and
+``tests/test_wake.py`` holds the reduction to it and to exponential and ringing approaches of known crossing.
+
 5. Figures
 ==========
 

@@ -238,3 +238,22 @@ def test_garbled_number_fails(tmp_path):
 def test_missing_column_fails(tmp_path, column):
     done = run_post(write_run(tmp_path / "run/wake.dat", lambda seconds: 1.0, drop=column))
     assert_refused(done, f"no column {column}")
+
+# ---------------------------------------------------------------------------
+# Real run
+# ---------------------------------------------------------------------------
+
+def test_figure_of_the_ss_hot_run_matches_its_window_powers_read_by_hand():
+    lines = [line for line in (ROOT / "tests/cases/wake_ss_hot_windows.csv").read_text().split("\n")
+             if line and not line.startswith("#")]
+    assert lines[0] == "window,pout_dbm"
+    rows = [line.split(",") for line in lines[1:]]
+    assert [int(window) for window, _ in rows] == list(range(len(rows)))
+    powers = [1e-3 * 10 ** (float(level) / 10) for _, level in rows]
+
+    settled, _ = wake.settled_power(powers, "case")
+    windows = wake.awake_windows(powers, settled)
+    assert windows == 80
+    assert 0.05 < wake.distance_db(powers[79], settled) < 0.055
+    assert 0.045 < wake.distance_db(powers[80], settled) <= 0.05
+    assert windows + LEAD / PERIOD == pytest.approx(80.00144, abs=1e-5)
