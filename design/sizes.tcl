@@ -63,6 +63,8 @@ set size(array.invp.nf)      1
 
 set size(drv.cin.l)          20.0
 set size(drv.cin.w)          20.0
+set size(drv.cl.nf)          1
+set size(drv.cl.w)           1.0
 set size(drv.l)              0.13
 set size(drv.n1.nf)          2
 set size(drv.n1.w)           16.0

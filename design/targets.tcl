@@ -109,6 +109,12 @@ set chosen(drv.cin.w)     20.0
 set chosen(drv.rfb.w)     0.5
 set chosen(drv.rfb.l)     38.6
 
+# The power-down clamps hold A, B and DO at VSS while the switches are open.
+# They are kept small, because each adds its drain capacitance to a net that
+# swings in operation.
+set chosen(drv.cl.w)      1.0
+set chosen(drv.cl.nf)     1
+
 set chosen(dec.l)         0.13
 set chosen(dec.n.w)       1.0
 set chosen(dec.p.w)       2.0

@@ -130,6 +130,17 @@ proc build {root} {
         }
         set fingers($key) [expr {$fingers($key) / 2}]
     }
+
+    set fingers(cl) $size(drv.cl.nf)
+    set finger(cl)  [draw::finger drv.cl $size(drv.cl.w) $fingers(cl)]
+
+    # Below 0.30 um the generator widens the diffusion round the contacts,
+    # which the clamps' routing does not allow for.
+    if {$finger(cl) < 0.3 - 0.001} {
+        error "drv.cl.w = $size(drv.cl.w) um (drv.cl.nf = $fingers(cl)): its $finger(cl) um fingers are under the 0.30 um\
+            that hold a source and drain contact"
+    }
+
     set fingers(dn) 1
     set fingers(dp) 1
     set finger(dn)  $finger(n1)
@@ -194,6 +205,19 @@ proc build {root} {
     foreach k {1 2} {
         set sn($k) [list $sn_low($k) [expr {$sn_low($k) + $track}]]
         set sp($k) [list $sp_low($k) [expr {$sp_low($k) + $track}]]
+    }
+
+    # The clamps lie under the input plates, with their leads at the height
+    # of the A tower and their ring no lower than the plates.
+    set lead_y      [expr {$plate_y2 - 0.3}]
+    set clamp_gate  [expr {$lead_y - 0.84}]
+    set clamp_top   [expr {$clamp_gate - 0.22}]
+    set clamp_low   [expr {$clamp_top - $finger(cl)}]
+    set clamp_ring  [expr {$clamp_low - $clear - $inner}]
+    if {$clamp_ring < $plate_y1 - 0.001} {
+        set most [expr {$clamp_top - $clear - $inner - $plate_y1}]
+        error "drv.cl.w = $size(drv.cl.w) um (drv.cl.nf = $fingers(cl)): its $finger(cl) um fingers take the clamp ring\
+            below the input plates, which allow [format %.2f $most] um"
     }
 
     # B rail over the NMOS ring's inner band, drain jumpers over the PMOS ring's
@@ -272,12 +296,14 @@ proc build {root} {
 
         set b_drains($side)  [drv::drains $nmos($side,I1) $pmos($side,I1) $jumper]
         set do_drains($side) [drv::drains $nmos($side,I2) $pmos($side,I2) $jumper]
+        set do_x($side) [draw::snap [expr {([lindex $do_drains($side) 0] + [lindex $do_drains($side) end]) / 2.0}]]
 
         # B from the first inverter's outer drain, which both devices
         # share, to the second one's gate
         set x [lindex $b_drains($side) 0]
         lassign $b_rail low high
-        draw::rect metal3 [expr {min($x, $g2) - 0.15}] $low [expr {max($x, $g2) + 0.15}] $high
+        set b_ends($side) [list [expr {min($x, $g2) - 0.15}] [expr {max($x, $g2) + 0.15}]]
+        draw::rect metal3 [lindex $b_ends($side) 0] $low [lindex $b_ends($side) 1] $high
         foreach x [list $x $g2] {
             draw::rect via2 [expr {$x - 0.1}] [expr {($low + $high) / 2.0 - 0.1}] [expr {$x + 0.1}] [expr {($low + $high) / 2.0 + 0.1}]
         }
@@ -353,6 +379,85 @@ proc build {root} {
     }
 
     # -----------------------------------------------------------------------
+    # Power-down clamps
+    # -----------------------------------------------------------------------
+
+    # Each clamp's first drain lies under its net's lead: the A tower, a
+    # Metal4 drop from the B rail and one from DO. The B clamp takes the
+    # middle of the room between the other two.
+    set clamp_span  [expr {0.3 + $fingers(cl) * $pitch}]
+    set reach       [expr {0.15 + $pitch}]
+    set room        [expr {$do_x(P) - $gate_x(P) + $clamp_span}]
+    set need        [expr {3 * $clamp_span + 2 * $gap}]
+    if {$room < $need - 0.001} {
+        error "drv.cl.nf = $fingers(cl): the three clamps of a side need [format %.2f $need] um,\
+            and the A and DO leads leave [format %.2f $room] um"
+    }
+    set clamp_x(A)  [expr {$gate_x(P) - $reach}]
+    set clamp_x(DO) [expr {$do_x(P) - $reach}]
+    set clamp_x(B)  [draw::snap [expr {($clamp_x(A) + $clamp_x(DO)) / 2.0}]]
+    lassign $b_ends(P) b_low b_high
+    set b_lead [expr {$clamp_x(B) + $reach}]
+    if {$b_lead < $b_low + 0.15 || $b_lead > $b_high - 0.15} {
+        error "drv.cl.nf = $fingers(cl): the B clamp's drain at x = [format %.2f $b_lead] um is off the B rail"
+    }
+
+    # ring on the VSS strap
+    set clamp_x1    [expr {$clamp_x(A) - $clear - $inner}]
+    set clamp_x2    [expr {$mid - $strap / 2.0 + $inner}]
+    set clamp_bands [list $inner $inner $inner $inner]
+    draw::tap_ring psub $clamp_x1 $clamp_ring $clamp_x2 $plate_y2 $clamp_bands
+    draw::tap_ring psub [expr {$width - $clamp_x2}] $clamp_ring [expr {$width - $clamp_x1}] $plate_y2 $clamp_bands
+
+    set gates {}
+    foreach side {P N} {
+        foreach net {A B DO} {
+            set name MC[string index $net 0]$side
+            set device [drv::mos $name sg13_lv_nmos $finger(cl) $fingers(cl) $length \
+                $clamp_x($net) $clamp_low top $side $mid]
+
+            foreach x [draw::stripes $device 0] {
+                draw::stretch $device $x [expr {$clamp_ring + $inner / 2.0}]
+            }
+            set drains [draw::stripes $device 1]
+            foreach x $drains {
+                draw::stripe_via $device $x
+                draw::rect metal2 [expr {$x - 0.13}] [dict get $device m1] [expr {$x + 0.13}] [expr {$lead_y + 0.15}]
+            }
+            set x1 [tcl::mathfunc::min {*}$drains]
+            set x2 [tcl::mathfunc::max {*}$drains]
+            draw::rect metal2 [expr {$x1 - 0.13}] [expr {$lead_y - 0.15}] [expr {$x2 + 0.13}] [expr {$lead_y + 0.15}]
+
+            # A lands on the tower's Metal3, B and DO climb on Metal4.
+            set x [lindex [dict get $device stripes] 1]
+            draw::via 2 [expr {$x - 0.1}] [expr {$lead_y - 0.1}] [expr {$x + 0.1}] [expr {$lead_y + 0.1}] 0.05 0.2
+            if {$net ne "A"} {
+                draw::via 3 [expr {$x - 0.1}] [expr {$lead_y - 0.1}] [expr {$x + 0.1}] [expr {$lead_y + 0.1}]
+                set top [expr {$net eq "B" ? [lindex $b_rail 0] + 0.25 : $jumper}]
+                draw::rect metal4 [expr {$x - 0.15}] [expr {$lead_y - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+                if {$net eq "B"} {
+                    draw::via 3 [expr {$x - 0.1}] [expr {$top - 0.1}] [expr {$x + 0.1}] [expr {$top + 0.1}]
+                }
+            }
+
+            set x [lindex [dict get $device stripes] 0]
+            lassign [draw::gate_via $device $x] low high
+            draw::rect metal2 [expr {$x - 0.13}] [expr {$low - 0.4}] [expr {$x + 0.13}] [expr {$high + 0.05}]
+            draw::rect via2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+            lappend gates $x
+        }
+    }
+
+    # ENB line under the leads, fed by a drop from the ENB pin
+    set enb_y [expr {($low + $high) / 2.0}]
+    set gates [lsort -real $gates]
+    draw::rect metal3 [expr {[lindex $gates 0] - 0.2}] [expr {$low - 0.1}] [expr {[lindex $gates end] + 0.2}] [expr {$high + 0.1}]
+    set x [expr {$mid + 0.6}]
+    lassign $line(ENB) low high
+    draw::rect metal4 [expr {$x - 0.2}] [expr {$enb_y - 0.15}] [expr {$x + 0.2}] [expr {($low + $high) / 2.0}]
+    draw::via 3 [expr {$x - 0.1}] [expr {$enb_y - 0.1}] [expr {$x + 0.1}] [expr {$enb_y + 0.1}] 0.1 0.05
+
+    # -----------------------------------------------------------------------
     # Pins
     # -----------------------------------------------------------------------
 
@@ -366,8 +471,7 @@ proc build {root} {
 
     # DO climbs on metal4 from the drain jumper over the PMOS row.
     foreach side {P N} {
-        set xs $do_drains($side)
-        set x [draw::snap [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]]
+        set x $do_x($side)
         draw::via 2 [expr {$x - 0.1}] [expr {$jumper - 0.1}] [expr {$x + 0.1}] [expr {$jumper + 0.1}] 0.1 0.1
         draw::via 3 [expr {$x - 0.1}] [expr {$jumper - 0.1}] [expr {$x + 0.1}] [expr {$jumper + 0.1}] 0.1 0.1
         draw::rect metal4 [expr {$x - 0.4}] [expr {$jumper - 0.2}] [expr {$x + 0.4}] $height

@@ -196,3 +196,75 @@ C {lab_pin.sym} 620 270 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 300 2 0 {name=l54 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 620 330 0 0 {name=l55 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} 620 300 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MCAP
+l="tcleval($size(drv.l)u)"
+w="tcleval($size(drv.cl.w)u)"
+ng="tcleval($size(drv.cl.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 470 0 0 {name=l57 sig_type=std_logic lab=A_P}
+C {lab_pin.sym} -20 500 2 0 {name=l58 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 530 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 500 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MCBP
+l="tcleval($size(drv.l)u)"
+w="tcleval($size(drv.cl.w)u)"
+ng="tcleval($size(drv.cl.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 470 0 0 {name=l61 sig_type=std_logic lab=B_P}
+C {lab_pin.sym} 180 500 2 0 {name=l62 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 220 530 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 500 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MCDP
+l="tcleval($size(drv.l)u)"
+w="tcleval($size(drv.cl.w)u)"
+ng="tcleval($size(drv.cl.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 470 0 0 {name=l65 sig_type=std_logic lab=DO_P}
+C {lab_pin.sym} 380 500 2 0 {name=l66 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 420 530 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 500 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MCAN
+l="tcleval($size(drv.l)u)"
+w="tcleval($size(drv.cl.w)u)"
+ng="tcleval($size(drv.cl.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 470 0 0 {name=l69 sig_type=std_logic lab=A_N}
+C {lab_pin.sym} 580 500 2 0 {name=l70 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 620 530 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 500 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MCBN
+l="tcleval($size(drv.l)u)"
+w="tcleval($size(drv.cl.w)u)"
+ng="tcleval($size(drv.cl.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 470 0 0 {name=l73 sig_type=std_logic lab=B_N}
+C {lab_pin.sym} 780 500 2 0 {name=l74 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 530 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 500 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=MCDN
+l="tcleval($size(drv.l)u)"
+w="tcleval($size(drv.cl.w)u)"
+ng="tcleval($size(drv.cl.nf))"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 470 0 0 {name=l77 sig_type=std_logic lab=DO_N}
+C {lab_pin.sym} 980 500 2 0 {name=l78 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1020 530 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 500 0 0 {name=l80 sig_type=std_logic lab=VSS}
