@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# test_drv_clamps.py : clamp sizes that the driver layout refuses
+# ---------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+def build(tmp_path, width, fingers):
+    """Runs layout/birta_drv.tcl on a copy of the sizes with the clamp size set."""
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "design").mkdir()
+    for name in ("birta_drv.tcl", "draw.tcl"):
+        shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
+    sizes = (ROOT / "design/sizes.tcl").read_text()
+    sizes += f"set size(drv.cl.w) {width}\nset size(drv.cl.nf) {fingers}\n"
+    (tmp_path / "design/sizes.tcl").write_text(sizes)
+    for folder in ("mag", "gds", "lef"):
+        (tmp_path / "build" / folder).mkdir(parents=True)
+
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "../../layout/birta_drv.tcl"],
+                         cwd=tmp_path / "build/mag", stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                         timeout=120)
+    gds = tmp_path / "build/gds/birta_drv.gds"
+    return run.returncode, run.stdout + run.stderr, gds.is_file() and gds.stat().st_size > 0
+
+
+def test_magic_on_path():
+    assert shutil.which("magic"), "magic is not on the PATH"
+    assert MAGICRC.is_file(), f"{MAGICRC} is missing"
+
+# ---------------------------------------------------------------------------
+# Sizes that must be refused
+# ---------------------------------------------------------------------------
+
+REFUSED = {
+    "width_over":   ("18.45", "1", "drv.cl.w = 18.45 um (drv.cl.nf = 1): its 18.45 um fingers take the clamp ring below the input plates, which allow 18.44 um"),
+    "width_under":  ("0.29",  "1", "drv.cl.w = 0.29 um (drv.cl.nf = 1): its 0.29 um fingers are under the 0.30 um that hold a source and drain contact"),
+    "fingers_over": ("4.0",   "4", "drv.cl.nf = 4: the three clamps of a side need 7.82 um, and the A and DO leads leave 7.12 um"),
+    "off_grid":     ("1.0",   "3", "drv.cl: finger width 1.0/3"),
+    "fingers_half": ("1.0",   "1.5", "drv.cl: finger count 1.5 is not a whole number"),
+    "garbled":      ("1.O",   "1", "1.O"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_size_refused(tmp_path, case):
+    width, fingers, message = REFUSED[case]
+    status, log, drawn = build(tmp_path, width, fingers)
+    assert status == 1, log[-2000:]
+    assert message in log, log[-2000:]
+    assert not drawn
+
+# ---------------------------------------------------------------------------
+# Sizes just inside the limits
+# ---------------------------------------------------------------------------
+
+DRAWN = {
+    "width_most":   ("18.44", "1"),
+    "width_least":  ("0.3",   "1"),
+    "fingers_most": ("3.0",   "3"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(DRAWN))
+def test_size_drawn(tmp_path, case):
+    width, fingers = DRAWN[case]
+    status, log, drawn = build(tmp_path, width, fingers)
+    assert status == 0, log[-2000:]
+    assert "birta_drv: 45.400 x 50.180 um" in log
+    assert drawn
