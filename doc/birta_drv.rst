@@ -10,13 +10,17 @@ birta_drv: limiting driver
 1. Design
 =========
 
-``birta_drv`` drives the gate nets of ``birta_array`` through its Cs. On each side a cap_cmim couples RFIN into a
-first CMOS inverter, which an rppd from its output to its input self-biases at its trip point. A second inverter,
-DC-coupled to the first, drives DO. Both stages limit, so DO swings close to rail to rail at every corner, from
-the 0 dBm sine and from a rail-to-rail LO alike, and the gate swing is set by VDD and by Cs over the gate-net
-capacitance rather than by the drive level or the MOS corner. The NMOS sources of each stage's two inverters
-meet at one foot switch (gate EN) and the PMOS sources at one head switch (gate ENB). In power-down both switches
-are off, so the driver draws only leakage and DO carries no drive.
+``birta_drv`` drives the gate nets of ``birta_array`` through its Cs. On each side a cap_cmim couples RFIN into
+A, the input of a first CMOS inverter, which an rppd from its output B to A self-biases at its trip point. A second
+inverter, DC-coupled to the first from B, drives DO. Both stages limit, so DO swings close to rail to rail at every
+corner, from the 0 dBm sine and from a rail-to-rail LO alike, and the gate swing is set by VDD and by Cs over the
+gate-net capacitance rather than by the drive level or the MOS corner. The NMOS sources of each stage's two
+inverters meet at one foot switch (gate EN) and the PMOS sources at one head switch (gate ENB).
+
+In power-down both switches are off, so the driver draws only leakage and DO carries no drive. A small NMOS clamp
+on each of A, B and DO of both sides, with its gate on ENB and its source and body on VSS, then holds the net at
+VSS, so that no driver net is left to leakage. In operation ENB is low and the clamps are off, and each adds only
+its drain and lead capacitance to the net it holds.
 
 The ports are listed below.
 
@@ -75,11 +79,17 @@ The sizes are read from ``design/sizes.tcl``, written by ``birta size`` from the
    * - feedback (RF1P, RF1N), rppd
      - 0.5 x 38.6
      - 20.0 kohm
+   * - power-down clamps on A, B and DO (MCAP, MCBP, MCDP, MCAN, MCBN, MCDN)
+     - 1
+     - 1
 
 The plan's first sizes (6 / 15 and 8 / 20 um) gave 0.47 V at DO at ss_hot into the extracted array with the
 Cs of section 2 of ``doc/birta_array.rst``, and 0.43 V with the drive 3 dB low. A first stage of 12 / 30 um and
 then 14 / 35 um, with the second at 16 / 40 um, left 0.599 V and then 0.608 V at ss_hot, 2.485 GHz, with the low
 drive, so both stages are 16 / 40 um.
+
+The clamps are chosen as ``drv.cl.w`` and ``drv.cl.nf``. They are kept small, because they load A, B and DO in
+operation, and at 1 um they already lower ``drv_pd_v`` by 28 to 41 % (section 5).
 
 3. Layout
 =========
@@ -91,6 +101,33 @@ VSS pin between them. Above them lie the NMOS row in a p+ ring tied to VSS and t
 to VDD. Each half holds, from the outside in, a dummy, the first inverter, the second inverter and its half of
 the switches, which meet at the centre. The feedback resistors run straight under the outer part of the caps.
 DO_P, EN, ENB and DO_N leave on Metal4 at the top edge.
+
+The clamps lie under the input plates beside the feedback resistors, so the cell keeps the outline and the pins
+that it had without them. The three clamps of a side stand in a row inside a p+ ring of their own, whose inner band
+lies on the VSS strap between the plates. The drain of each clamp is placed under its net's lead: A lands on the
+Metal3 of the tower that joins the plate to the first inverter's gate, and B and DO drop on Metal4 from the B rail
+and from the DO jumper across the NMOS row. ENB reaches the clamps' gates by a Metal4 drop from the ENB pin and one
+Metal3 line under the leads. In the extraction of commit 709a082 the clamps and their leads add 1.6 fF of wiring
+capacitance to each A, 1.8 fF to each B and 1.8 fF to each DO, against that of commit fd93332.
+
+``layout/birta_drv.tcl`` refuses a clamp size outside the limits below, which ``tests/test_drv_clamps.py`` holds
+on either side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - size
+     - limit
+     - reason
+   * - finger width ``drv.cl.w`` / ``drv.cl.nf``
+     - at least 0.30 um, on the 10 nm grid
+     - narrower fingers are widened round the contacts by the generator
+   * - finger width
+     - at most 18.44 um
+     - the clamp ring stays within the height of the input plates
+   * - ``drv.cl.nf``
+     - at most 3 with the inverters of section 2
+     - three clamps and two 0.4 um gaps fit between the A and DO leads
 
 4. Figures
 ==========
@@ -165,3 +202,53 @@ Two figures were compared once with a hand calculation, in ``tests/test_drv.py``
 square at tt, whose fundamental is (2 / pi) VDD = 0.764 V, and the reduction reads it within 3 %. With 200 fF on
 each DO, the supply current rises over the unloaded run by 2 C VDD f = 1.172 mA at 2.4425 GHz, and the reduction
 reads the rise within 10 %.
+
+5. Power-down
+=============
+
+The clamps were compared at the two corners at which the driver rows run. Each figure is one run of
+``signoff sim signoff/birta_tx.toml drv --corner CORNER --at freq=2.485e9`` on the extracted cells, before the
+clamps on commit fd93332 and with them on commit 7165a08. The figures of section 4 predate the clamps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - commit
+     - drv_out_v (V)
+     - drv_out_lo_v (V)
+     - drv_pd_v (V)
+     - gate_swing_v (V)
+     - drv_ma (mA)
+   * - ss_hot
+     - fd93332
+     - 0.623
+     - 0.608
+     - 0.0077
+     - 0.303
+     - 2.61
+   * - ss_hot
+     - 7165a08
+     - 0.620
+     - 0.604
+     - 0.0056
+     - 0.302
+     - 2.64
+   * - ff_cold
+     - fd93332
+     - 0.703
+     - 0.700
+     - 0.0089
+     - 0.298
+     - 2.68
+   * - ff_cold
+     - 7165a08
+     - 0.702
+     - 0.699
+     - 0.0053
+     - 0.298
+     - 2.71
+
+With the clamps the power-down output falls by 28 % at ss_hot and by 41 % at ff_cold. The driver output falls by
+at most 3.6 mV (``drv_out_lo_v`` at ss_hot, 0.6078 to 0.6042 V), which leaves that row 4 mV above its limit of
+0.6 V, and the driver current rises by 1.0 % at ss_hot and 1.2 % at ff_cold.
