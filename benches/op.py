@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# op.py : power-down spread and transient fallbacks of bench op
+# op.py : power-down figures and transient fallbacks of bench op
 # ---------------------------------------------------------------------------
 
 import re
@@ -14,8 +14,9 @@ STARTS   = ("vss", "vdd")
 LOW      = (0, 7, "mid")
 POINTS   = [(1, code, start) for code in CODES for start in STARTS] + [LOW]
 FIGURES  = {1: "ipd_ua", 0: "iq_ma"}
+HELD     = "held_mv"
 MARKER   = re.compile(r"op_point pd=(\d) code=(\d) start=(\w+)")
-FIGURE   = re.compile(r"(ipd_ua|iq_ma) = (\S+)")
+FIGURE   = re.compile(r"(ipd_ua|iq_ma|held_mv) = (\S+)")
 FALLBACK = "Transient op started"
 END      = "op_end"
 
@@ -31,11 +32,12 @@ def label(point):
 class Point:
     def __init__(self):
         self.value = None
+        self.held = None
         self.fallback = False
 
 
 def read_log(path):
-    """Figure and fallback of each operating point, keyed by (pd, code, start)."""
+    """Figures and fallback of each operating point, keyed by (pd, code, start)."""
     if not path.is_file():
         raise Refused(f"{path}: no such file")
     found = {}
@@ -45,7 +47,7 @@ def read_log(path):
     for row, line in enumerate(path.read_text().split("\n"), start=1):
         text = line.strip()
         where = f"{path.name}:{row}"
-        ours = text.startswith(("op_point", END, *FIGURES.values())) or FALLBACK in text
+        ours = text.startswith(("op_point", END, HELD, *FIGURES.values())) or FALLBACK in text
         if ended and ours:
             raise Refused(f"{where}: '{text}' after {END}")
 
@@ -78,6 +80,22 @@ def read_log(path):
                 raise Refused(f"{where}: second figure at point {label(point)}")
             found[point].value = number(match[2], where)
 
+        elif text.startswith(HELD):
+            match = FIGURE.fullmatch(text)
+            if not match or match[1] != HELD:
+                raise Refused(f"{where}: unreadable figure '{text}'")
+            if point is None:
+                raise Refused(f"{where}: {HELD} before the first marker")
+            if point[0] != 1:
+                raise Refused(f"{where}: {HELD} at point {label(point)}")
+            if found[point].value is None:
+                raise Refused(f"{where}: {HELD} before {FIGURES[1]} at point {label(point)}")
+            if found[point].held is not None:
+                raise Refused(f"{where}: second {HELD} at point {label(point)}")
+            found[point].held = number(match[2], where)
+            if found[point].held < 0:
+                raise Refused(f"{where}: negative {HELD} at point {label(point)}")
+
         elif FALLBACK in text:
             if point is None:
                 raise Refused(f"{where}: transient op before the first marker")
@@ -92,8 +110,12 @@ def read_log(path):
 
 
 def close(found, point):
-    if point is not None and found[point].value is None:
+    if point is None:
+        return
+    if found[point].value is None:
         raise Refused(f"no figure after the marker of point {label(point)}")
+    if point[0] == 1 and found[point].held is None:
+        raise Refused(f"no {HELD} after the figure of point {label(point)}")
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -111,7 +133,8 @@ def figures(found):
     if fallen:
         raise Refused(f"transient op fallback with PD high at {', '.join(fallen)}")
     spreads = [spread_pct(found[1, code, "vss"].value, found[1, code, "vdd"].value) for code in CODES]
-    return {"ipd_spread_pct": max(spreads), "op_low_fallback": int(found[LOW].fallback)}
+    held = [found[key].held for key in POINTS if key[0] == 1]
+    return {"ipd_spread_pct": max(spreads), "pd_held_mv": max(held), "op_low_fallback": int(found[LOW].fallback)}
 
 
 def main():

@@ -60,7 +60,7 @@ def figures(done):
     for line in done.stdout.strip().split("\n"):
         name, value = line.split(" = ")
         found[name] = float(value)
-    assert set(found) == {"ipd_spread_pct", "op_low_fallback"}
+    assert set(found) == {"ipd_spread_pct", "pd_held_mv", "op_low_fallback"}
     return found
 
 
@@ -86,6 +86,21 @@ def set_currents(currents):
     return change
 
 
+def set_held(held):
+    """Replace the held_mv of the points given as (code, start): mV."""
+    def change(text):
+        lines = text.split("\n")
+        point = None
+        for row, line in enumerate(lines):
+            match = op.MARKER.fullmatch(line)
+            if match:
+                point = (int(match[2]), match[3])
+            elif line.startswith("held_mv = ") and point in held:
+                lines[row] = f"held_mv = {held[point]:.7g}"
+        return "\n".join(lines)
+    return change
+
+
 def every_code(current):
     return {(code, start): current for code in CODES for start in op.STARTS}
 
@@ -94,9 +109,11 @@ def every_code(current):
 # ---------------------------------------------------------------------------
 
 def test_clean_run(tmp_path):
-    # code 2 spreads 0.5 % and code 5 0.625 %, by hand from the case
+    # code 2 spreads 0.5 % and code 5 0.625 %, and code 4 from VDD holds
+    # 0.1512 mV against at most 0.1501 mV elsewhere, by hand from the case
     found = figures(run_post(write_run(tmp_path / "run")))
     assert found["ipd_spread_pct"] == pytest.approx(0.625, rel=1e-5)
+    assert found["pd_held_mv"] == pytest.approx(0.1512, rel=1e-6)
     assert found["op_low_fallback"] == 0
 
 
@@ -146,6 +163,23 @@ def test_negative_currents_count_by_their_size(tmp_path):
     assert found["ipd_spread_pct"] == pytest.approx(0.5, rel=1e-5)
 
 
+@pytest.mark.parametrize("worst", [(0, "vss"), (7, "vdd")])
+def test_largest_held_at_the_first_and_last_point(tmp_path, worst):
+    # the other points fall off with their distance from the worst one
+    order = [(code, start) for code in CODES for start in op.STARTS]
+    held = {point: 0.2 - 0.005 * abs(order.index(point) - order.index(worst)) for point in order}
+    held[worst] = 0.35
+    found = figures(run_post(write_run(tmp_path / "run", change=set_held(held))))
+    assert found["pd_held_mv"] == pytest.approx(0.35, rel=1e-6)
+
+
+@pytest.mark.parametrize("value, past", [(10.01, True), (9.99, False)])
+def test_held_either_side_of_the_limit(tmp_path, value, past):
+    found = figures(run_post(write_run(tmp_path / "run", change=set_held({(5, "vss"): value}))))
+    assert found["pd_held_mv"] == pytest.approx(value, rel=1e-6)
+    assert (found["pd_held_mv"] > row_limit("pd_held")) == past
+
+
 def test_spread_by_hand():
     assert op.spread_pct(0.0158367, 0.0158361) == pytest.approx(100 * 0.0000006 / 0.0158361)
 
@@ -155,7 +189,18 @@ def test_spread_by_hand():
 
 def drop_point(label):
     def change(text):
-        return re.sub(rf"op_point {label}\n(?:.*\n)*?(?:ipd_ua|iq_ma) = \S+\n", "", text)
+        return re.sub(rf"op_point {label}\n(?:.*\n)*?(?:ipd_ua|iq_ma) = \S+\n(?:held_mv = \S+\n)?", "", text)
+    return change
+
+
+def drop_held(code, start):
+    def change(text):
+        lines = text.split("\n")
+        row = lines.index(f"op_point pd=1 code={code} start={start}")
+        while not lines[row].startswith("held_mv = "):
+            row += 1
+        del lines[row]
+        return "\n".join(lines)
     return change
 
 
@@ -170,7 +215,7 @@ RUN_FAULTS = {
     "cut_short":          ("op_cut.log", None, "cut short"),
     "garbled_figure":     ("op_garbled.log", None, "not a number"),
     "no_figure_pd_low":   ("op_no_figure.log", None, "no figure"),
-    "no_figure_pd_high":  ("op_clean.log", replace("ipd_ua = 0.01586\n", ""), "no figure"),
+    "no_figure_pd_high":  ("op_clean.log", replace("ipd_ua = 0.01586\nheld_mv = 0.1497\n", ""), "no figure"),
     "missing_point":      ("op_clean.log", drop_point("pd=1 code=5 start=vdd"), "no point pd=1 code=5 start=vdd"),
     "missing_pd_low":     ("op_clean.log", drop_point("pd=0 code=7 start=mid"), "no point pd=0 code=7 start=mid"),
     "unknown_point":      ("op_clean.log", replace("op_point pd=0 code=7 start=mid", "op_point pd=0 code=7 start=none"), "unknown point"),
@@ -183,6 +228,18 @@ RUN_FAULTS = {
     "figure_after_end":   ("op_clean.log", replace("op_end\n", "op_end\nipd_ua = 0.0158\n"), "after op_end"),
     "zero_currents":      ("op_clean.log", set_currents({(2, "vss"): 0.0, (2, "vdd"): 0.0}), "no spread"),
     "empty_log":          ("op_clean.log", lambda text: "", "cut short"),
+    "held_missing":       ("op_clean.log", drop_held(4, "vdd"), "no held_mv after the figure of point pd=1 code=4 start=vdd"),
+    "held_missing_last":  ("op_clean.log", drop_held(7, "vdd"), "no held_mv after the figure of point pd=1 code=7 start=vdd"),
+    "held_garbled":       ("op_clean.log", replace("held_mv = 0.1512\n", "held_mv = 0.15.12\n"), "not a number"),
+    "held_nan":           ("op_clean.log", replace("held_mv = 0.1512\n", "held_mv = nan\n"), "not a number"),
+    "held_with_unit":     ("op_clean.log", replace("held_mv = 0.1512\n", "held_mv = 0.1512 mV\n"), "unreadable figure"),
+    "held_no_value":      ("op_clean.log", replace("held_mv = 0.1512\n", "held_mv =\n"), "unreadable figure"),
+    "held_negative":      ("op_clean.log", set_held({(4, "vdd"): -0.1512}), "negative held_mv"),
+    "held_at_pd_low":     ("op_clean.log", replace("iq_ma = 4.59613\n", "iq_ma = 4.59613\nheld_mv = 0.1497\n"), "held_mv at point pd=0 code=7 start=mid"),
+    "held_twice":         ("op_clean.log", replace("held_mv = 0.1512\n", "held_mv = 0.1512\nheld_mv = 0.1512\n"), "second held_mv at point pd=1 code=4 start=vdd"),
+    "held_before_figure": ("op_clean.log", replace("ipd_ua = 0.01588\nheld_mv = 0.1512\n", "held_mv = 0.1512\nipd_ua = 0.01588\n"), "held_mv before ipd_ua"),
+    "held_before_marker": ("op_clean.log", replace("op_point pd=1 code=0 start=vss", "held_mv = 0.1497\nop_point pd=1 code=0 start=vss"), "before the first marker"),
+    "held_after_end":     ("op_clean.log", replace("op_end\n", "op_end\nheld_mv = 0.1497\n"), "after op_end"),
 }
 
 
@@ -206,12 +263,13 @@ def test_unset_folder_is_refused():
 # ngspice run of the deck on the schematic
 # ---------------------------------------------------------------------------
 
-def test_deck_on_the_schematic(tmp_path):
+@pytest.fixture(scope="module")
+def schematic_run(tmp_path_factory):
     # The deck and the post script must agree on markers and figure names.
     # stdout is line-buffered as under signoff, so that ngspice's notes on
     # stderr stay beside the marker of their point.
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make netlist"
-    folder = tmp_path / "tt"
+    folder = tmp_path_factory.mktemp("schematic") / "tt"
     folder.mkdir()
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     header = ["tb_op at tt", *TT_HEADER, f".include {ROOT / 'models/tank.spice'}"]
@@ -220,9 +278,24 @@ def test_deck_on_the_schematic(tmp_path):
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
                               stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    return folder, done
+
+
+def test_deck_on_the_schematic(schematic_run):
+    folder, done = schematic_run
     text = (folder / "run.log").read_text()
     assert done.returncode == 0, f"ngspice exited with {done.returncode}, see {folder / 'run.log'}"
     assert not re.search(r"(?im)^\s*(error|fatal)", text), f"ngspice reported an error, see {folder / 'run.log'}"
     assert "Using SPARSE" in text and "Using KLU" not in text
+    assert text.count("held_mv = ") == 2 * len(CODES)
     found = figures(run_post(folder))
     assert 0 <= found["ipd_spread_pct"] < row_limit("ipd_spread")
+    assert found["pd_held_mv"] >= 0
+
+
+@pytest.mark.xfail(strict=True, reason="birta_drv has no clamps yet: on the schematic A_P, A_N, B_P and B_N "
+                                       "sit at 804 mV and DO_P and DO_N at 1112 mV with PD high")
+def test_deck_holds_the_clamped_nets_on_the_schematic(schematic_run):
+    folder, done = schematic_run
+    assert done.returncode == 0
+    assert figures(run_post(folder))["pd_held_mv"] < row_limit("pd_held")

@@ -121,6 +121,38 @@ foreach code 0 1 2 3 4 5 6 7
       let power = power + v(trim0)*i(vtrim0) + v(trim1)*i(vtrim1) + v(pd)*i(vpd)
       let ipd = -1e6*power/v(vdd)
       echo \\"ipd_ua = $&ipd\\"
+
+      * largest distance from VSS of the clamped nets, mV
+      let held = 1e3*abs(v(out_p))
+      let value = 1e3*abs(v(out_n))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(lct))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.do_p))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.do_n))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xarray.g_p))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xarray.g_n))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xarray.tp0))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xarray.tp1))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xarray.tn0))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xarray.tn1))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xdrv.a_p))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xdrv.a_n))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xdrv.b_p))
+      let held = held + (value - held)*(value gt held)
+      let value = 1e3*abs(v(xdut.xdrv.b_n))
+      let held = held + (value - held)*(value gt held)
+      echo \\"held_mv = $&held\\"
     end
     destroy all
   end
