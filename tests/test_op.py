@@ -293,8 +293,6 @@ def test_deck_on_the_schematic(schematic_run):
     assert found["pd_held_mv"] >= 0
 
 
-@pytest.mark.xfail(strict=True, reason="birta_drv has no clamps yet: on the schematic A_P, A_N, B_P and B_N "
-                                       "sit at 804 mV and DO_P and DO_N at 1112 mV with PD high")
 def test_deck_holds_the_clamped_nets_on_the_schematic(schematic_run):
     folder, done = schematic_run
     assert done.returncode == 0
