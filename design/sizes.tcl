@@ -73,7 +73,7 @@ set size(drv.l)              0.13
 set size(drv.n1.nf)          2
 set size(drv.n1.w)           16.0
 set size(drv.n2.nf)          4
-set size(drv.n2.w)           16.0
+set size(drv.n2.w)           20.0
 set size(drv.ns1.nf)         4
 set size(drv.ns1.w)          32.0
 set size(drv.ns2.nf)         8
@@ -81,7 +81,7 @@ set size(drv.ns2.w)          32.0
 set size(drv.p1.nf)          4
 set size(drv.p1.w)           40.0
 set size(drv.p2.nf)          8
-set size(drv.p2.w)           40.0
+set size(drv.p2.w)           50.0
 set size(drv.ps1.nf)         8
 set size(drv.ps1.w)          80.0
 set size(drv.ps2.nf)         16

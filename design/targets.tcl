@@ -96,7 +96,9 @@ set chosen(array.clt.nf)  1
 # 0.6 V of rows drv_out and drv_out_lo. Both stages are now 16 / 40 um, with
 # switches of twice their width. With a first stage of 12 / 30 and 14 / 35 um
 # the extracted driver left 0.599 and 0.608 V at ss_hot, 2.485 GHz, with the
-# drive 3 dB low.
+# drive 3 dB low. The power-down clamps and the larger Cs and unit Cc that
+# came with them left 0.600 V there, so the second stage is 20 / 50 um, which
+# gave 0.620 V (a first stage of 18 / 45 um gave 0.603 V).
 set chosen(drv.l)         0.13
 set chosen(drv.n1.w)      16.0
 set chosen(drv.n1.nf)     2
@@ -106,9 +108,9 @@ set chosen(drv.ns1.w)     32.0
 set chosen(drv.ns1.nf)    4
 set chosen(drv.ps1.w)     80.0
 set chosen(drv.ps1.nf)    8
-set chosen(drv.n2.w)      16.0
+set chosen(drv.n2.w)      20.0
 set chosen(drv.n2.nf)     4
-set chosen(drv.p2.w)      40.0
+set chosen(drv.p2.w)      50.0
 set chosen(drv.p2.nf)     8
 set chosen(drv.ns2.w)     32.0
 set chosen(drv.ns2.nf)    8
