@@ -358,3 +358,59 @@ reviews had not, listed below.
      - ``make lvs-klayout`` on the top (191 devices and 99 nets paired) and the built cells in
        ``tests/test_lvs_klayout.py``. The rebuilt leaf GDS files equal the earlier ones on every layer, and
        the top differs only in the unit PMOS rows.
+
+6. Power-down
+=============
+
+The review of the laid-out top found that in power-down the gate nets, the drains, the tank, LCT and the
+driver's nets were held by leakage alone. Findings 25 and 29 are covered here. Findings 23, 24, 26, 27 and 28
+(the calibration table, the model's test, the two-core budget, the crossing rows and the p1db sweep) are
+covered with the parts they concern and stand in ``signoff/pending`` until then. Finding 30 is the project's
+own, found while the clamps were sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 25
+     - Bench ``op`` ran under KLU, which failed the operating point of the all-units-off ``leadloss`` deck in
+       9 of 15 runs of one extraction, so a node order changed by a layout edit could fail row ipd. Every
+       power-down point needed gmin stepping and the PD-low point the transient fallback. The off trim
+       plates floated even with the planned clamps.
+     - high
+     - NMOS clamps driven by PD hold G_P and G_N at VSS in ``birta_array``, clamps driven by ENB hold A, B
+       and DO of both sides in ``birta_drv``, and clamps driven by TRIMB hold the plate of every off trim bit
+       (``doc/birta_array.rst`` section 9, ``doc/birta_drv.rst`` section 5). Bench ``op`` sets
+       ``.option sparse``, starts every power-down point from all nets at VSS and then at VDD, and echoes a
+       marker before each point. Its post script ``benches/op.py`` fails the run on a transient fallback at
+       a power-down point.
+     - Rows ipd, ipd_spread and pd_held (the largest distance from VSS of the clamped nets, at most
+       10 mV) on the extracted top. ``tests/test_op.py`` runs the post script on logs with and without the
+       fallback, cut short, missing and garbled, and on spreads and held levels on both sides of their
+       limits in both orders. The fault no_gate_clamp takes the gate-net clamps out and must fail row
+       pd_held.
+   * - 29
+     - Sections 8 and 11 of the plan relied on settle_lo and on the 1 % agreement of op's two starts, but no
+       row held them.
+     - low
+     - Rows settle_lo (ff_cold, ss_hot, three band points) and ipd_spread (tt).
+     - Row ipd_spread in CI. Row settle_lo is not built yet and stands in ``signoff/pending``.
+   * - 30
+     - With the plates of the off trim bits left to leakage, each trim step moved the extracted array's cross
+       over same-side ratio by 5.3 % against a drawn LSB of 9 % (``design/arraycap.csv`` of fd93332): the
+       floating plates passed 4.5 % of a side's coupling at code 0. Once they were clamped, code 1 fell
+       4.2 % below the null at tt and ``birta size`` found ss_hot 3.8 % from the null against half a
+       step of 3.5 %.
+     - medium
+     - ``birta size`` puts the default code on the null of the extracted array at tt, counting the array's
+       own cross coupling that ``arraycap`` gives beyond the units and the trim, and judges the measured
+       coverage on the array as it will be drawn. Four passes of ``birta measure`` and ``birta size``
+       settled the unit Cc at 2.63 um (2.54 um before).
+     - ``tests/test_size.py`` recomputes the unit Cc and the array's coupling by hand from the committed
+       figures, and moves the tt ratios by 1.5 % both ways to move the unit Cc the other way. Rows
+       s12_stage and s12_stage_default on the extracted array.
