@@ -23,6 +23,11 @@ net's node to the other side's drain net through a transmission gate, so trim co
 t LSB on each side. Two inverters in the cell make TRIMB from TRIM. The gates of the transmission gates sit at
 the gate nets, whose DC level is near vdd/2, so neither device alone would stay on across corners.
 
+In power-down (PD high) every unit's switches are open. Two NMOS clamps driven by PD then hold G_P and G_N at
+VSS, the feedback resistors hold the drains there and the tank holds LCT. The plate of each trim bit whose
+switch is open is held at VSS by its own NMOS clamp, driven by TRIMB, in power-down and in operation alike, so
+no net of the cell is left to leakage (section 9).
+
 The ports are listed below.
 
 .. list-table::
@@ -52,6 +57,9 @@ The ports are listed below.
    * - TRIM0, TRIM1
      - input
      - trim code, binary, static
+   * - PD
+     - input
+     - power-down clamps of the gate nets, active high (DENB of ``birta_dec`` in the top)
    * - VDD, VSS
      - supply
      - 1.2 V and ground
@@ -71,20 +79,20 @@ by ``bin/birta measure``). The values are those of the committed files.
      - value
      - rule
    * - Cs (CSP, CSN)
-     - 16.94 x 16.94 um
-     - 0.433 pF
+     - 17.10 x 17.10 um
+     - 0.441 pF
      - 0.30 V at the gates from 0.69 V at DO
    * - feedback (RFP, RFN), rppd
      - 0.5 x 29.5 um
      - 14.9 kohm
      - chosen, for the settle time
    * - C1 (C1P, C1N)
-     - 5 x 28.33 x 28.33 um
-     - 6.04 pF
+     - 5 x 27.92 x 27.92 um
+     - 5.87 pF
      - exact Eqs. 6 and 7
    * - C2 (C2P, C2N)
-     - 14.70 x 14.70 um
-     - 0.33 pF
+     - 14.31 x 14.31 um
+     - 0.31 pF
      - exact Eqs. 6 and 7
    * - centre tap (CCT)
      - 9 x 27.16 x 27.16 um
@@ -106,11 +114,19 @@ by ``bin/birta measure``). The values are those of the committed files.
      - NMOS 1 um, PMOS 2 um
      -
      - chosen
+   * - gate-net clamps (MCGP, MCGN)
+     - NMOS 1 um, 1 finger
+     -
+     - chosen
+   * - trim plate clamps (MCT0P, MCT1P, MCT0N, MCT1N)
+     - NMOS 1 um, 1 finger
+     -
+     - chosen, under 1 kohm against the 6 kohm of bit 0's plate
 
 Rin is Eq. 4 on each side with half the supply, a knee of 0.12 V and half of 6 dBm, or 57.9 ohm. The tank's
-susceptance at 2.4425 GHz less that of the drains (8 extracted units, the default trim and 168 fF of the array's
-own wiring) is what C1 and C2 must present, 8.29 mS a side. Cs is set against the gate net of the extracted array,
-563 fF a side at tt, so that the driver's 0.69 V at DO (bench ``drv`` on the schematic at tt) gives 0.30 V at the
+susceptance at 2.4425 GHz less that of the drains (8 extracted units, the default trim and 171 fF of the array's
+own wiring) is what C1 and C2 must present, 8.15 mS a side. Cs is set against the gate net of the extracted array,
+574 fF a side at tt, so that the driver's 0.69 V at DO (bench ``drv`` on the schematic at tt) gives 0.30 V at the
 gates. The plan's 0.32 pF left 0.23 V there. The plan's first tank of 3 nH a side asked for
 14.4 pF of C1 and made the cell 50000 um2. At 5 nH the drains left too little susceptance for the match to reach
 58 ohm from 50 ohm, so the tank is 4 nH a side.
@@ -126,7 +142,7 @@ no Cc (section 4 of the plan), it alone would leave about -46 dB.
 3. Layout
 =========
 
-The cell measures 220.46 um by 164.60 um (36288 um2) and is drawn by ``layout/birta_array.tcl`` from Magic's
+The cell measures 219.31 um by 162.96 um (35739 um2) and is drawn by ``layout/birta_array.tcl`` from Magic's
 SG13G2 generators. The eight units abut in one row across the middle, so their rails join, and the trim bank
 abuts unit 7 as a ninth cell with its own rings. The gate tree of each side is a three-level binary tree on
 Metal4 from its Cs at the centre of the row, dropping onto the gate rail at the centre of each unit, below the
@@ -141,6 +157,13 @@ returns to its own x below the row. A Metal4 tab at the right end of the row, un
 top feed the unit row's VDD from both ends. Each C2 top plate joins the C1 bottom plate beside it through a row
 of TopVia1 cuts 10.6 um long, because the whole load current of a side passes there (section 7).
 
+The six clamps sit in the NMOS row of the trim bank, inside its p+ ring, each beside the transmission gate under
+the same trim plate, so the bank keeps its width. A plate clamp's drain joins the switch node on Metal3 and its
+gate climbs on Metal2 to its TRIMB line. The gate-net clamps share the slots of bit 0, with their drains on the
+gate rails and their gates on a PD line of Metal3 below the row, which leaves the cell at its right edge beside
+TRIM0 and TRIM1. The script refuses clamp fingers longer than the switches' and clamps that do not fit
+under their plate, naming the size.
+
 The ``signoff run`` of commit 55b31cf on a clean clone (2026-12-23) passed drc, lvs, pex and lef for this cell.
 
 4. Neutralization and trim
@@ -148,8 +171,8 @@ The ``signoff run`` of commit 55b31cf on a clean clone (2026-12-23) passed drc, 
 
 The bench ``benches/arraycap.sp`` drives one drain net of the extracted array at a time and compares the gate
 nets' response, which gives the cross over same-side coupling of the whole array, wiring included. The table
-gives ``design/arraycap.csv`` (``bin/birta measure``, 2026-12-23) at code 000; code 111 differs by less than
-0.01.
+gives ``design/arraycap.csv`` (``bin/birta measure`` on the sizes of commit d0b593c, 2026-12-23) at code 000; code 111
+differs by less than 0.005.
 
 .. list-table::
    :header-rows: 1
@@ -160,36 +183,38 @@ gives ``design/arraycap.csv`` (``bin/birta measure``, 2026-12-23) at code 000; c
      - trim 2
      - trim 3
    * - tt
-     - 0.928
-     - 0.981
-     - 1.037
-     - 1.089
+     - 0.925
+     - 1.000
+     - 1.062
+     - 1.135
    * - ss_hot
-     - 1.006
-     - 1.061
-     - 1.114
-     - 1.168
+     - 1.009
+     - 1.087
+     - 1.143
+     - 1.220
    * - ff_cold
-     - 0.851
-     - 0.899
-     - 0.952
-     - 0.999
+     - 0.844
+     - 0.912
+     - 0.972
+     - 1.039
    * - sf
-     - 0.926
-     - 0.977
-     - 1.032
-     - 1.082
+     - 0.923
+     - 0.997
+     - 1.056
+     - 1.129
    * - fs
-     - 0.931
-     - 0.984
-     - 1.043
-     - 1.095
+     - 0.927
+     - 1.003
+     - 1.067
+     - 1.142
 
-The default code, 1, lies 1.6 to 2.3 % below the null at tt, sf and fs, as ``birta size`` intends. Each trim step
-moves the ratio by about 5.3 % on the extracted array, against 10.4 % on the schematic. The output buses and
-gate trees of the array add coupling of about the same size to both sides, which dilutes the trim. The range
-still reaches every corner within half a step (ff_cold lands at 0.999 on code 3), and ``birta size`` checks
-that on these figures too. A trim sized on the array's own coupling is not done yet.
+The default code, 1, lies within 0.3 % of the null at tt, sf and fs, as ``birta size`` intends. Each trim step
+moves the ratio by about 7.5 % on the extracted array, against 9 % on the model of ``birta size``. Before the
+off trim plates were clamped the step was 5.3 %: a plate left to leakage still passed about 4.5 % of a side's
+coupling at code 0 (design review, finding 30). The array couples 5.8 fF a side less across than its units
+and trim, and ``birta size`` counts that when it sizes the unit Cc (2.63 um). The range reaches every corner
+within half a step (ff_cold lands 2.8 % from the null on code 2), and ``birta size`` checks that on these
+figures too.
 
 5. Reverse isolation
 ====================
@@ -243,11 +268,12 @@ ideal-balun deck (``xschem/tb_spstage_balun.sch``) to 1e-8, a comparison that ``
 ===================
 
 The bench ``benches/outadm.sp`` holds the drains at vdd/2 with 0.5 V of AC in opposite phase, at code 111, the
-default trim and the 50 ohm loads. It gives the admittance of one side that the tank sees: 18.91 mS and
-1061.6 fF at tt (``design/outadm.csv``). Less the eight units (342.5 fF), the default trim (10.6 fF) and the
-susceptance of the match by Eq. 6, 168 fF remain, the array's own wiring on the drain nets, which ``birta size``
+default trim and the 50 ohm loads. It gives the admittance of one side that the tank sees: 18.59 mS and
+1061.6 fF at tt (``design/outadm.csv``). Less the eight units (348.7 fF), the default trim (10.6 fF) and the
+susceptance of the match by Eq. 6, 171 fF remain, the array's own wiring on the drain nets, which ``birta size``
 counts when it sizes C1 and C2. After the feedback resistor was shortened, the loop of ``birta measure``, ``birta size`` and
-``make`` settled in three passes, with Cs, C1 and C2 within 10 nm of their sides between the last two.
+``make`` settled in three passes, with Cs, C1 and C2 within 10 nm of their sides between the last two. After the
+clamps went in it settled in four, the last pass changing no size.
 
 7. Output lead loss
 ===================
@@ -393,3 +419,37 @@ trim code 3, of the run above is given below.
 The ratio of the two figures is 1.010, and the phase of each unit from Cs agrees within 0.035 degree.
 
 One run of the bench (four AC points) takes 3.8 s of ngspice and 0.2 s for the post script on one core. All 15 points with ``-j 2`` took 38.6 s, extraction included.
+
+9. Power-down
+=============
+
+With PD high the decoder opens every unit's switches, and the clamps of section 1 hold the gate nets at VSS.
+The feedback resistors then hold OUT_P and OUT_N at VSS and the tank holds LCT, because nothing else drives
+those nets. Each clamp is off in operation (gate at VSS), where it adds its drain to the net it holds. The bench
+``gatecap`` gives the gate net and ``birta size`` the Cs for 0.30 V at the gates, before and after the clamps,
+as listed below (tt, ``design/gatecap.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - gate net (fF a side)
+     - Cs (fF)
+     - Cs side (um)
+   * - fd93332, no clamps, unit Cc 2.54 um
+     - 563.3
+     - 433.3
+     - 16.94
+   * - clamps, unit Cc 2.54 um (first pass)
+     - 568.7
+     - 437.5
+     - 17.02
+   * - clamps, unit Cc 2.63 um (as committed)
+     - 573.9
+     - 441.4
+     - 17.10
+
+The clamps add 5.4 fF to each gate net (the gate clamp's drain and the drain and gate-column wiring of the
+plate clamp of the bit that is on), and the larger unit Cc another 5.2 fF. The power-down current, the levels
+of the held nets and the wake-up time of the whole block are given in ``doc/birta_tx.rst``, sections 4.1 and 4.2.
+
