@@ -299,10 +299,10 @@ bench is run by hand at each corner with::
 
     signoff sim signoff/birta_tx.toml wake --corner ss_hot --at freq=2.4425e9
 
-The table gives the runs of commit b93e23e on the extracted top at 2.4425 GHz (2026-12-23), each on one core.
-The power-down state of this commit is held by leakage alone. The operating point with PD high needed gmin
-stepping at both corners and put OUT_P, OUT_N, LCT and both gate nets at 1.08 V at ss_hot and 1.06 V at ff_cold,
-not at VSS, so these figures will change once the power-down clamps hold those nets.
+The table gives the runs of commit 3d69679 on the extracted top at 2.4425 GHz (2026-12-23), each on one core,
+with every net of section 4.2 clamped at VSS before PD falls. The design review estimated about 220 cycles
+(90 ns) at ss_hot by the count rule of section 4, which asks for the residual of a fifth of row settle, where the
+wake-up ends at 0.05 dB.
 
 .. list-table::
    :header-rows: 1
@@ -311,27 +311,124 @@ not at VSS, so these figures will change once the power-down clamps hold those n
      - ss_hot
      - ff_cold
    * - wake-up time (ns)
-     - 32.75
-     - 23.34
+     - 22.52
+     - 13.51
    * - wake-up time (cycles)
-     - 80.0
-     - 57.0
+     - 55.0
+     - 33.0
    * - settled power (dBm)
-     - 2.53
-     - 5.50
+     - 2.68
+     - 5.55
    * - spread of the last 40 windows (dB)
      - below 0.00001
      - below 0.00001
-   * - time of the signoff sim run (s)
-     - 266
-     - 277
 
-The figure at ss_hot was compared once with a second reading of the same run. numpy's FFT of each window put
+Before the clamps (commit b93e23e) the operating point with PD high put OUT_P, OUT_N, LCT and both gate nets
+at 1.08 V at ss_hot and 1.06 V at ff_cold, and the same bench gave 80.0 and 57.0 cycles.
+
+The figure at ss_hot of commit b93e23e was compared once with a second reading of the same run. numpy's FFT of each window put
 window 79 at -0.0518 dB and window 80 at -0.0487 dB from the settled power, and half the peak-to-peak
 differential voltage of the same windows gave -0.0507 dB and -0.0477 dB. Both readings make window 79 the last
 one outside the band, so the wake-up ends 80 cycles after the first sample at or after PD's 50 % point. That
 sample lies 0.00144 cycles after the 50 % point, which gives 80.00144 cycles, as the script printed. ``tests/cases/wake_ss_hot_windows.csv`` holds the FFT reading of every window of that run, and
 ``tests/test_wake.py`` holds the reduction to it and to exponential and ringing approaches of known crossing.
+
+4.2 Power-down
+--------------
+
+With PD high the decoder opens every switch of the units and of the driver, and DENB, which is PD buffered by
+``birta_dec``, drives the clamps that hold every net those switches leave: the gate nets of ``birta_array``
+(and through its feedback resistors the drains, through the tank LCT), the plates of the off trim bits, and A, B
+and DO of both sides of ``birta_drv``. The power-down current is then the leakage of the open switches, most of it
+through the PMOS switches of the units, whose input PMOS the clamped gates turn on, so each sees the whole supply.
+
+The bench ``op`` (``xschem/tb_op.sch``, reduced by ``benches/op.py``) solves the extracted top with PD high at
+every code, each code twice, from every net set by ``.nodeset`` to VSS and then to VDD, and once with PD low at
+ACW 111. It runs the Sparse solver, because KLU failed the operating point of an all-units-off deck in 9 of 15
+runs of one extraction. It echoes a marker before each point, and the post script fails the run when a point with
+PD high needed ngspice's transient fallback, or when a point, a marker or a figure is missing. It prints the
+largest spread of the two starts (row ipd_spread, at most 1 %) and the largest distance from VSS of the clamped
+nets over every point with PD high (row pd_held, at most 10 mV). Every point still needs dynamic gmin stepping,
+because the PSP model's noise node of a device at zero drain-source voltage is singular at a start with every
+net on one rail. The stepping restarts from zero volts, so the two starts agree even where a net floats: before
+the clamps the gate nets sat at 0.99 V from both starts and the spread was 0.004 %. Row pd_held is therefore the
+row that shows a net left to leakage, and the fault no_gate_clamp, which takes the gate-net clamps out, gave
+943 mV there (``signoff sim`` on a patched copy of commit 3d69679, tt).
+
+The table gives bench ``op`` at the five sign-off corners and the four crossings of the plan, from
+``signoff sim signoff/crossings.toml op --corner CORNER`` on commit 3d69679 (2026-12-23). The currents are the
+least and largest over the eight codes and the two starts. No point needed the transient fallback, with PD high
+or low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS, passives, temperature, VDD
+     - power-down current (uA)
+     - clamped nets from VSS (mV)
+     - spread of the starts (%)
+     - supply current, ACW 111 (mA)
+   * - tt
+     - tt, typ, 27 C, 1.2 V
+     - 0.0304 to 0.0305
+     - 0.150
+     - 0.0003
+     - 4.77
+   * - ss_hot
+     - ss, wcs, 85 C, 1.2 V
+     - 0.0494 to 0.0496
+     - 0.296
+     - 0.0002
+     - 3.40
+   * - ff_cold
+     - ff, bcs, -40 C, 1.2 V
+     - 0.0168 to 0.0172
+     - 0.044
+     - 0.0024
+     - 6.37
+   * - sf
+     - sf, typ, 27 C, 1.2 V
+     - 0.0835 to 0.0841
+     - 0.462
+     - 0.0001
+     - 4.91
+   * - fs
+     - fs, typ, 27 C, 1.2 V
+     - 0.0140 to 0.0151
+     - 0.040
+     - 0
+     - 4.59
+   * - ss_cold
+     - ss, wcs, -40 C, 1.2 V
+     - 0.00070 to 0.00073
+     - 0.0004
+     - 0.022
+     - 1.61
+   * - ff_hot_low
+     - ff, bcs, 85 C, 1.14 V
+     - 2.250 to 2.259
+     - 11.5
+     - 0
+     - 7.59
+   * - ss_bcs
+     - ss, bcs, 85 C, 1.2 V
+     - 0.0494 to 0.0496
+     - 0.245
+     - 0
+     - 3.40
+   * - ff_wcs
+     - ff, wcs, -40 C, 1.2 V
+     - 0.0168 to 0.0172
+     - 0.053
+     - 0.0006
+     - 6.37
+
+Row ipd asks at most 1 uA at tt. At the ff_hot_low crossing the power-down current is 2.26 uA, against 0.91 uA
+read at review before the clamps, when the floating nets had drifted to about 1 V and eased the PMOS switches'
+leakage. The drains there sit 11.5 mV above VSS, the switches' leakage through the 14.9 kohm feedback
+resistors. At the ss_cold crossing the review read -0.80 to -0.54 uA from an unsettled transient, and the
+clamped block gives 0.7 nA.
 
 5. Figures
 ==========

@@ -42,6 +42,10 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | op | `xschem/tb_op.sch`, post script `benches/op.py` | birta_tx | supply current with PD high at every code, started from every net at VSS and at VDD, the spread of the two starts, the largest distance from VSS of the nets clamped in power-down, and the supply current at ACW 111 with PD low |
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The study configuration `signoff/crossings.toml` adds the four crossing corners of the plan (ss_cold, ff_hot_low,
+ss_bcs and ff_wcs) to `signoff/birta_tx.toml`, for runs by hand such as
+`signoff sim signoff/crossings.toml op --corner ss_cold`. CI never runs it. `cal/trim.csv` holds no trim code for
+those corners yet, so `spstage` and `sp` stop there.
 The faults found in the plan and the tests that cover them are in `doc/design_review.rst`. The datasheets
 are `doc/birta_tx.rst`, `doc/birta_unit.rst`, `doc/birta_array.rst`, `doc/birta_drv.rst` and `doc/birta_dec.rst`.
 
@@ -151,12 +155,12 @@ they size. The committed figures must hold the cells as sized, and a test regene
 | item | rule |
 |---|---|
 | trim bits | one and two LSB, the LSB being `target(trim.lsb)` of the side's Cgd at tt |
-| unit Cc | the default trim code on the null at tt, with the unit's own wiring counted |
+| unit Cc | the default trim code on the null of the extracted array at tt, with the unit's own wiring and the cross coupling that `arraycap` gives beyond the units and the trim counted |
 | trim range | at every corner some code within half an LSB of the null, with the MIM's cap corner applied |
 | Rin | Eq. 4 on each side, with half the supply and half of `target(pout_max_dbm)` |
 | C1, C2 | the exact Eqs. 6 and 7 for Rin and the tank's susceptance less that of the drains and of the array's own wiring there, which `outadm` gives beyond the units, the trim and the match |
 | Cs | the gate swing `target(gate_swing)` from the driver's output `target(drv_out)`, against the gate net that `gatecap` gives |
-| trim on the array | the ratios of `arraycap` at codes 000 and 111 within half a measured step of the null at every corner |
+| trim on the array | the ratios of `arraycap` at codes 000 and 111, moved by the change of the unit Cc since they were measured, within half a measured step of the null at every corner |
 
 The fit reads a CSV whose header is `code,pout_dbm`, with codes 0 to 7 each given once, in any order. Blank lines
 and lines that begin with `#` are skipped, and any other fault in the file stops the command with a line on
