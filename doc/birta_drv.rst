@@ -62,10 +62,10 @@ The sizes are read from ``design/sizes.tcl``, written by ``birta size`` from the
      - 40
      - 4
    * - second inverter NMOS (MN2P, MN2N)
-     - 16
+     - 20
      - 4
    * - second inverter PMOS (MP2P, MP2N)
-     - 40
+     - 50
      - 8
    * - foot switches (MNS1, MNS2)
      - 32
@@ -86,7 +86,9 @@ The sizes are read from ``design/sizes.tcl``, written by ``birta size`` from the
 The plan's first sizes (6 / 15 and 8 / 20 um) gave 0.47 V at DO at ss_hot into the extracted array with the
 Cs of section 2 of ``doc/birta_array.rst``, and 0.43 V with the drive 3 dB low. A first stage of 12 / 30 um and
 then 14 / 35 um, with the second at 16 / 40 um, left 0.599 V and then 0.608 V at ss_hot, 2.485 GHz, with the low
-drive, so both stages are 16 / 40 um.
+drive, so both stages were 16 / 40 um. The clamps of both cells, and the larger Cs and unit Cc that the clamped
+trim plates asked for, left 0.600 V there (``signoff sim`` on commit a34b7b4 with the array of d0b593c). A first
+stage of 18 / 45 um gave 0.603 V and a second stage of 20 / 50 um 0.620 V, so the second stage is 20 / 50 um.
 
 The clamps are chosen as ``drv.cl.w`` and ``drv.cl.nf``. They are kept small, because they load A, B and DO in
 operation, and at 1 um they already lower ``drv_pd_v`` by 28 to 41 % (section 5).

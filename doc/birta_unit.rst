@@ -73,8 +73,8 @@ extracted unit (section 4). All lengths are 0.13 um.
      - 8
    * - Cc (CCP, CCN), cap_cmim
      - 2
-     - 2.54 x 2.54
-     - 10.08 fF at cap_typ
+     - 2.63 x 2.63
+     - 10.80 fF at cap_typ
 
 3. Layout
 =========
@@ -100,7 +100,8 @@ GHz, and reads the current into each gate net and into D_P. The current into G_P
 (Cgd of both devices and wiring), the current into G_N the cross coupling (Cc and wiring), and the current into
 D_P the whole load of the drain net. The table gives ``design/figures.csv``, written by ``bin/birta measure``
 on 2026-12-23 from ``signoff sim signoff/birta_tx.toml unitcap`` on the netlist extracted with parasitics "c",
-with Cc at 2.54 um. The schematic row is the same bench run with ``--schematic`` at tt.
+with Cc at 2.63 um. The schematic row is the same bench run with ``--schematic`` at tt, with Cc at 2.54 um
+before the resize that the clamped trim plates asked for (``doc/birta_array.rst``, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -119,43 +120,44 @@ with Cc at 2.54 um. The schematic row is the same bench run with ``--schematic``
      - 26.66
    * - tt
      - extracted
-     - 14.77
-     - 13.47
-     - 0.912
-     - 42.81
+     - 14.78
+     - 14.20
+     - 0.961
+     - 43.59
    * - ss_hot
      - extracted
      - 14.44
-     - 14.43
-     - 1.000
-     - 43.95
+     - 15.23
+     - 1.054
+     - 44.80
    * - ff_cold
      - extracted
      - 15.16
-     - 12.50
-     - 0.825
-     - 41.77
+     - 13.16
+     - 0.868
+     - 42.48
    * - sf
      - extracted
-     - 14.82
-     - 13.47
-     - 0.909
-     - 42.77
+     - 14.83
+     - 14.20
+     - 0.958
+     - 43.55
    * - fs
      - extracted
-     - 14.72
-     - 13.47
-     - 0.914
-     - 42.86
+     - 14.73
+     - 14.19
+     - 0.963
+     - 43.64
 
 The unit is drawn below balance on purpose. The trim bank of ``birta_array`` adds one LSB at the default code,
-and ``birta size`` sets Cc so that the eight units and that LSB together meet the same-side coupling at tt
-(``doc/birta_array.rst``). The stretch row unit_balance, which holds the unit alone to 0.86 to 1.14, therefore
-misses at ff_cold (0.825) and is printed as missed.
+and ``birta size`` sets Cc so that the eight units, that LSB and the array's own coupling together meet the
+same-side coupling of the extracted array at tt (``doc/birta_array.rst``). The stretch row unit_balance, which
+holds the unit alone to 0.86 to 1.14, missed at ff_cold (0.825) with Cc at 2.54 um and lies between 0.868 and
+1.054 with Cc at 2.63 um.
 
-The cross coupling at tt was checked by hand. The drawn Cc is 1.5 fF/um2 x 2.54 um x 2.54 um plus
-0.04 fF/um of perimeter, or 10.08 fF, and extraction adds 3.39 fF of wiring between G_N and D_P. The sum,
-13.47 fF, equals the simulated 13.469 fF to the printed digit. The wiring coupling does not follow the cap_cmim
+The cross coupling at tt was checked by hand. The drawn Cc is 1.5 fF/um2 x 2.63 um x 2.63 um plus
+0.04 fF/um of perimeter, or 10.80 fF, and extraction adds 3.40 fF of wiring between G_N and D_P. The sum,
+14.20 fF, equals the simulated 14.197 fF to the printed digit. The wiring coupling does not follow the cap_cmim
 corner, so the corner spread of the ratio after extraction is narrower than on the schematic.
 
 An earlier order of the rails, G_P, D_P, D_N and G_N, put 6.3 fF of wiring on each side's own gate and drain
