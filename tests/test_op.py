@@ -71,8 +71,8 @@ def assert_refused(done, words=""):
     assert words in done.stderr, done.stderr
 
 
-def set_currents(currents):
-    """Replace the power-down current of the points given as (code, start): uA."""
+def set_figure(name, values):
+    """Replace the figure name of the points given as (code, start)."""
     def change(text):
         lines = text.split("\n")
         point = None
@@ -80,25 +80,20 @@ def set_currents(currents):
             match = op.MARKER.fullmatch(line)
             if match:
                 point = (int(match[2]), match[3])
-            elif line.startswith("ipd_ua = ") and point in currents:
-                lines[row] = f"ipd_ua = {currents[point]:.7g}"
+            elif line.startswith(f"{name} = ") and point in values:
+                lines[row] = f"{name} = {values[point]:.7g}"
         return "\n".join(lines)
     return change
+
+
+def set_currents(currents):
+    """Replace the power-down current of the points given as (code, start): uA."""
+    return set_figure("ipd_ua", currents)
 
 
 def set_held(held):
     """Replace the held_mv of the points given as (code, start): mV."""
-    def change(text):
-        lines = text.split("\n")
-        point = None
-        for row, line in enumerate(lines):
-            match = op.MARKER.fullmatch(line)
-            if match:
-                point = (int(match[2]), match[3])
-            elif line.startswith("held_mv = ") and point in held:
-                lines[row] = f"held_mv = {held[point]:.7g}"
-        return "\n".join(lines)
-    return change
+    return set_figure("held_mv", held)
 
 
 def every_code(current):
