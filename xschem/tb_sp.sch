@@ -70,6 +70,14 @@ C {code_shown.sym} -700 -700 0 0 {name=PARAMETERS only_toplevel=false value="
 
 * .control cannot read a parameter, so freq is handed over as a vector.
 .csparam fband = \{freq\}
+
+* The operating point of every sp starts with the output pins at
+* mid-supply. From zero, one or two of the 32 points at sf and ss_hot fell
+* back to the transient op under KLU. With the pins at mid-supply ss_hot
+* no longer did, but sf still did, so this bench solves with Sparse as
+* bench op does. The card follows the klu option that signoff writes.
+.option sparse
+.nodeset v(out_p)=\{vdd/2\} v(out_n)=\{vdd/2\} v(lct)=\{vdd/2\}
 "}
 C {code_shown.sym} -300 -700 0 0 {name=CONTROL only_toplevel=false value="
 .control
