@@ -250,7 +250,25 @@ clamps on commit fd93332 and with them on commit 7165a08. The figures of section
      - 0.0053
      - 0.298
      - 2.71
+   * - ss_hot
+     - 4dbc165
+     - 0.638
+     - 0.620
+     - 0.0061
+     - 0.310
+     - 2.86
+   * - ff_cold
+     - 4dbc165
+     - 0.710
+     - 0.705
+     - 0.0059
+     - 0.301
+     - 2.93
 
-With the clamps the power-down output falls by 28 % at ss_hot and by 41 % at ff_cold. The driver output falls by
+The rows of commit 4dbc165 are its CI-form run, with the second inverter at 20 / 50 um and the array resized
+for the clamped trim plates (Cs 17.10 um). With the clamps the power-down output falls by 28 % at ss_hot and by
+41 % at ff_cold. The driver output falls by
 at most 3.6 mV (``drv_out_lo_v`` at ss_hot, 0.6078 to 0.6042 V), which leaves that row 4 mV above its limit of
-0.6 V, and the driver current rises by 1.0 % at ss_hot and 1.2 % at ff_cold.
+0.6 V, and the driver current rises by 1.0 % at ss_hot and 1.2 % at ff_cold. The larger Cs of the resized array
+took that row to 0.600 V, and the second inverter of 20 / 50 um brought it to 0.620 V for 0.25 mA more driver
+current (section 2).
