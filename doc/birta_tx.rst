@@ -104,6 +104,14 @@ figures below within 0.01 dB or 0.01 points of section 5: pout 2.50 dBm and drai
 2.485 GHz), step 0.607 dB, span 14.86 dB, fit 0.213 dB, settle 0.022 dB, s12 -82.8 dB, s12_default -75.2 dB,
 step_lo 0.625 dB, pout_lo 2.60 dBm and lead_loss 0.106 dB, with row arrival at 0.408 degree (fs, 2.485 GHz).
 
+The power-down clamps of section 4.2 came with a resized unit Cc (2.63 um), Cs (17.10 um), match (C1 27.92 um,
+C2 14.31 um) and second driver stage (20 / 50 um). The CI-form run of commit 4dbc165 (2026-12-23) met every row
+again, worst over the corners and band points: pout 2.65 dBm and drain_eff 20.8 % (ss_hot, 2.485 GHz), step
+0.627 dB and span 14.93 dB (ff_cold), fit 0.225 dB, settle 0.021 dB, s12_stage -44.9 dB, s12_stage_default
+-36.5 dB, s12 -88.0 dB, s12_default -75.5 dB, step_lo 0.625 dB, pout_lo 2.77 dBm, lead_loss 0.127 dB,
+arrival 0.433 degree, ipd 0.031 uA, ipd_spread 0.0003 % and pd_held 0.15 mV. Section 5 still gives the figures
+of commit 29c3dd3.
+
 2. Pins
 =======
 
@@ -671,6 +679,10 @@ copy of a row each, or by the guard-ring finder. The table gives the run of sect
      - the NMOS ring of ``birta_unit`` removed, the block ring kept
      - ``make check-guard``
      - caught, 56 failing items (each unit NMOS has the block ring, which also encloses PMOS)
+   * - no_gate_clamp
+     - the PD clamps of G_P and G_N removed from ``birta_array``, schematic and layout
+     - pd_held
+     - caught, 943 mV against 10 mV (CI of 4dbc165)
 
 The run of section 5 judged no_cc_side on a copy of s12_stage at tt, 2.4425 GHz, and did not catch it: with the
 array extracted with wire resistance the patched copy gave -30.72 dB there. A run of ``signoff sim ... spstage
