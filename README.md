@@ -105,24 +105,29 @@ Every row of the top runs on its extracted netlist. The top is extracted with ca
 tt took 841 s on the top's "rc" extraction with KLU against 429 s on its "c" extraction, so "rc" on the top would
 have put the whole run well over the 40-minute target (section 7 of `doc/birta_tx.rst`).
 
-The whole `.ci/run` of commit b6c01b4 on a clean clone with an empty HOME took 33 min 14 s under
-`taskset -c 0-3` on 2026-12-23, of which the unit tests took 180 s, the spec rows 1546 s and the nine faults
-235 s. The runs of the `signoff run` of commit 29c3dd3 (31 min 14 s in all), each on one core, are listed below,
-with the corners at which each ran.
+The whole `.ci/run` of commit 35fc64d on a clean clone with an empty HOME took 41 min 53 s under
+`taskset -c 0-3` on 2026-12-23, with nothing else running on the machine, of which the unit tests took 272 s,
+the spec rows 1935 s and the ten faults 262 s. The same form of commit b6c01b4 took 33 min 14 s earlier that day
+(unit tests 180 s, spec rows 1546 s, nine faults 235 s). The runs of the `signoff run` of commit 35fc64d, each on
+one core, are listed below, with the corners at which each ran.
 
 | bench | netlist | corners | one run |
 |---|---|---|---|
-| tran | extracted top, 382 cycles, 0 dBm sine | five, three band points | 116 to 125 s |
-| tranlo | extracted top, 382 cycles, rail-to-rail square | ss_hot, ff_cold, three band points | 188 to 205 s |
-| tran111 | extracted top, 104 cycles | tt, 10 samples | 33 to 37 s |
-| sp | extracted top, 32 sp points | five, three band points | 44 to 54 s |
-| op | extracted top | tt | 39 s with KLU and 9 points, 28 s with Sparse and 17 points (`signoff sim`, after fd93332) |
-| spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 22 to 27 s |
-| leadloss | `birta_array` with wire resistance, one AC point | five, three band points | 14 to 54 s with KLU; all 15 in 9.5 s with Sparse (`signoff sim`, 4 cores, after 2852e4d) |
-| arrival | `birta_array` with wire resistance, four AC points | five, three band points | 3 to 5 s (run of b6c01b4) |
-| drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 94 s |
-| dec | extracted `birta_dec`, 16 operating points | five | 7 s |
+| tran | extracted top, 382 cycles, 0 dBm sine | five, three band points | 139 to 189 s |
+| tranlo | extracted top, 382 cycles, rail-to-rail square | ss_hot, ff_cold, three band points | 218 to 277 s |
+| tran111 | extracted top, 104 cycles | tt, 10 samples | 41 to 50 s |
+| sp | extracted top, 32 sp points, Sparse | five, three band points | 56 to 71 s |
+| op | extracted top, 17 operating points, Sparse | tt | 33 s |
+| spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 28 to 46 s |
+| leadloss | `birta_array` with wire resistance, one AC point, Sparse | five, three band points | 2 to 3 s |
+| arrival | `birta_array` with wire resistance, four AC points | five, three band points | 4 to 6 s |
+| drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 116 to 118 s |
+| dec | extracted `birta_dec`, 16 operating points | five | 9 to 11 s |
 | unitcap | extracted `birta_unit`, one AC point | five | under 1 s |
+
+Between the two runs every bench but leadloss took 20 to 40 % longer, and so did the unit tests, which hold
+no simulation of the changed cells beyond the schematic op deck. Neither run was repeated, so how much of that
+is the machine and how much the clamps is not known.
 
 Each fault that builds the design (a patched copy, `make`, extraction and one run of its row) took 150 to 161 s,
 no_cc_side 40 s, and each fit fault 2 s. The two ring faults (a patched copy, the layouts and `make check-guard`)
