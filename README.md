@@ -125,9 +125,9 @@ one core, are listed below, with the corners at which each ran.
 | dec | extracted `birta_dec`, 16 operating points | five | 9 to 11 s |
 | unitcap | extracted `birta_unit`, one AC point | five | under 1 s |
 
-Between the two runs every bench but leadloss took 20 to 40 % longer, and so did the unit tests, which hold
-no simulation of the changed cells beyond the schematic op deck. Neither run was repeated, so how much of that
-is the machine and how much the clamps is not known.
+Between the two runs every bench but leadloss took 20 to 40 % longer per run, and the unit tests went from 180
+to 272 s as their count went from 527 to 617. Neither run was repeated, so how much of the growth comes from the
+machine and how much from the clamps is not known.
 
 Each fault that builds the design (a patched copy, `make`, extraction and one run of its row) took 150 to 161 s,
 no_cc_side 40 s, and each fit fault 2 s. The two ring faults (a patched copy, the layouts and `make check-guard`)
