@@ -5,10 +5,9 @@
 
 import math
 import sys
-from pathlib import Path
 
 from tran import GATE, POINTS, RUNS, dbm, power_w, read_run, segments, windows
-from waveform import Refused, environment, number
+from waveform import Refused, run_settings
 
 DATA       = "settle.dat"
 LCT        = "v(lct)"
@@ -198,11 +197,7 @@ def figures(folder, freq, vdd):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        freq = number(environment("SIGNOFF_FREQ"), "SIGNOFF_FREQ")
-        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        if freq <= 0 or vdd <= 0:
-            raise Refused(f"SIGNOFF_FREQ {freq:g} or SIGNOFF_VDD {vdd:g} is not positive")
+        folder, freq, vdd = run_settings()
         values = figures(folder, freq, vdd)
     except (Refused, OSError, UnicodeDecodeError) as error:
         sys.exit(f"settle: {error}")

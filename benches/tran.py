@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from waveform import Refused, environment, number, phasor, read_table
+from waveform import Refused, number, phasor, read_table, run_settings
 
 ROOT      = Path(__file__).resolve().parents[1]
 DATA      = "tran.dat"
@@ -247,11 +247,7 @@ def main():
     parser.add_argument("kind", nargs="?", default="stepped", choices=sorted(RUNS))
     kind = parser.parse_args().kind
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        freq = number(environment("SIGNOFF_FREQ"), "SIGNOFF_FREQ")
-        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        if freq <= 0 or vdd <= 0:
-            raise Refused(f"SIGNOFF_FREQ {freq:g} or SIGNOFF_VDD {vdd:g} is not positive")
+        folder, freq, vdd = run_settings()
         values = figures(folder, freq, vdd, kind)
     except (Refused, OSError, UnicodeDecodeError) as error:
         sys.exit(f"tran: {error}")

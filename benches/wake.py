@@ -5,10 +5,9 @@
 
 import math
 import sys
-from pathlib import Path
 
 from tran import LOGIC_HIGH, OUT, POINTS, dbm, power_w, read_run
-from waveform import Refused, environment, number
+from waveform import Refused, run_settings
 
 DATA     = "wake.dat"
 PD       = "v(pd)"
@@ -89,11 +88,7 @@ def figures(folder, freq, vdd):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        freq = number(environment("SIGNOFF_FREQ"), "SIGNOFF_FREQ")
-        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        if freq <= 0 or vdd <= 0:
-            raise Refused(f"SIGNOFF_FREQ {freq:g} or SIGNOFF_VDD {vdd:g} is not positive")
+        folder, freq, vdd = run_settings()
         values = figures(folder, freq, vdd)
     except (Refused, OSError, UnicodeDecodeError) as error:
         sys.exit(f"wake: {error}")

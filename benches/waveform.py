@@ -6,6 +6,7 @@ import cmath
 import math
 import os
 import re
+from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -28,6 +29,16 @@ def environment(name):
     if not value:
         raise Refused(f"{name} is not set")
     return value
+
+
+def run_settings():
+    """Run folder, frequency and supply of a transient run, from signoff's environment."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    freq = number(environment("SIGNOFF_FREQ"), "SIGNOFF_FREQ")
+    vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    if freq <= 0 or vdd <= 0:
+        raise Refused(f"SIGNOFF_FREQ {freq:g} or SIGNOFF_VDD {vdd:g} is not positive")
+    return folder, freq, vdd
 
 
 def read_table(path):
