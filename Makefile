@@ -12,7 +12,7 @@ SIZES   := design/sizes.tcl
 
 CELLS    := birta_unit birta_array birta_drv birta_dec birta_tx
 LAYOUTS  := birta_unit birta_array birta_drv birta_dec birta_tx
-BENCHES  := tb_spstage tb_spstage_balun tb_drv tb_tran tb_tranlo tb_tran111 tb_settle tb_wake tb_sp tb_op
+BENCHES  := tb_spstage tb_spstage_balun tb_drv tb_tran tb_tranlo tb_tran111 tb_settle tb_settlelo tb_wake tb_sp tb_op
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TBS      := $(BENCHES:%=build/netlist/%.spice)
