@@ -63,9 +63,18 @@ def test_shared_ring_names_the_nmos_too():
     assert any("XB (nmos, 2 gates)" in line and "also encloses 1 pmos device(s), first XB" in line for line in lines)
 
 
-def test_no_block_ring_alone_fails():
-    status, lines = finder(CASES / "guard_no_block.txt")
-    assert [line for line in lines[1:-1]] == ["check-guard: guard_top: no closed p+ ring encloses every device of the block"]
+BLOCK = {
+    "no_block":     "no closed p+ ring encloses every device of the block",
+    "block_vdd":    "the block's p+ ring (0.00, 0.00) to (12.40, 7.00) um on VDD is not tied to VSS alone",
+    "block_untied": "the block's p+ ring (0.00, 0.00) to (12.40, 7.00) um on no labelled net is not tied to VSS alone",
+}
+
+
+@pytest.mark.parametrize("case", sorted(BLOCK))
+def test_block_ring_fault_alone_fails(case):
+    status, lines = finder(CASES / f"guard_{case}.txt")
+    assert status == 1
+    assert lines[1:] == [f"check-guard: guard_top: {BLOCK[case]}", "check-guard: FAIL: 1 failing items"]
 
 
 def test_missing_file_fails(tmp_path):

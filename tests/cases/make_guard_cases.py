@@ -196,6 +196,22 @@ def no_block_ring():
     return case
 
 
+def block_on_vdd():
+    case = Case("block_vdd")
+    nmos_group(case)
+    pmos_group(case)
+    block_ring(case, net="VDD")
+    return case
+
+
+def block_untied():
+    case = Case("block_untied")
+    nmos_group(case)
+    pmos_group(case)
+    block_ring(case, net=None)
+    return case
+
+
 def inner_untied():
     """NMOS in an untied p+ ring inside a tied one that holds no PMOS."""
     case = Case("inner_untied")
@@ -235,7 +251,7 @@ def truncated():
 
 
 for make in (passing, cut_open, wrong_type, shared, no_ring, no_device, untied, wrong_net,
-             no_block_ring, inner_untied, split_well, two_tops):
+             no_block_ring, block_on_vdd, block_untied, inner_untied, split_well, two_tops):
     make().write()
 
 truncated()
