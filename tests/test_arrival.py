@@ -245,7 +245,6 @@ def test_elmore_scales_with_the_resistance():
     once = elmore.elmore([("root", "a", 100.0)], {"a": 2e-15}, "root")["a"]
     twice = elmore.elmore([("root", "a", 200.0)], {"a": 2e-15}, "root")["a"]
     assert twice == pytest.approx(2 * once, rel=1e-12)
-    assert elmore.AGREE < 2
 
 
 @pytest.mark.parametrize("resistors, caps", [
@@ -256,6 +255,18 @@ def test_elmore_scales_with_the_resistance():
 def test_elmore_refuses_a_bad_network(resistors, caps):
     with pytest.raises(elmore.Refused):
         elmore.elmore(resistors, caps, "root")
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.45, False), (1 / 1.45, False), (1.35, True), (1 / 1.35, True)])
+def test_agreement_either_side_of_its_limit(ratio, agrees):
+    assert elmore.agrees(ratio) is agrees
+
+
+@pytest.mark.parametrize("hand, bench", [(0.4, 0.0), (0.0, 0.4), (-0.4, 0.4), (0.4, -0.4), (math.nan, 0.4),
+                                         (0.4, math.inf)])
+def test_spreads_without_a_ratio_are_refused(hand, bench):
+    with pytest.raises(elmore.Refused, match="give no ratio"):
+        elmore.spread_ratio(hand, bench)
 
 
 def test_spread_of_unit_delays_in_both_orders():
@@ -315,22 +326,55 @@ def review(folder, environment):
     return subprocess.run([sys.executable, str(REVIEW), str(folder)], env=environment, capture_output=True, text=True)
 
 
-def test_hand_calculation_agrees_on_the_test_cell(deck_run):
-    folder, found, environment = deck_run
+@pytest.fixture(scope="module")
+def hand_spread(deck_run):
+    folder, _, environment = deck_run
     done = review(folder, environment)
     assert done.returncode == 0, done.stdout + done.stderr
-    hand = float(re.search(r"hand spread (\S+) deg", done.stdout)[1])
-    assert hand == pytest.approx(found["spread_deg"], rel=0.1)
+    return float(re.search(r"hand spread (\S+) deg", done.stdout)[1])
 
 
-@pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_hand_calculation_catches_a_factor_of_two(deck_run, tmp_path, factor):
-    folder, found, environment = deck_run
+def test_hand_calculation_agrees_on_the_test_cell(deck_run, hand_spread):
+    _, found, _ = deck_run
+    assert hand_spread == pytest.approx(found["spread_deg"], rel=0.1)
+
+
+def review_with_bench_spread(deck_run, tmp_path, spread):
+    """The review on a copy of the run whose post.log gives the bench spread as spread_deg."""
+    folder, _, environment = deck_run
     copy = tmp_path / "spec/arrival/tt"
     shutil.copytree(folder, copy, ignore=shutil.ignore_patterns("elmore"))
     shutil.copytree(folder.parents[2] / "spice", tmp_path / "spice")
     log = copy / "post.log"
-    log.write_text(re.sub(r"(?m)^spread_deg = \S+$", f"spread_deg = {factor * found['spread_deg']:.4f}", log.read_text()))
-    done = review(copy, environment)
+    log.write_text(re.sub(r"(?m)^spread_deg = \S+$", f"spread_deg = {spread:.6e}", log.read_text()))
+    return review(copy, environment)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_hand_calculation_catches_a_factor_of_two(deck_run, tmp_path, factor):
+    _, found, _ = deck_run
+    done = review_with_bench_spread(deck_run, tmp_path, factor * found["spread_deg"])
     assert done.returncode != 0
     assert "arrival_elmore: the hand spread is" in done.stderr
+
+
+# The hand spread is printed to 4 decimals of a degree, so each ratio below
+# is met to about 1e-4.
+@pytest.mark.parametrize("ratio", [1.45, 1 / 1.45])
+def test_hand_calculation_just_outside_the_limit_fails(deck_run, hand_spread, tmp_path, ratio):
+    done = review_with_bench_spread(deck_run, tmp_path, hand_spread / ratio)
+    assert done.returncode != 0
+    assert f"arrival_elmore: the hand spread is {ratio:.3f} times the bench's" in done.stderr
+
+
+@pytest.mark.parametrize("ratio", [1.35, 1 / 1.35])
+def test_hand_calculation_just_inside_the_limit_passes(deck_run, hand_spread, tmp_path, ratio):
+    done = review_with_bench_spread(deck_run, tmp_path, hand_spread / ratio)
+    assert done.returncode == 0, done.stderr
+    assert f"ratio {ratio:.3f}" in done.stdout
+
+
+def test_hand_calculation_fails_on_a_zero_bench_spread(deck_run, tmp_path):
+    done = review_with_bench_spread(deck_run, tmp_path, 0.0)
+    assert done.returncode != 0
+    assert "give no ratio" in done.stderr

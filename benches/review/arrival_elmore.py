@@ -82,6 +82,17 @@ def spread_deg(delays, freq):
     return max(phases) - min(phases)
 
 
+def spread_ratio(hand, bench):
+    """Hand spread over bench spread, refused unless both are positive and finite."""
+    if not all(math.isfinite(value) and value > 0 for value in (hand, bench)):
+        raise Refused(f"spreads of {hand} deg by hand and {bench} deg on the bench give no ratio")
+    return hand / bench
+
+
+def agrees(ratio):
+    return 1 / AGREE <= ratio <= AGREE
+
+
 def cmim(settings, name):
     width = quantity(settings["w"], name) * 1e6
     length = quantity(settings["l"], name) * 1e6
@@ -280,6 +291,7 @@ def main():
     try:
         work.mkdir(exist_ok=True)
         result = hand_spread(folder, work)
+        ratio = spread_ratio(result["hand"], result["bench"])
     except (Refused, OSError, UnicodeDecodeError) as error:
         sys.exit(f"arrival_elmore: {error}")
 
@@ -291,9 +303,8 @@ def main():
         print("  unit phase from Cs, deg, hand:  " + " ".join(f"{phase:.4f}" for phase in entry["phases"]))
         print("  unit phase from Cs, deg, bench: " + " ".join(f"{phase:.4f}" for phase in entry["bench"]))
         print(f"  spread {entry['spread']:.4f} deg")
-    ratio = result["hand"] / result["bench"]
     print(f"hand spread {result['hand']:.4f} deg, bench spread_deg {result['bench']:.4f} deg, ratio {ratio:.3f}")
-    if not 1 / AGREE <= ratio <= AGREE:
+    if not agrees(ratio):
         sys.exit(f"arrival_elmore: the hand spread is {ratio:.3f} times the bench's, outside 1/{AGREE} to {AGREE}")
 
 
