@@ -288,30 +288,106 @@ def test_built_cell_matches(tmp_path, cell):
 # Top labels
 # ---------------------------------------------------------------------------
 
-def top_labels(source, copy):
-    result = subprocess.run(["klayout", "-b", "-r", str(ROOT / "layout/top_labels.py"),
-                             "-rd", f"input={source}", "-rd", f"output={copy}"],
+LABELS = ROOT / "layout/top_labels.py"
+RING   = ROOT / "tests/cases/guard_ring.txt"
+
+
+def top_labels(source, copy, script=LABELS):
+    result = subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"input={source}", "-rd", f"output={copy}"],
                             capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout.strip().splitlines()[-1]
+    return result.returncode, result.stdout.strip().splitlines()
 
 
 def test_top_labels_keeps_the_tops_labels_only(tmp_path):
-    status, last = top_labels(ROOT / "build/gds/birta_array.gds", tmp_path / "copy.gds")
-    assert status == 0
-    kept, removed = map(int, re.fullmatch(r"top-labels: (\d+) labels of birta_array kept, "
-                                          r"(\d+) labels of its cells removed", last).groups())
-    assert kept >= 27 and removed > 0
+    status, lines = top_labels(ROOT / "build/gds/birta_array.gds", tmp_path / "copy.gds")
+    assert status == 0, lines
+    kept, removed, shapes = map(int, re.fullmatch(r"top-labels: (\d+) labels of birta_array kept, "
+                                                  r"(\d+) labels of its cells removed, "
+                                                  r"(\d+) shapes on \d+ layers of \d+ cells unchanged", lines[-1]).groups())
+    assert kept >= 27 and removed > 0 and shapes > 0
     assert (tmp_path / "copy.gds").stat().st_size > 0
 
 
+def test_top_labels_counts_on_a_small_layout(tmp_path):
+    # 48 shapes: 16 in nmos_group, 19 in pmos_group and 13 in the block ring
+    status, lines = top_labels(RING, tmp_path / "copy.gds")
+    assert (status, lines) == (0, ["top-labels: 1 labels of guard_top kept, 2 labels of its cells removed, "
+                                   "48 shapes on 6 layers of 3 cells unchanged"])
+
+
 def test_top_labels_fails_on_a_top_without_labels(tmp_path):
-    status, last = top_labels(ROOT / "tests/cases/guard_none.txt", tmp_path / "copy.gds")
-    assert (status, last) == (1, f"top-labels: {ROOT / 'tests/cases/guard_none.txt'}: the top cell guard_top has no label")
+    status, lines = top_labels(ROOT / "tests/cases/guard_none.txt", tmp_path / "copy.gds")
+    assert (status, lines[-1]) == (1, f"top-labels: {ROOT / 'tests/cases/guard_none.txt'}: the top cell guard_top has no label")
     assert not (tmp_path / "copy.gds").exists()
 
 
 def test_top_labels_fails_on_an_unreadable_file(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("BOUNDARY\nLAYER one\n")
-    status, last = top_labels(garbled, tmp_path / "copy.gds")
-    assert status == 1 and last.startswith(f"top-labels: cannot read {garbled}")
+    status, lines = top_labels(garbled, tmp_path / "copy.gds")
+    assert status == 1 and lines[-1].startswith(f"top-labels: cannot read {garbled}")
+
+def test_top_labels_fails_on_an_unwritable_copy(tmp_path):
+    status, lines = top_labels(RING, tmp_path / "none" / "copy.gds")
+    assert status == 1 and lines[-1].startswith(f"top-labels: cannot write {tmp_path / 'none' / 'copy.gds'}")
+
+
+def test_top_labels_fails_without_its_files():
+    result = subprocess.run(["klayout", "-b", "-r", str(LABELS), "-rd", f"input={RING}"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stdout.strip() == "top-labels: no input or output given (-rd input=FILE -rd output=FILE)"
+
+# ---------------------------------------------------------------------------
+# Top labels on a copy written wrong
+# ---------------------------------------------------------------------------
+
+# Each fault edits the layout in memory just before the script writes its
+# copy, by a wrapper that replaces pya.Layout.write and then runs the script.
+FAULTS = {
+    "dropped_shape": ("shapes = child.shapes(layout.find_layer(1, 0))\n"
+                      "shapes.erase(next(iter(shapes.each())))",
+                      "nmos_group: layer 1/0 holds 4 shapes against 5"),
+    "moved_shape":   ("shapes = child.shapes(layout.find_layer(1, 0))\n"
+                      "shapes.transform(next(iter(shapes.each())), pya.Trans(10, 0))",
+                      "nmos_group: layer 1/0 holds its 5 shapes in other places"),
+    "added_shape":   ("child.shapes(layout.layer(126, 0)).insert(pya.Box(0, 0, 100, 100))",
+                      "nmos_group: layer 126/0 holds 1 shapes against 0"),
+    "child_label":   ("child.shapes(layout.find_layer(8, 25)).insert(pya.Text('VSS', pya.Trans()))",
+                      "nmos_group: holds 1 labels"),
+    "top_label":     ("shapes = top.shapes(layout.find_layer(8, 25))\n"
+                      "shapes.erase(next(iter(shapes.each())))",
+                      "guard_top: its labels differ (0 against 1)"),
+    "moved_instance": ("instance = next(iter(top.each_inst()))\n"
+                       "top.transform(instance, pya.Trans(10, 0))",
+                       "guard_top: instances differ"),
+}
+
+WRAPPER = """import pya
+
+write = pya.Layout.write
+
+
+def faulty(layout, *arguments):
+    top = layout.top_cell()
+    child = layout.cell("nmos_group")
+{fault}
+    write(layout, *arguments)
+
+
+pya.Layout.write = faulty
+exec(open({script!r}).read())
+"""
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_top_labels_fails_on_a_copy_that_differs(tmp_path, fault):
+    edit, says = FAULTS[fault]
+    wrapper = tmp_path / "wrapper.py"
+    wrapper.write_text(WRAPPER.format(fault="\n".join(f"    {line}" for line in edit.split("\n")), script=str(LABELS)))
+    copy = tmp_path / "copy.gds"
+    status, lines = top_labels(RING, copy, script=wrapper)
+    assert status == 1, lines
+    assert f"top-labels: {copy}: {says}" in lines
+    assert lines[-1] == f"top-labels: {copy} differs from {RING} in 1 items and is removed"
+    assert not copy.exists()
