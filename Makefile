@@ -93,19 +93,14 @@ check-guard: build/gds/birta_tx.gds
 lvs-klayout: build/gds/birta_tx.gds build/netlist/birta_tx.spice
 	python3 layout/lvs_klayout.py birta_tx
 
-# Sign-off still runs after a failed lvs-klayout, so that CI prints both. A
-# failed lvs-klayout is open while signoff/pending holds birta:klayout_lvs,
-# and a pass with that row still listed fails, as sign-off treats its rows.
+# Sign-off runs only when the unit tests and both layout checks of the top
+# have passed. The top's LVS by the kit's deck also runs in the unit tests.
 test: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) check-guard
-	python3 layout/lvs_klayout.py birta_tx; lvs=$$?; \
-	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \
+	$(MAKE) lvs-klayout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \
 	  echo "--- signoff/pending"; cat signoff/pending; \
-	  if grep -q '^birta:klayout_lvs ' signoff/pending; then \
-	    if [ $$lvs -eq 0 ]; then echo "make test: lvs-klayout passed, remove the pending row birta:klayout_lvs"; exit 1; fi; \
-	    echo "make test: lvs-klayout failed, open under birta:klayout_lvs"; \
-	  elif [ $$lvs -ne 0 ]; then echo "make test: lvs-klayout failed"; exit 1; fi; \
 	  exit $$status
 
 clean:

@@ -81,8 +81,8 @@ The tests are run with
     make test
 
 which builds the design, makes the Python venv `.venv` when it is missing, runs the unit tests under `tests/`
-with pytest from that venv, runs `make check-guard` and `make lvs-klayout`, runs `signoff run
-signoff/birta_tx.toml` and prints `signoff/pending`. The venv holds
+with pytest from that venv, runs `make check-guard` and `make lvs-klayout`, and, when all of these pass, runs
+`signoff run signoff/birta_tx.toml` and prints `signoff/pending`. The venv holds
 the packages pinned in `requirements.txt` and is remade only when that file changes. Nothing else needs to be set
 up by hand, and an empty HOME is enough. `.ci/run` installs the Debian packages that the build needs, checks that
 the tools are on the PATH, and calls `make test`.
@@ -96,9 +96,11 @@ Two layout checks of the top run beside sign-off's DRC and LVS, each in a few se
 
 The copy for the kit's deck is needed because the deck joins every label on a net into the net's name in flat
 mode, so the unit's D_P label on the top's OUT_P net gave a port named 'D_P,OUT_P' that the port check refused.
-Labels hold no mask data, so every shape reaches the deck unchanged. `make test` fails when `make lvs-klayout`
-fails, after sign-off has run, unless `signoff/pending` holds the row birta:klayout_lvs, and also fails when
-that row is held while the check passes.
+`layout/top_labels.py` reads the copy back and compares it with the top GDS cell by cell. The copy is removed
+and the check fails unless every cell keeps its instances and the shapes of every layer, the top cell keeps its
+labels and no other cell holds one. `make test` stops at a failed `make check-guard` or `make lvs-klayout`, as at
+a failed unit test, and sign-off then does not run. The top's LVS by the kit's deck also runs among the unit
+tests (`tests/test_lvs_klayout.py`), so a mismatch on the top already fails there.
 
 Every row of the top runs on its extracted netlist. The top is extracted with capacitance alone and
 `birta_array` with wire resistance, where rows lead_loss and arrival run. One stepped `tran` of 1028 cycles at
