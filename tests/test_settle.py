@@ -271,8 +271,9 @@ def test_larger_count_of_gate_and_centre_tap_wins_either_way(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the sensitivity is read at code 0 alone, so a later code "
-                                       "whose power is more sensitive gets too short a count (at tt the LCT "
-                                       "slope is -1.47 dB/V at code 0 and -1.6 to -2.0 dB/V at codes 2 to 5)")
+                                       "whose power is more sensitive gets too short a count (the LCT slope at "
+                                       "tt is -1.06 dB/V at code 0 on the extracted top, doc/birta_tx.rst "
+                                       "section 4, against -1.6 to -2.0 dB/V at codes 2 to 5 on the schematic)")
 def test_later_code_more_sensitive_than_code_0_gets_its_own_count(tmp_path):
     # Code 7's power moves twice as much per volt as code 0's. Its LCT step
     # then reads 26.1 mV against its own residual of 3.33 mV, 25 ln(7.8) = 51.4

@@ -350,9 +350,10 @@ def test_ring_crest_across_the_last_two_windows_is_seen(tmp_path):
     assert found["settle_db"][4] >= exact
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: beyond tau 84 cycles (r above 10/11) ten times the "
-                                       "last difference is less than the distance left; the measured loop "
-                                       "is at most 43 cycles")
+@pytest.mark.xfail(strict=True, reason="listed miss: ten times the larger window difference falls short of "
+                                       "the distance left once r^2 / (1 - r) exceeds 10, r about 0.916 or tau "
+                                       "about 91 cycles, while the slowest time constant measured on the "
+                                       "extracted top is 52.6 cycles (LCT at ss_hot, doc/birta_tx.rst section 4)")
 def test_bound_covers_a_decay_of_100_cycles():
     ratio = math.exp(-WINDOW / 100.0)
     levels = [-(ratio ** k) for k in range(3)]
