@@ -290,7 +290,7 @@ covered with the sizer, and stand in ``signoff/pending`` until then.
        with KLU.
      - high
      - KLU under ``[spice]``. The budget is set from one timed stepped run on the top's own extraction. The
-       faults are judged on one-point copies of their rows (pout_tt_mid, s12_stage_tt), project rows are
+       faults are judged on one-point copies of their rows (pout_tt_mid, s12_stage_hot), project rows are
        narrowed where a measurement shows where they bind, and the top falls back to "c" with the array on
        "rc" where "rc" on the top cannot fit.
      - One stepped ``tran`` of 1028 cycles at tt, 2.4425 GHz took 841 s on the top's "rc" extraction with KLU,
@@ -310,7 +310,7 @@ covered with the sizer, and stand in ``signoff/pending`` until then.
        cycles, a decay that the last two windows hide, cases either side of 0.05 dB, a rising and a falling
        approach, ringing, and runs short of three windows, which fail. Two listed misses stay as expected
        failures there: a slow ring whose crest spans the last two windows reads near zero, and the ten-times
-       bound reads short beyond tau of about 84 cycles. ``tests/test_settle.py`` holds the count rule
+       bound reads short beyond tau of about 91 cycles. ``tests/test_settle.py`` holds the count rule
        (either side of the residual, by hand, the larger of gate and LCT in both orders, missing or garbled
        figures), with the listed miss that the sensitivity is read at code 000 alone. The bench ``settle``
        was rerun on the extracted top at the five corners (``doc/birta_tx.rst``, section 4), and row settle
@@ -323,14 +323,15 @@ covered with the sizer, and stand in ``signoff/pending`` until then.
      - The finder works on the flattened top. Each MOS needs an innermost closed ring of its own type that
        encloses no device of the other type, and one p+ ring encloses the block. Two faults, no_guard_ring
        (every ring) and no_unit_ring (the unit's NMOS ring).
-     - ``make check-guard`` (``layout/check_guard.py``) passes on the built top: 244 MOS devices of 620 gates,
-       12 closed p+ rings and 11 closed n-well rings. It also requires each ring's taps to be wired to VSS
+     - ``make check-guard`` (``layout/check_guard.py``) passes on the top built from commit b6c01b4: 244 MOS
+       devices of 620 gates, 12 closed p+ rings and 11 closed n-well rings. It also requires each ring's taps to be wired to VSS
        (p+) or VDD (n-well) alone, and a PMOS's ring to lie on the PMOS's own n-well. ``tests/test_guard.py``
        runs it on the layouts that ``tests/cases/make_guard_cases.py`` writes: a passing ring, a ring cut
        open, a ring of the wrong type, one ring round both types, no ring, an untied ring, a ring on the
-       wrong net, no block ring, an untied ring inside a tied one, a PMOS on another n-well than its ring,
-       no device, two top cells and a truncated file. Every case but the first fails. ``signoff run``
-       catches both faults (the patched tops give 245 and 56 failing items).
+       wrong net, no block ring, a block ring on VDD, an untied block ring, an untied ring inside a tied
+       one, a PMOS on another n-well than its ring, no device, two top cells and a truncated file. Every
+       case but the first fails. ``signoff run`` catches both faults (the patched tops give 245 and 56
+       failing items).
 
 5. Findings of the layout checks
 ================================
@@ -355,9 +356,12 @@ reviews had not, listed below.
      - medium
      - Every layout script saves only its own cell and the devices it generates (``draw::views``), as the top
        already did.
-     - ``make lvs-klayout`` on the top (191 devices and 99 nets paired) and the built cells in
-       ``tests/test_lvs_klayout.py``. The rebuilt leaf GDS files equal the earlier ones on every layer, and
-       the top differs only in the unit PMOS rows.
+     - ``make lvs-klayout`` on the top (191 devices and 99 nets paired on the build of commit b6c01b4) and
+       the built cells in ``tests/test_lvs_klayout.py``. The layouts of commits 6d05904 and b6c01b4, each
+       built by ``make layout`` in its own export outside the repository, were compared per layer with
+       KLayout's ``strmxor OLD/build/gds/CELL.gds NEW/build/gds/CELL.gds``. It found no difference in the
+       four leaf cells. In the top it found differences on Activ, GatPoly, Cont, Metal1 and pSD, and every
+       one lies inside a placed PMOS device cell of the unit.
 
 6. Power-down
 =============
@@ -414,3 +418,47 @@ own, found while the clamps were sized.
      - ``tests/test_size.py`` recomputes the unit Cc and the array's coupling by hand from the committed
        figures, and moves the tt ratios by 1.5 % both ways to move the unit Cc the other way. Rows
        s12_stage and s12_stage_default on the extracted array.
+
+7. Gaps in the checks
+=====================
+
+A reading of the landed checks and their tests found the gaps below. Each now has its case or its correction,
+and the table gives the test or text that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - gap
+     - cover
+   * - ``layout/check_guard.py`` requires the block ring to be tied to VSS alone, but no case failed that
+       rule.
+     - The cases block_vdd (a block ring on VDD) and block_untied (a block ring on no labelled net) of
+       ``tests/test_guard.py`` fail, each with the block's message as its only failing item.
+   * - The agreement limit of ``benches/review/arrival_elmore.py``, a ratio of 1.4 either way, was tested
+       only by a factor of two and by ``AGREE < 2``.
+     - ``tests/test_arrival.py``: ratios of 1.45 and 1/1.45 fail and 1.35 and 1/1.35 pass, in the judgement
+       alone and through the script on the test cell, and a zero, negative or non-finite spread is refused.
+   * - ``make test`` and the README treated a failed ``make lvs-klayout`` on the top as open while
+       ``signoff/pending`` held the row birta:klayout_lvs, but ``test_built_cell_matches[birta_tx]`` fails
+       the unit tests first, so sign-off would never have run.
+     - ``make test`` stops at a failed ``make lvs-klayout``, as at a failed unit test, and sign-off then does
+       not run. ``tests/test_lvs_klayout.py::test_built_cell_matches[birta_tx]`` holds the top.
+   * - The README said that every shape reaches the kit's deck unchanged through ``layout/top_labels.py``,
+       and its test counted labels only.
+     - The script reads its copy back and fails, removing the copy, unless every cell keeps its instances
+       and the shapes of every layer, and no cell but the top holds a label. ``tests/test_lvs_klayout.py``
+       checks its counts on a small layout and fails six faults written into the copy: a shape dropped,
+       moved or added, a label left in a lower cell, a label of the top dropped and an instance moved.
+   * - The reason of the listed miss ``test_bound_covers_a_decay_of_100_cycles`` put the limit of the
+       ten-times bound at tau 84 cycles.
+     - The reason in ``tests/test_tran.py`` gives r^2 / (1 - r) = 10, r about 0.916 or tau about 91 cycles,
+       against 52.6 cycles, the slowest time constant measured on the extracted top.
+   * - The reason of the listed miss in ``tests/test_settle.py`` gave -1.47 dB/V, a schematic figure, as the
+       LCT slope at code 000.
+     - The reason gives -1.06 dB/V, the extracted top's slope at tt (``doc/birta_tx.rst``, section 4).
+   * - Finding 17 named row s12_stage_tt, which is s12_stage_hot.
+     - Finding 17 names s12_stage_hot, the row that ``signoff/birta_tx.toml`` holds.
+   * - Finding 22 said that the rebuilt leaf GDS files equal the earlier ones on every layer, which no script
+       or run in the repository showed.
+     - The comparison was rerun, and finding 22 names the two commits and the command.
