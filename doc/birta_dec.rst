@@ -81,6 +81,15 @@ DEN and DENB are Metal3 pins on the left edge. The script names its generated de
 ``birta_dec_``, because Magic names a generated device from its parameters, and a device of another cell with
 a colliding name would be overwritten in ``build/mag``.
 
+``layout/birta_dec.tcl`` refuses, with a Tcl error that names the size key and its value and before anything is
+drawn, a ``dec.*`` value that is no plain decimal number; ``dec.l`` under 0.13 um or off the 10 nm grid;
+``dec.n.w`` or ``dec.p.w`` under 0.49 um, whose output contacts' Metal1 falls under the 0.09 um2 least area, or
+off the 10 nm grid; an EN or ENB stage's width that is no whole number of ``dec.n.w`` or ``dec.p.w`` fingers, or
+whose NMOS and PMOS finger counts differ, as the two share their stripes; and a length or finger count that runs a
+slice past its EN lead (``dec.l`` of 0.23 um draws with the sizes of section 2, 0.24 um does not). Longer gates and
+wider fingers than those of section 2 draw clean in DRC and LVS within these limits. ``tests/test_layout_dec.py``
+holds each limit on either side.
+
 4. Figures
 ==========
 

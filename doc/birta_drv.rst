@@ -112,8 +112,12 @@ and from the DO jumper across the NMOS row. ENB reaches the clamps' gates by a M
 Metal3 line under the leads. In the extraction of commit 709a082 the clamps and their leads add 1.6 fF of wiring
 capacitance to each A, 1.8 fF to each B and 1.8 fF to each DO, against that of commit fd93332.
 
-``layout/birta_drv.tcl`` refuses a clamp size outside the limits below, which ``tests/test_drv_clamps.py`` holds
-on either side.
+``layout/birta_drv.tcl`` refuses every size outside the limits below with a Tcl error that names the size key and
+its value, before anything is drawn, and Make then fails. Each limit was found by drawing past it: the kit's
+generators clamp a value out of their range and round one off their 10 nm grid without a word, and DRC or LVS
+then fails. A size just inside each limit draws clean in DRC and LVS. ``tests/test_layout_drv.py`` and
+``tests/test_drv_clamps.py`` hold each limit on either side. Clamp fingers of 0.30 um, once taken as the least,
+drew a layout that failed M1.d and LVS.
 
 .. list-table::
    :header-rows: 1
@@ -121,15 +125,41 @@ on either side.
    * - size
      - limit
      - reason
-   * - finger width ``drv.cl.w`` / ``drv.cl.nf``
-     - at least 0.30 um, on the 10 nm grid
-     - narrower fingers are widened round the contacts by the generator
-   * - finger width
-     - at most 18.44 um
-     - the clamp ring stays within the height of the input plates
+   * - every ``drv.*`` key
+     - a plain decimal number
+     - a garbled value is named, not passed to the generators
+   * - ``drv.l``
+     - at least 0.13 um, on the 10 nm grid
+     - the least length of sg13_lv_nmos and sg13_lv_pmos; longer gates draw clean (checked to 10 um), and the top
+       refuses a driver too wide for it
+   * - ``drv.*.nf``
+     - a whole number from 1, even for the switches ``ns1``, ``ps1``, ``ns2`` and ``ps2``
+     - each switch is drawn as two halves, one on each side
+   * - finger width ``drv.*.w`` / ``drv.*.nf``
+     - on the 10 nm grid; at least 0.49 um for ``n1``, ``p1``, ``n2``, ``p2`` and ``cl``, at least 0.30 um for the
+       switches
+     - a drain with a via on the contact column alone has Metal1 under the 0.09 um2 least area below 0.49 um;
+       under 0.30 um the generator widens the diffusion round the contacts
+   * - ``drv.cin.w``, ``drv.cin.l``
+     - equal, on the 10 nm grid, 2.0 to 30.0 um
+     - the caps are drawn square, in the range of the cap_cmim generator
+   * - clamp finger width
+     - at most ``drv.cin.w`` less 1.56 um (18.44 um here)
+     - the clamp ring stays within the height of the input plates; this also bounds ``drv.cin.w`` from below
    * - ``drv.cl.nf``
      - at most 3 with the inverters of section 2
-     - three clamps and two 0.4 um gaps fit between the A and DO leads
+     - three clamps and two 0.4 um gaps fit between the A and DO leads, set by ``drv.n1.nf``, ``drv.p1.nf``,
+       ``drv.n2.nf``, ``drv.p2.nf`` and ``drv.l``
+   * - ``drv.n1.nf``, ``drv.p1.nf`` against ``drv.n2.nf``, ``drv.p2.nf``
+     - the B clamp's drain, midway between the A and DO leads, on the B rail
+     - the B rail runs from the first inverter's outer drain to the second one's gate
+   * - ``drv.rfb.w``
+     - 0.5 to 1.43 um, on the 10 nm grid
+     - the least of rppd; from 1.44 um the generator's rppd breaks Rppd.c
+   * - ``drv.rfb.l``
+     - at least 0.5 um, on the 10 nm grid, and at most 45.54 um with the sizes of section 2
+     - the least of rppd; the B head lies at least 0.4 um below the top of the first PMOS row, which the caps and
+       the row heights set
 
 4. Figures
 ==========

@@ -43,6 +43,15 @@ cells and the wiring between them are placed as follows.
   the array's own side strips.
 - One p+ ring tied to VSS surrounds the block. The leaf cells keep their own rings.
 
+``layout/birta_tx.tcl`` reads no size to draw, but refuses, with a Tcl error that names the driver's sizes and
+their values, a ``birta_drv`` that its floor plan cannot hold: one wider than the room between the VSS straps
+below the decoder and above the array, less a Metal5 space each side (164.54 um here, which ``drv.l`` = 2.66 um
+passes), and one whose DO leads come within 1.21 um of the middle VDD feed, 5 um off its axis, where the two
+Metal4 runs would be closer than a Metal4 space. It places each leaf by the lower left corner of its extent,
+which need not be its origin: a driver whose resistors set its width extends past its origin. Its older checks
+stay: the array's Metal4 VDD tab, the decoder's EN and ENB pins under the array's, and the array's PD pin beside
+the climb of DENB. ``tests/test_layout_tx.py`` holds the two driver limits on either side.
+
 Every pin is labelled on metal in the top cell, as listed below.
 
 .. list-table::

@@ -78,6 +78,40 @@ proc dec::columns {k counts} {
 }
 
 # ---------------------------------------------------------------------------
+# Sizes the layout can draw
+# ---------------------------------------------------------------------------
+
+# Each refusal is a Tcl error that names the size key and its value, and
+# all come before anything is drawn. The limits below were found by
+# drawing past them: the kit's generator rounds a value off its 10 nm grid
+# and clamps one under its least without a word, and LVS or DRC fails.
+
+# The value of a size key, refused unless it is a plain decimal number
+proc dec::number {key} {
+    global size
+    if {![info exists size($key)]} {
+        error "$key is not set in design/sizes.tcl"
+    }
+    set value $size($key)
+    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$key = \"$value\" is not a number"
+    }
+    return $value
+}
+
+# A length in um on the 10 nm grid of the kit's generator, at least least
+proc dec::length {key least why} {
+    set value [number $key]
+    if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+        error "$key = $value um is off the 10 nm grid that the kit's generator draws"
+    }
+    if {$value < $least - 1e-6} {
+        error "$key = $value um is under the $least um $why"
+    }
+    return $value
+}
+
+# ---------------------------------------------------------------------------
 # Unit pitch
 # ---------------------------------------------------------------------------
 
@@ -178,20 +212,39 @@ proc dec::build {root cell} {
     # Sizes
     # -----------------------------------------------------------------------
 
-    # Output stages are drawn as fingers of the logic gates' width, so each
-    # row keeps one height.
-    set length $size(dec.l)
+    foreach key {dec.l dec.n.w dec.p.w dec.en.n.w dec.en.p.w dec.enb.n.w dec.enb.p.w} {
+        number $key
+    }
+
+    # Other lengths draw as well, on the generator's grid, as far as the
+    # slices fit the unit pitch (below).
+    set length [length dec.l 0.13 "least gate length of sg13_lv_nmos and sg13_lv_pmos"]
     set pitch  [expr {$length + 0.38}]
+
+    # Output stages are drawn as fingers of the logic gates' width, so each
+    # row keeps one height. Each output stripe is a via on the generator's
+    # contact column alone, whose Metal1 (0.26 um by the finger less
+    # 0.14 um) meets the 0.09 um2 least area from 0.49 um.
     foreach side {n p} {
-        set finger($side) $size(dec.$side.w)
+        set finger($side) [length dec.$side.w 0.49 "whose output contacts' Metal1 meets the 0.09 um2 least area"]
         set fingers(logic.$side) 1
         foreach class {en enb} {
-            set ratio [expr {$size(dec.$class.$side.w) / $finger($side)}]
-            if {abs($ratio - round($ratio)) > 1e-6} {
+            set ratio [expr {double($size(dec.$class.$side.w)) / $finger($side)}]
+            if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
                 error "dec.$class.$side.w = $size(dec.$class.$side.w) is no whole number of dec.$side.w fingers"
             }
             set fingers($class.$side) [expr {int(round($ratio))}]
             draw::finger dec.$class.$side.w $size(dec.$class.$side.w) $fingers($class.$side)
+        }
+    }
+
+    # An inverter's NMOS and PMOS share their stripes, so each stage has
+    # as many fingers in both rows.
+    foreach class {en enb} {
+        if {$fingers($class.n) != $fingers($class.p)} {
+            error "dec.$class.n.w = $size(dec.$class.n.w) um gives $fingers($class.n) fingers of dec.n.w = $size(dec.n.w) um,\
+                and dec.$class.p.w = $size(dec.$class.p.w) um $fingers($class.p) of dec.p.w = $size(dec.p.w) um:\
+                the NMOS and PMOS of a stage share their stripes"
         }
     }
     set unit [unit_pins $root/build/lef/birta_unit.lef]
@@ -235,7 +288,9 @@ proc dec::build {root cell} {
             set x [draw::snap [expr {$gate_x + $device_gap}]]
         }
         if {$x > $k * $unit_pitch + [dict get $unit EN] - $lead_half} {
-            error "slice $k runs to x = $x, past its EN lead"
+            error "dec.l = $size(dec.l) um with $fingers(en.n) fingers an EN stage (dec.en.n.w = $size(dec.en.n.w) um)\
+                and $fingers(enb.n) an ENB stage (dec.enb.n.w = $size(dec.enb.n.w) um): slice $k runs to x = $x um,\
+                past its EN lead at [format %.3f [expr {$k * $unit_pitch + [dict get $unit EN]}]] um"
         }
         lappend stubs [list EN$k  [expr {$k * $unit_pitch + [dict get $unit EN]}]  lead]
         lappend stubs [list ENB$k [expr {$k * $unit_pitch + [dict get $unit ENB]}] lead]

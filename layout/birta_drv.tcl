@@ -9,6 +9,79 @@ source $here/draw.tcl
 namespace eval drv {}
 
 # ---------------------------------------------------------------------------
+# Sizes the layout can draw
+# ---------------------------------------------------------------------------
+
+# Each refusal is a Tcl error that names the size key and its value, and
+# all come before anything is drawn. The limits below were found by
+# drawing past them: the kit's generators clamp a value out of their range
+# and round one off their 10 nm grid without a word, and LVS or DRC fails.
+
+# The value of a size key, refused unless it is a plain decimal number
+proc drv::number {key} {
+    global size
+    if {![info exists size($key)]} {
+        error "$key is not set in design/sizes.tcl"
+    }
+    set value $size($key)
+    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$key = \"$value\" is not a number"
+    }
+    return $value
+}
+
+# A length in um on the 10 nm grid of the kit's generators
+proc drv::on_grid {key} {
+    set value [number $key]
+    if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+        error "$key = $value um is off the 10 nm grid that the kit's generators draw"
+    }
+    return $value
+}
+
+# A length in um from low to high, each limit given with why it holds
+proc drv::within {key low low_why high high_why} {
+    set value [on_grid $key]
+    if {$value < $low - 1e-6} {
+        error "$key = $value um is under the $low um $low_why"
+    }
+    if {$high ne "" && $value > $high + 1e-6} {
+        error "$key = $value um is over the $high um $high_why"
+    }
+    return $value
+}
+
+# A finger count, a whole number from 1
+proc drv::count {key} {
+    set value [number $key]
+    if {$value != floor($value) || $value < 1} {
+        error "$key = $value is not a whole number of fingers"
+    }
+    return [expr {int($value)}]
+}
+
+# Finger width of device drv.NAME, on the 10 nm grid and at least least um
+proc drv::finger {name least why} {
+    set width [number drv.$name.w]
+    set count [count drv.$name.nf]
+    set exact [expr {double($width) / $count}]
+    if {abs($exact * 100.0 - round($exact * 100.0)) > 1e-6} {
+        error "drv.$name.w = $width um over drv.$name.nf = $count gives [format %.6g $exact] um fingers, off the 10 nm grid"
+    }
+    set finger [draw::finger drv.$name $width $count]
+    if {$finger < $least - 0.001} {
+        error "drv.$name.w = $width um (drv.$name.nf = $count): its $finger um fingers are under the\
+            [format %.2f $least] um $why"
+    }
+    return $finger
+}
+
+# x of stripe k of a P-side device at x, as draw::mos places it
+proc drv::stripe {x k pitch} {
+    return [expr {$x + 0.15 + $k * $pitch}]
+}
+
+# ---------------------------------------------------------------------------
 # Mirrored sides
 # ---------------------------------------------------------------------------
 
@@ -43,12 +116,15 @@ proc drv::rppd {name width length x y} {
     return [list [expr {$y1 + 0.19}] [expr {$y2 - 0.19}]]
 }
 
-# Metal5 from a stack at x y into a plate given as x1 y1 x2 y2
+# Metal5 from a stack at x y into a plate given as x1 y1 x2 y2. The
+# horizontal run covers the vertical one's foot from either side, so that
+# the two do not meet at a corner alone where the stack lies off the plate
+# both ways (the N side's resistor beside small plates).
 proc drv::plate_tab {x y plate} {
     lassign $plate x1 y1 x2 y2
     set to_x [expr {min(max($x, $x1 + 0.3), $x2 - 0.3)}]
     set to_y [expr {min(max($y, $y1 + 0.3), $y2 - 0.3)}]
-    draw::rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$to_x + 0.3}] [expr {$y + 0.3}]
+    draw::rect metal5 [expr {min($x, $to_x) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $to_x) + 0.3}] [expr {$y + 0.3}]
     draw::rect metal5 [expr {$to_x - 0.3}] [expr {$y - 0.3}] [expr {$to_x + 0.3}] [expr {$to_y + 0.3}]
 }
 
@@ -115,11 +191,32 @@ proc build {root} {
     # Sizes
     # -----------------------------------------------------------------------
 
-    set length $size(drv.l)
+    set devices {n1 p1 n2 p2 ns1 ps1 ns2 ps2 cl}
+    set read {drv.l drv.cin.w drv.cin.l drv.rfb.w drv.rfb.l}
+    foreach key $devices {
+        lappend read drv.$key.w drv.$key.nf
+    }
+    foreach key $read {
+        drv::number $key
+    }
+
+    # Other lengths draw as well, on the generator's grid.
+    set length [drv::within drv.l 0.13 "least gate length of sg13_lv_nmos and sg13_lv_pmos" "" ""]
     set pitch  [expr {$length + 0.38}]
-    foreach key {n1 p1 n2 p2 ns1 ps1 ns2 ps2} {
-        set fingers($key) $size(drv.$key.nf)
-        set finger($key)  [draw::finger drv.$key $size(drv.$key.w) $fingers($key)]
+
+    # A drain of the inverters and the clamps is a via on the generator's
+    # contact column alone, whose Metal1 (0.26 um by the finger less
+    # 0.14 um) meets the 0.09 um2 least area from 0.49 um. A switch's
+    # stripes all run out to a rail, but below 0.30 um the generator
+    # widens the diffusion round the contacts, which the routing does not
+    # allow for.
+    foreach key $devices {
+        set fingers($key) [drv::count drv.$key.nf]
+        if {$key in {ns1 ps1 ns2 ps2}} {
+            set finger($key) [drv::finger $key 0.30 "that hold a source and drain contact"]
+        } else {
+            set finger($key) [drv::finger $key 0.49 "whose drain contacts' Metal1 meets the 0.09 um2 least area"]
+        }
     }
 
     # Each switch is drawn as two halves, one in each side's rows, which
@@ -131,15 +228,16 @@ proc build {root} {
         set fingers($key) [expr {$fingers($key) / 2}]
     }
 
-    set fingers(cl) $size(drv.cl.nf)
-    set finger(cl)  [draw::finger drv.cl $size(drv.cl.w) $fingers(cl)]
-
-    # Below 0.30 um the generator widens the diffusion round the contacts,
-    # which the clamps' routing does not allow for.
-    if {$finger(cl) < 0.3 - 0.001} {
-        error "drv.cl.w = $size(drv.cl.w) um (drv.cl.nf = $fingers(cl)): its $finger(cl) um fingers are under the 0.30 um\
-            that hold a source and drain contact"
+    # The input caps are drawn square, in the generator's range.
+    set cin [drv::within drv.cin.w 2.0 "least of cap_cmim" 30.0 "most of cap_cmim"]
+    if {abs([drv::on_grid drv.cin.l] - $cin) > 1e-6} {
+        error "drv.cin.l = $size(drv.cin.l) um differs from drv.cin.w = $size(drv.cin.w) um, and the input caps are drawn square"
     }
+
+    # From 1.44 um wide the generator's rppd breaks Rppd.c (SalBlock to
+    # Cont, 0.20 um at least and most).
+    drv::within drv.rfb.w 0.5 "least of rppd" 1.43 "up to which the generator's rppd keeps Rppd.c"
+    set rfb_l [drv::within drv.rfb.l 0.5 "least of rppd" "" ""]
 
     set fingers(dn) 1
     set fingers(dp) 1
@@ -217,7 +315,45 @@ proc build {root} {
     if {$clamp_ring < $plate_y1 - 0.001} {
         set most [expr {$clamp_top - $clear - $inner - $plate_y1}]
         error "drv.cl.w = $size(drv.cl.w) um (drv.cl.nf = $fingers(cl)): its $finger(cl) um fingers take the clamp ring\
-            below the input plates, which allow [format %.2f $most] um"
+            below the input plates, which allow [format %.2f $most] um with drv.cin.w = $size(drv.cin.w) um"
+    }
+
+    # The clamps of a side sit between the A and DO leads, the B clamp's
+    # drain on the B rail, which runs from the first inverter's outer drain
+    # to the second one's gate. Stripes as draw::mos places them on side P.
+    set x_i1    [expr {$mid - $depth(I1)}]
+    set x_i2    [expr {$mid - $depth(I2)}]
+    set last    [expr {max($fingers(n2), $fingers(p2))}]
+    set last    [expr {$last % 2 ? $last : $last - 1}]
+    set lead_a  [drv::stripe $x_i1 0 $pitch]
+    set lead_do [draw::snap [expr {([drv::stripe $x_i2 1 $pitch] + [drv::stripe $x_i2 $last $pitch]) / 2.0}]]
+    set b_span  [list [expr {[drv::stripe $x_i1 1 $pitch] - 0.15}] [expr {[drv::stripe $x_i2 0 $pitch] + 0.15}]]
+    set leads   "drv.n1.nf = $size(drv.n1.nf), drv.p1.nf = $size(drv.p1.nf), drv.n2.nf = $size(drv.n2.nf),\
+        drv.p2.nf = $size(drv.p2.nf) and drv.l = $length um"
+    set clamp_span [expr {0.3 + $fingers(cl) * $pitch}]
+    set reach      [expr {0.15 + $pitch}]
+    set room       [expr {$lead_do - $lead_a + $clamp_span}]
+    set need       [expr {3 * $clamp_span + 2 * $gap}]
+    if {$room < $need - 0.001} {
+        error "drv.cl.nf = $fingers(cl): the three clamps of a side need [format %.2f $need] um,\
+            and the A and DO leads leave [format %.2f $room] um, set by $leads"
+    }
+    set b_lead [expr {[draw::snap [expr {($lead_a + $lead_do) / 2.0 - $reach}]] + $reach}]
+    lassign $b_span b_low b_high
+    if {$b_lead < $b_low + 0.15 || $b_lead > $b_high - 0.15} {
+        error "the B clamp's drain at x = [format %.2f $b_lead] um, midway between the A and DO leads, is off the B rail\
+            from [format %.2f $b_low] to [format %.2f $b_high] um, set by $leads"
+    }
+
+    # The feedback resistor rises from the plates' foot, and its B head
+    # lands on the first inverter's PMOS drain. The generator's rppd is
+    # 0.86 um longer than drawn, the heads' centres 0.19 um in from its ends.
+    set rfb_y  [draw::snap [expr {$plate_y1 + 0.1}]]
+    set most   [expr {$pmos_bottom + $finger(p1) - 0.4 - ($rfb_y + 0.67)}]
+    if {$rfb_l > $most + 0.001} {
+        error "drv.rfb.l = $size(drv.rfb.l) um takes the feedback resistor's B head above the first PMOS row, which\
+            allows [format %.2f $most] um with drv.cin.w = $size(drv.cin.w) um, NMOS fingers of up to $nmos_max um\
+            and the [format %.2f $finger(p1)] um fingers of drv.p1"
     }
 
     # B rail over the NMOS ring's inner band, drain jumpers over the PMOS ring's
@@ -360,10 +496,10 @@ proc build {root} {
         set res_x [expr {$mid + $sign * $res_half}]
         set drain_x [lindex $b_drains($side) 0]
         set pmos_b [dict get $pmos($side,I1) y1]
-        set pmos_t [dict get $pmos($side,I1) y2]
         lassign [drv::rppd RF1$side $size(drv.rfb.w) $size(drv.rfb.l) $res_x [expr {$plate_y1 + 0.1}]] a_y b_y
-        if {$b_y > $pmos_t - 0.4} {
-            error "drv.rfb.l = $size(drv.rfb.l) reaches above the PMOS row"
+        if {abs($b_y - ($rfb_y + $rfb_l + 0.67)) > 0.003} {
+            error "drv.rfb.l = $size(drv.rfb.l) um: the generator drew the B head at y = $b_y um, not at the\
+                [expr {$rfb_y + $rfb_l + 0.67}] um that the floor plan took"
         }
         if {$b_y < $pmos_b + 0.4} {
             set shift [expr {$pmos_b + 0.4 - $b_y}]
@@ -385,22 +521,9 @@ proc build {root} {
     # Each clamp's first drain lies under its net's lead: the A tower, a
     # Metal4 drop from the B rail and one from DO. The B clamp takes the
     # middle of the room between the other two.
-    set clamp_span  [expr {0.3 + $fingers(cl) * $pitch}]
-    set reach       [expr {0.15 + $pitch}]
-    set room        [expr {$do_x(P) - $gate_x(P) + $clamp_span}]
-    set need        [expr {3 * $clamp_span + 2 * $gap}]
-    if {$room < $need - 0.001} {
-        error "drv.cl.nf = $fingers(cl): the three clamps of a side need [format %.2f $need] um,\
-            and the A and DO leads leave [format %.2f $room] um"
-    }
     set clamp_x(A)  [expr {$gate_x(P) - $reach}]
     set clamp_x(DO) [expr {$do_x(P) - $reach}]
     set clamp_x(B)  [draw::snap [expr {($clamp_x(A) + $clamp_x(DO)) / 2.0}]]
-    lassign $b_ends(P) b_low b_high
-    set b_lead [expr {$clamp_x(B) + $reach}]
-    if {$b_lead < $b_low + 0.15 || $b_lead > $b_high - 0.15} {
-        error "drv.cl.nf = $fingers(cl): the B clamp's drain at x = [format %.2f $b_lead] um is off the B rail"
-    }
 
     # ring on the VSS strap
     set clamp_x1    [expr {$clamp_x(A) - $clear - $inner}]

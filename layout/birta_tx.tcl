@@ -27,15 +27,28 @@ proc top::shapes {cell nets} {
     return $shapes
 }
 
-# A box of a leaf placed at x y, turned by orient (0 or 270) on its
-# lower left corner
-proc top::placed {shapes name x y orient} {
-    lassign [dict get $shapes bbox] - - w h
-    lassign [dict get $shapes $name] a b c d
+# Width and height of a leaf
+proc top::size {shapes} {
+    lassign [dict get $shapes bbox] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# A box of a leaf, given in its own coordinates, once the leaf is placed
+# with the lower left corner of its extent at x y, turned by orient (0 or
+# 270). A leaf's extent need not start at its origin: the driver's does
+# not when its resistors set its width.
+proc top::moved {shapes box x y orient} {
+    lassign [dict get $shapes bbox] x1 y1 x2 y2
+    lassign $box a b c d
     if {$orient == 0} {
-        return [list [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]]
+        return [list [expr {$x + $a - $x1}] [expr {$y + $b - $y1}] [expr {$x + $c - $x1}] [expr {$y + $d - $y1}]]
     }
-    return [list [expr {$x + $h - $d}] [expr {$y + $a}] [expr {$x + $h - $b}] [expr {$y + $c}]]
+    return [list [expr {$x + $y2 - $d}] [expr {$y + $a - $x1}] [expr {$x + $y2 - $b}] [expr {$y + $c - $x1}]]
+}
+
+# A port box of a leaf placed as above
+proc top::placed {shapes name x y orient} {
+    return [moved $shapes [dict get $shapes $name] $x $y $orient]
 }
 
 proc top::centre {box} {
@@ -69,7 +82,19 @@ proc top::place {cell instance x y orient} {
     select clear
 }
 
+# The driver's sizes, as its script read them, for the messages below
+proc top::drv_keys {keys} {
+    global size
+    set words {}
+    foreach key $keys {
+        lappend words "drv.$key = $size(drv.$key)"
+    }
+    return [join $words ", "]
+}
+
 proc build {root cell} {
+    global size
+    source $root/design/sizes.tcl
 
     # -----------------------------------------------------------------------
     # Leaf cells
@@ -80,8 +105,8 @@ proc build {root cell} {
 
     # The array's VDD tab at the row's right end is the only Metal4 on its
     # right edge.
-    lassign [dict get $array bbox] - - w h
-    box values [draw::snap [expr {$w - 0.1}]] 0 [draw::snap $w] [draw::snap $h]
+    lassign [dict get $array bbox] x1 y1 x2 y2
+    box values [draw::snap [expr {$x2 - 0.1}]] [draw::snap $y1] [draw::snap $x2] [draw::snap $y2]
     select area metal4
     dict set array tab [select bbox]
     select clear
@@ -93,9 +118,9 @@ proc build {root cell} {
         EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7}]
     load $cell
 
-    lassign [dict get $array bbox] - - array_w array_h
-    lassign [dict get $drv bbox]   - - drv_w drv_h
-    lassign [dict get $dec bbox]   - - dec_w dec_h
+    lassign [top::size $array] array_w array_h
+    lassign [top::size $drv]   drv_w drv_h
+    lassign [top::size $dec]   dec_w dec_h
 
     # -----------------------------------------------------------------------
     # Floor plan
@@ -153,6 +178,38 @@ proc build {root cell} {
     set ring_x2     [expr {$vss_r2 + 0.5 + $ring_w}]
     set ring_y1     [expr {$vss_b1 - 0.5 - $ring_w}]
     set ring_y2     [expr {$top_2 + 0.5 + $ring_w}]
+
+    # -----------------------------------------------------------------------
+    # What the floor plan takes of the leaves
+    # -----------------------------------------------------------------------
+
+    # The driver's Metal5 plates lie along its turned length, so the whole
+    # of it must lie between the VSS straps below the decoder and above the
+    # array, a Metal5 space (0.21 um) clear of both.
+    set drv_keys {l cin.w n1.nf p1.nf n2.nf p2.nf ns1.nf ps1.nf ns2.nf ps2.nf}
+    set most [expr {2 * min($axis - $vss_b2, $top_1 - $axis) - 2 * 0.21}]
+    if {$drv_w > $most + 0.001} {
+        error "birta_drv is [format %.2f $drv_w] um wide, over the [format %.2f $most] um that the top allows it: centred on\
+            the array's axis, it must clear the VSS straps below the decoder and above the array by a Metal5 space.\
+            Its width is set by [top::drv_keys $drv_keys]"
+    }
+
+    # The VDD feeds on the driver's near edge cross the DO leads' Metal4
+    # on their way in, so each keeps a Metal4 space (0.21 um) from both,
+    # the feed 1.2 um wide and the lead 0.8 um.
+    lassign [top::placed $drv VDD $drv_x $drv_y 270] - b - d
+    lassign [top::centre [top::placed $drv DO_P $drv_x $drv_y 270]] - do_p
+    lassign [top::centre [top::placed $drv DO_N $drv_x $drv_y 270]] - do_n
+    foreach y [list [expr {$b + 1.5}] [expr {($do_n + $do_p) / 2.0 + 5.0}] [expr {$d - 1.5}]] {
+        foreach net {DO_P DO_N} lead [list $do_p $do_n] {
+            if {abs($y - $lead) < 0.6 + 0.4 + 0.21 - 0.001} {
+                error "the top's VDD feed at y = [format %.3f $y] um comes within [format %.3f [expr {abs($y - $lead)}]] um\
+                    of the lead of $net at y = [format %.3f $lead] um, under the 1.21 um it needs: birta_drv's DO leads lie\
+                    [format %.3f [expr {($do_n - $do_p) / 2.0}]] um off its axis, set by\
+                    [top::drv_keys {l n2.nf p2.nf ns1.nf ps1.nf ns2.nf ps2.nf}]"
+            }
+        }
+    }
 
     # -----------------------------------------------------------------------
     # Cells
@@ -291,8 +348,8 @@ proc build {root cell} {
     draw::rect metal1 [expr {$array_x - 1.8}] [expr {$y - 0.8}] [expr {$a + 1.0}] [expr {$y + 0.8}]
     draw::tower 1 4 [expr {$array_x - 1.0}] $y 1.0
     draw::rect metal4 $vdd_l1 [expr {$y - 0.8}] [expr {$array_x - 0.4}] [expr {$y + 0.8}]
-    lassign [dict get $array tab] - a - b
-    draw::rect metal4 [expr {$array_r - 0.3}] [expr {$array_y + $a}] $vdd_r2 [expr {$array_y + $b}]
+    lassign [top::moved $array [dict get $array tab] $array_x $array_y 0] - a - b
+    draw::rect metal4 [expr {$array_r - 0.3}] $a $vdd_r2 $b
 
     # decoder rail ends
     set y [top::rail_ends [top::placed $dec VDD $dec_x $dec_y 0] $dec_x [expr {$dec_x + $dec_w}] 1.5 4]

@@ -1,0 +1,106 @@
+# ---------------------------------------------------------------------------
+# test_layout_dec.py : sizes that the decoder layout refuses, and those just inside
+# ---------------------------------------------------------------------------
+#
+# Each refused size is set just past its limit and must stop layout/birta_dec.tcl
+# with a message that names the key and its value, before a view is written.
+# The sizes just inside are drawn; those of independent limits share a build.
+# The decoder takes its pin pitch from the unit's LEF, which make builds.
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
+UNIT    = ROOT / "build/lef/birta_unit.lef"
+
+
+def build(tmp_path, sizes):
+    """Runs layout/birta_dec.tcl on a copy of design/sizes.tcl with sizes (key: value) set after it."""
+    assert UNIT.is_file(), f"{UNIT} is missing: run make layout"
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "design").mkdir()
+    for name in ("birta_dec.tcl", "draw.tcl"):
+        shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
+    text = (ROOT / "design/sizes.tcl").read_text()
+    text += "".join(f"set size({key}) {{{value}}}\n" for key, value in sizes.items())
+    (tmp_path / "design/sizes.tcl").write_text(text)
+    for folder in ("mag", "gds", "lef"):
+        (tmp_path / "build" / folder).mkdir(parents=True)
+    shutil.copy(UNIT, tmp_path / "build/lef")
+
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "../../layout/birta_dec.tcl"],
+                         cwd=tmp_path / "build/mag", stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                         timeout=120)
+    gds = tmp_path / "build/gds/birta_dec.gds"
+    return run.returncode, run.stdout + run.stderr, gds.is_file() and gds.stat().st_size > 0
+
+# ---------------------------------------------------------------------------
+# Sizes that must be refused
+# ---------------------------------------------------------------------------
+
+# Logic gates of 0.48 and 0.49 um, the output stages at 2 and 4 fingers
+def fingers(side, width):
+    return {f"dec.{side}.w": f"{width:.2f}", f"dec.en.{side}.w": f"{2 * width:.2f}",
+            f"dec.enb.{side}.w": f"{4 * width:.2f}"}
+
+
+REFUSED = {
+    "garbled":         ({"dec.p.w": "2.O"}, 'dec.p.w = "2.O" is not a number'),
+    "length_under":    ({"dec.l": "0.12"},
+                        "dec.l = 0.12 um is under the 0.13 um least gate length of sg13_lv_nmos and sg13_lv_pmos"),
+    "length_off_grid": ({"dec.l": "0.135"}, "dec.l = 0.135 um is off the 10 nm grid"),
+    "length_slice":    ({"dec.l": "0.24"},
+                        "dec.l = 0.24 um with 2 fingers an EN stage (dec.en.n.w = 2.0 um) and 4 an ENB stage"
+                        " (dec.enb.n.w = 4.0 um): slice 1 runs to x = 37.080 um, past its EN lead at"),
+    "n_finger":        (fingers("n", 0.48),
+                        "dec.n.w = 0.48 um is under the 0.49 um whose output contacts' Metal1 meets the 0.09 um2"
+                        " least area"),
+    "p_finger":        (fingers("p", 0.48),
+                        "dec.p.w = 0.48 um is under the 0.49 um whose output contacts' Metal1 meets the 0.09 um2"
+                        " least area"),
+    "n_off_grid":      ({"dec.n.w": "1.005", "dec.en.n.w": "2.01", "dec.enb.n.w": "4.02"},
+                        "dec.n.w = 1.005 um is off the 10 nm grid"),
+    "stage_part":      ({"dec.en.n.w": "2.5", "dec.en.p.w": "5.0"},
+                        "dec.en.n.w = 2.5 is no whole number of dec.n.w fingers"),
+    "stage_none":      ({"dec.enb.p.w": "0.0"}, "dec.enb.p.w = 0.0 is no whole number of dec.p.w fingers"),
+    "stage_unequal":   ({"dec.en.n.w": "3.0"},
+                        "dec.en.n.w = 3.0 um gives 3 fingers of dec.n.w = 1.0 um, and dec.en.p.w = 4.0 um 2 of"
+                        " dec.p.w = 2.0 um: the NMOS and PMOS of a stage share their stripes"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_size_refused(tmp_path, case):
+    sizes, message = REFUSED[case]
+    status, log, drawn = build(tmp_path, sizes)
+    assert status == 1, log[-2000:]
+    assert f"birta_dec: {message}" in " ".join(log.split()), log[-2000:]
+    assert not drawn
+
+# ---------------------------------------------------------------------------
+# Sizes just inside the limits
+# ---------------------------------------------------------------------------
+
+DRAWN = {
+    "committed":     ({}, "birta_dec: 172.480 x 11.820 um, 8 tracks"),
+    "inside_length": ({"dec.l": "0.23"}, "birta_dec: 172.480 x 11.820 um, 8 tracks"),
+    "inside_finger": ({**fingers("n", 0.49), **fingers("p", 0.49)}, "birta_dec: 172.480 x 9.800 um, 8 tracks"),
+    # a length and a gate on the grid, three fingers an EN stage
+    "inside_grid":   ({"dec.l": "0.14", "dec.n.w": "1.01", "dec.en.n.w": "3.03", "dec.enb.n.w": "4.04",
+                       "dec.en.p.w": "6.0"}, "birta_dec: 172.480 x 11.830 um, 8 tracks"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(DRAWN))
+def test_size_drawn(tmp_path, case):
+    sizes, line = DRAWN[case]
+    status, log, drawn = build(tmp_path, sizes)
+    assert status == 0, log[-2000:]
+    assert line in log, log[-2000:]
+    assert drawn

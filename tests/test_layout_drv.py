@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------------------
+# test_layout_drv.py : sizes that the driver layout refuses, and those just inside
+# ---------------------------------------------------------------------------
+#
+# Each refused size is set just past its limit and must stop layout/birta_drv.tcl
+# with a message that names the key and its value, before a view is written.
+# The sizes just inside are drawn; those of independent limits share a build.
+# The clamps' own limits are in test_drv_clamps.py.
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+def build(tmp_path, sizes):
+    """Runs layout/birta_drv.tcl on a copy of design/sizes.tcl with sizes (key: value) set after it."""
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "design").mkdir()
+    for name in ("birta_drv.tcl", "draw.tcl"):
+        shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
+    text = (ROOT / "design/sizes.tcl").read_text()
+    text += "".join(f"set size({key}) {{{value}}}\n" for key, value in sizes.items())
+    (tmp_path / "design/sizes.tcl").write_text(text)
+    for folder in ("mag", "gds", "lef"):
+        (tmp_path / "build" / folder).mkdir(parents=True)
+
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "../../layout/birta_drv.tcl"],
+                         cwd=tmp_path / "build/mag", stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                         timeout=120)
+    gds = tmp_path / "build/gds/birta_drv.gds"
+    return run.returncode, run.stdout + run.stderr, gds.is_file() and gds.stat().st_size > 0
+
+
+def test_magic_on_path():
+    assert shutil.which("magic"), "magic is not on the PATH"
+    assert MAGICRC.is_file(), f"{MAGICRC} is missing"
+
+# ---------------------------------------------------------------------------
+# Sizes that must be refused
+# ---------------------------------------------------------------------------
+
+# Stages of the B rail case: the first inverter at two fingers, the second
+# PMOS at 42 um, which six fingers draw and seven take past the rail.
+B_RAIL = {"drv.p1.nf": "2", "drv.p2.w": "42.0"}
+
+REFUSED = {
+    "garbled_width":   ({"drv.n1.w": "16.O"}, 'drv.n1.w = "16.O" is not a number'),
+    "garbled_count":   ({"drv.p2.nf": "8x"}, 'drv.p2.nf = "8x" is not a number'),
+    "length_under":    ({"drv.l": "0.12"},
+                        "drv.l = 0.12 um is under the 0.13 um least gate length of sg13_lv_nmos and sg13_lv_pmos"),
+    "length_off_grid": ({"drv.l": "0.135"}, "drv.l = 0.135 um is off the 10 nm grid"),
+    "count_half":      ({"drv.n2.nf": "2.5"}, "drv.n2.nf = 2.5 is not a whole number of fingers"),
+    "count_zero":      ({"drv.n2.nf": "0"}, "drv.n2.nf = 0 is not a whole number of fingers"),
+    "finger_off_grid": ({"drv.p2.w": "50.004"},
+                        "drv.p2.w = 50.004 um over drv.p2.nf = 8 gives 6.2505 um fingers, off the 10 nm grid"),
+    "inverter_finger": ({"drv.n1.w": "0.96"},
+                        "drv.n1.w = 0.96 um (drv.n1.nf = 2): its 0.48 um fingers are under the 0.49 um whose drain"
+                        " contacts' Metal1 meets the 0.09 um2 least area"),
+    "switch_finger":   ({"drv.ns1.w": "1.16"},
+                        "drv.ns1.w = 1.16 um (drv.ns1.nf = 4): its 0.29 um fingers are under the 0.30 um that hold"
+                        " a source and drain contact"),
+    "switch_odd":      ({"drv.ns1.w": "30.0", "drv.ns1.nf": "5"},
+                        "drv.ns1.nf = 5 cannot be split between the two sides"),
+    "cin_not_square":  ({"drv.cin.l": "19.99"},
+                        "drv.cin.l = 19.99 um differs from drv.cin.w = 20.0 um, and the input caps are drawn square"),
+    "cin_over":        ({"drv.cin.w": "30.01", "drv.cin.l": "30.01"},
+                        "drv.cin.w = 30.01 um is over the 30.0 um most of cap_cmim"),
+    "cin_under":       ({"drv.cin.w": "1.99", "drv.cin.l": "1.99"},
+                        "drv.cin.w = 1.99 um is under the 2.0 um least of cap_cmim"),
+    "cin_clamps":      ({"drv.cin.w": "2.04", "drv.cin.l": "2.04", "drv.cl.w": "0.49", "drv.rfb.l": "5.0"},
+                        "drv.cl.w = 0.49 um (drv.cl.nf = 1): its 0.49 um fingers take the clamp ring below the input"
+                        " plates, which allow 0.48 um with drv.cin.w = 2.04 um"),
+    "cin_off_grid":    ({"drv.cin.w": "20.005", "drv.cin.l": "20.005"}, "drv.cin.w = 20.005 um is off the 10 nm grid"),
+    "rfb_w_over":      ({"drv.rfb.w": "1.44"},
+                        "drv.rfb.w = 1.44 um is over the 1.43 um up to which the generator's rppd keeps Rppd.c"),
+    "rfb_w_under":     ({"drv.rfb.w": "0.49"}, "drv.rfb.w = 0.49 um is under the 0.5 um least of rppd"),
+    "rfb_w_off_grid":  ({"drv.rfb.w": "0.505"}, "drv.rfb.w = 0.505 um is off the 10 nm grid"),
+    "rfb_l_under":     ({"drv.rfb.l": "0.49"}, "drv.rfb.l = 0.49 um is under the 0.5 um least of rppd"),
+    "rfb_l_reach":     ({"drv.rfb.l": "45.55"},
+                        "drv.rfb.l = 45.55 um takes the feedback resistor's B head above the first PMOS row, which"
+                        " allows 45.54 um with drv.cin.w = 20.0 um"),
+    "b_rail":          ({**B_RAIL, "drv.p2.nf": "7"},
+                        "the B clamp's drain at x = 11.22 um, midway between the A and DO leads, is off the B rail"
+                        " from 9.70 to 11.21 um, set by"
+                        " drv.n1.nf = 2, drv.p1.nf = 2, drv.n2.nf = 4, drv.p2.nf = 7 and drv.l = 0.13 um"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_size_refused(tmp_path, case):
+    sizes, message = REFUSED[case]
+    status, log, drawn = build(tmp_path, sizes)
+    assert status == 1, log[-2000:]
+    assert f"birta_drv: {message}" in " ".join(log.split()), log[-2000:]
+    assert not drawn
+
+# ---------------------------------------------------------------------------
+# Sizes just inside the limits
+# ---------------------------------------------------------------------------
+
+DRAWN = {
+    "committed": ({}, "birta_drv: 45.400 x 50.180 um"),
+    # a length and widths on the grid, the least fingers, the widest and
+    # shortest resistor
+    "inside_grid": ({"drv.l": "0.14", "drv.n1.w": "0.98", "drv.ns1.w": "1.2", "drv.p2.w": "50.08", "drv.n2.nf": "5",
+                     "drv.cin.w": "20.01", "drv.cin.l": "20.01", "drv.rfb.w": "1.43", "drv.rfb.l": "0.5"},
+                    "birta_drv: 45.420 x 46.190 um"),
+    # the largest caps, an even switch, one finger
+    "inside_large": ({"drv.cin.w": "30.0", "drv.cin.l": "30.0", "drv.ns1.w": "30.0", "drv.ns1.nf": "6",
+                      "drv.n2.nf": "1"}, "birta_drv: 65.400 x 72.180 um"),
+    # the least caps that the least clamps allow
+    "inside_small": ({"drv.cin.w": "2.05", "drv.cin.l": "2.05", "drv.cl.w": "0.49", "drv.rfb.l": "5.0"},
+                     "birta_drv: 38.900 x 32.230 um"),
+    "inside_reach": ({"drv.rfb.l": "45.54"}, "birta_drv: 45.400 x 50.180 um"),
+    "inside_b_rail": ({**B_RAIL, "drv.p2.nf": "6"}, "birta_drv: 45.400 x 60.180 um"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(DRAWN))
+def test_size_drawn(tmp_path, case):
+    sizes, line = DRAWN[case]
+    status, log, drawn = build(tmp_path, sizes)
+    assert status == 0, log[-2000:]
+    assert line in log, log[-2000:]
+    assert drawn
