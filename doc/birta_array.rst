@@ -164,6 +164,36 @@ gate rails and their gates on a PD line of Metal3 below the row, which leaves th
 TRIM0 and TRIM1. The script refuses clamp fingers longer than the switches' and clamps that do not fit
 under their plate, naming the size.
 
+The script checks every size it reads, the unit's length and the limits that the array sets on the unit included,
+before it draws, but for the feedback resistors' length, which it checks as each resistor is drawn. Its error
+names the size and its value. Besides values that are no number, counts that are no whole number, lengths under
+0.13 um and values off the 10 nm grid, it refuses:
+
+- a cap_cmim that is not square, as in the review's draw of a C1 of 17.00 by 28.33 um, which shorted RFOUT_N to
+  OUT_N and LCT, or whose side lies outside the 2.0 to 28.8 um of ``mim.side_min`` and ``mim.side_max``;
+- counts and sides whose capacitor grid leaves a plate joined to no pin of its net (for example a C1 under
+  14.32 um or a Cs over 24.28 um at the committed sizes, where the bridge beside Cs is left out), puts no C2 at
+  the left edge or no CCT at the right edge, finds no slot below a C1 for every C2, needs a TopMetal1 bridge
+  under 1.64 um (neighbouring CCT or C2 under 4.04 um), C1 leads under 2.0 um, slots too narrow for the C2
+  joint, or puts a C1 lead within 2.0 um of a resistor's riser on TopMetal2 (unit.l 0.19 um);
+- a larger trim plate outside 2.62 to 11.96 um, whose switch-node island would then meet the G_P rail or the PD
+  line;
+- an rppd width or length under the generator's 0.5 um, a width from 2.40 um, whose pSD Magic would merge with
+  the unit row's tap ring (and ``layout/gds_fix.py`` would spread EXTBlock over the row), and a length whose gate
+  end would reach the TRIM lines of the trim bank (over 171.30 um at the committed sizes);
+- switch and inverter NMOS fingers under 0.67 um, inverter PMOS and clamp fingers under 0.49 um, NMOS fingers
+  longer than the switches', PMOS fingers that bring the row within 0.78 um of the PMOS ring (pSD.d1), and
+  an inverter PMOS with more drains than its NMOS;
+- units whose width leaves neighbouring drain towers under 1.64 um apart on TopMetal1, whose gate rails bring the
+  P side's tree within 0.21 um of the ENB columns, or whose EN does not lie left of ENB (unit.nsw.nf must be
+  under unit.psw.nf);
+- devices whose generated cells Magic would give one name, for its names are a hash of the parameters' text
+  (unit.l written 0.2 gives the switch and a clamp of the trim bank one name).
+
+``tests/test_layout_array.py`` runs each refusal, the review's case among them, and the cases just inside the
+limits. The limits were found on layouts that sign-off's drc and lvs passed just inside them and failed just
+outside.
+
 The ``signoff run`` of commit 55b31cf on a clean clone (2026-12-23) passed drc, lvs, pex and lef for this cell.
 
 4. Neutralization and trim

@@ -92,6 +92,17 @@ drain rail. The two Cc sit over the channel, each the point image of the other. 
 top Metal1 rails. EN leaves on Metal3 at the bottom edge and ENB at the top edge, so each unit's pair stays
 separate in the array.
 
+The script checks every size it reads before it draws, and stops with an error that names the size and its value.
+It refuses a value that is no number and a finger count that is no whole number, a length under the kit's 0.13 um,
+a length or finger width off the 10 nm grid, input fingers under 0.49 um (the Metal1 pad of each drain via would
+fall under Metal1's least area, M1.d), switch fingers under 0.30 um (the generator then widens the diffusion round
+the contacts), an odd or unequal finger count of the input pairs, and a Cc that is not square, is off the 10 nm
+grid, lies outside the 2.0 to 28.8 um of ``mim.side_min`` and ``mim.side_max`` or exceeds 3.19 um, where the Metal5
+plates of CCP and CCN come nearer than 0.21 um (M5.b). The limits that the array sets on the unit, its width against
+Cc, the height of its NMOS row and EN left of ENB, are checked by ``layout/birta_array.tcl`` (``doc/birta_array.rst``,
+section 3). ``tests/test_layout_unit.py`` runs each refusal and a case just inside each limit. The limits were found
+on layouts that sign-off's drc and lvs passed just inside them and failed just outside.
+
 4. Neutralization
 =================
 

@@ -56,6 +56,93 @@ proc gate_lead {x from line} {
     draw::via 2 [expr {$x - 0.1}] [expr {($a + $b) / 2.0 - 0.1}] [expr {$x + 0.1}] [expr {($a + $b) / 2.0 + 0.1}] 0.03 0.05
 }
 
+# ---------------------------------------------------------------------------
+# Capacitor grid
+# ---------------------------------------------------------------------------
+
+# Kinds of the slots of one half, as the slot order and a list of slot and
+# kind. Slots run outward from the channel, left before right, row by row
+# away from the tree. C1 comes first, then C2 where a C1 plate lies toward
+# the tree (outer left first), then CCT from the right edge leftward, so
+# that every tank plate joins its neighbour.
+proc cap_kinds {rows sides c1 c2 cct} {
+    set order {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set j 1} {$j <= $sides} {incr j} {
+            lappend order "$row [expr {-$j}]" "$row $j"
+        }
+    }
+    set left $c1
+    foreach slot $order {
+        if {$left > 0} {
+            set kind($slot) c1
+            incr left -1
+        }
+    }
+    set left $c2
+    for {set row 1} {$row < $rows && $left > 0} {incr row} {
+        set columns {}
+        for {set j $sides} {$j >= 1} {incr j -1} {lappend columns [expr {-$j}]}
+        for {set j $sides} {$j >= 1} {incr j -1} {lappend columns $j}
+        foreach j $columns {
+            set up "[expr {$row - 1}] $j"
+            if {$left > 0 && ![info exists kind($row\ $j)] && [info exists kind($up)] && $kind($up) eq "c1"} {
+                set kind($row\ $j) c2
+                incr left -1
+            }
+        }
+    }
+    set left $cct
+    for {set row 0} {$row < $rows} {incr row} {
+        set columns {}
+        for {set j $sides} {$j >= 1} {incr j -1} {lappend columns $j}
+        for {set j 1} {$j <= $sides} {incr j} {lappend columns [expr {-$j}]}
+        foreach j $columns {
+            if {$left > 0 && ![info exists kind($row\ $j)]} {
+                set kind($row\ $j) cct
+                incr left -1
+            }
+        }
+    }
+    return [list $order [array get kind]]
+}
+
+# Neighbours of a slot that a bridge may join: the next slot outward in its
+# row, the slot beyond it away from the tree, and across the channel.
+proc cap_pairs {slot} {
+    lassign $slot row j
+    set out [expr {$j < 0 ? -1 : 1}]
+    set pairs [list "$row [expr {$j + $out}]" "[expr {$row + 1}] $j"]
+    if {$j == -1} {lappend pairs "$row 1"}
+    return $pairs
+}
+
+# Lower and upper edge of a bridge along a row between plates centred at y
+# and half high. Beside Cs the bridge keeps to the far part of the row.
+proc cap_span {slot other y half edge sign clear_cs} {
+    lassign $slot row j
+    set lower [expr {$y - $half}]
+    set upper [expr {$y + $half}]
+    if {$row == 0 && $j == -1 && $other eq "0 1"} {
+        set clear [expr {$edge + $sign * $clear_cs}]
+        if {$sign < 0} {set upper [expr {min($upper, $clear)}]} else {set lower [expr {max($lower, $clear)}]}
+    }
+    return [list $lower $upper]
+}
+
+proc uf_find {parents x} {
+    upvar $parents parent
+    while {$parent($x) ne $x} {set x $parent($x)}
+    return $x
+}
+
+proc uf_join {parents a b} {
+    upvar $parents parent
+    set ra [uf_find parent $a]
+    set rb [uf_find parent $b]
+    if {$ra ne $rb} {set parent($ra) $rb}
+}
+
 proc build {root cell} {
     global size
     source $root/design/sizes.tcl
@@ -77,20 +164,55 @@ proc build {root cell} {
     set nwell_low [lindex [dict get $shapes nwell] 1]
     set units 8
 
+    # Every size is checked before anything is drawn, but for the two that
+    # the drawn resistors give (section Feedback resistors).
+    # The generators get the sizes as written: Magic names a generated
+    # cell by a hash of the text of its parameters.
+    draw::length unit.l $size(unit.l)
     set length $size(unit.l)
     foreach key {tgn tgp invn invp clg clt} {
-        set fingers($key) $size(array.$key.nf)
+        set fingers($key) [draw::count array.$key.nf $size(array.$key.nf)]
+        draw::number array.$key.w $size(array.$key.w)
         set finger($key)  [draw::finger array.$key $size(array.$key.w) $fingers($key)]
     }
     foreach key {cs c1 c2 cct trim0 trim1} {
-        set plate($key) [expr {max($size(array.$key.w), $size(array.$key.l)) + 1.2}]
+        set mim_w($key) [draw::mim_side array.$key $size(array.$key.w) $size(array.$key.l)]
+        set plate($key) [expr {$mim_w($key) + 1.2}]
     }
 
     # CCT is split between the halves, the larger share on the N side.
-    set count(c1)    $size(array.c1.m)
-    set count(c2)    $size(array.c2.m)
-    set count(cct_p) [expr {$size(array.cct.m) / 2}]
-    set count(cct_n) [expr {$size(array.cct.m) - $count(cct_p)}]
+    set count(c1)    [draw::count array.c1.m $size(array.c1.m)]
+    set count(c2)    [draw::count array.c2.m $size(array.c2.m)]
+    set cct_m        [draw::count array.cct.m $size(array.cct.m)]
+    if {$cct_m < 2} {
+        error "array.cct.m = $cct_m: each half needs a CCT for its tank lead, so at least 2"
+    }
+    set count(cct_p) [expr {$cct_m / 2}]
+    set count(cct_n) [expr {$cct_m - $count(cct_p)}]
+    set rfb_w [draw::rppd_size array.rfb.w $size(array.rfb.w)]
+    set rfb_l [draw::rppd_size array.rfb.l $size(array.rfb.l)]
+
+    # The least fingers of the trim bank. A Via1 column of a switch or of the
+    # inverter's NMOS runs from 0.3 um past the diffusion's edge to the
+    # contact row, and holds a cut from 0.67 um. Every other drain is a
+    # Metal1 pad of its via alone, 0.26 um wide and 0.14 um shorter than the
+    # finger, which Metal1's least area (0.09 um2, M1.d) holds from 0.49 um.
+    foreach key {tgn tgp invn invp clg clt} {
+        set least [expr {$key in {tgn tgp invn} ? 0.67 : 0.49}]
+        set why   [expr {$key in {tgn tgp invn} ? "whose Via1 columns hold a cut" \
+                                                 : "whose drain pads hold Metal1's least area of 0.09 um2 (M1.d)"}]
+        if {$finger($key) < $least - 1e-9} {
+            error "array.$key.w = $size(array.$key.w) um (array.$key.nf = $fingers($key)): its $finger($key) um\
+                fingers are under the $least um $why"
+        }
+    }
+    # Each inverter's drains are joined on the NMOS's odd stripes, each of
+    # which also meets the PMOS's stripe above it, so every drain of the
+    # PMOS must lie over one of the NMOS.
+    if {($fingers(invp) + 1) / 2 > ($fingers(invn) + 1) / 2} {
+        error "array.invp.nf = $fingers(invp) gives the trim inverters' PMOS more drains than the NMOS of\
+            array.invn.nf = $fingers(invn), and those beyond the NMOS's are left open"
+    }
 
     # -----------------------------------------------------------------------
     # Floor plan
@@ -155,6 +277,271 @@ proc build {root cell} {
     set level_n(8)  [expr {$level_n(4) + $tree_pitch}]
     set cap_bot_n   [expr {$level_n(8) + $feed_gap}]
     set height      [expr {$cap_bot_n + $block_h}]
+
+    # -----------------------------------------------------------------------
+    # Checks of the floor plan
+    # -----------------------------------------------------------------------
+
+    # ENB crosses the row beside EN and comes back below it to its own x,
+    # so EN must lie left of ENB with Metal3's space (M3.b) between them.
+    if {$en_x2 + 0.21 > $enb_x1 + 1e-9} {
+        error "unit.nsw.nf = $size(unit.nsw.nf) and unit.psw.nf = $size(unit.psw.nf) put birta_unit's EN\
+            lead (x = $en_x1 to $en_x2 um) beside or right of its ENB lead ($enb_x1 to $enb_x2 um), where\
+            the ENB jog below the row would cross EN: unit.nsw.nf must be under unit.psw.nf"
+    }
+
+    # The drain towers of neighbouring units face each other across the
+    # ENB column, each 1.64 um wide on TopMetal1 (TM1.b: 1.64 um apart).
+    set tower_gap [expr {$unit_w - ($plate_x2 - $plate_x1) - 2 * (1.64 + 0.1 + 1.0) - 1.64}]
+    if {$tower_gap < 1.64 - 1e-9} {
+        error "birta_unit is [draw::snap $unit_w] um wide and its Cc plates and pads span\
+            [draw::snap [expr {$plate_x2 - $plate_x1}]] um of TopMetal1 (unit.cc.w = $size(unit.cc.w)): the D_P\
+            and D_N towers of neighbouring units would lie [format %.2f $tower_gap] um apart on TopMetal1, under\
+            the 1.64 um of rule TM1.b; widen the unit (unit.*.nf) or shrink unit.cc.w"
+    }
+
+    # The P side's tree runs below the row, by as much as the gate rails lie
+    # below the unit's middle, and its Metal4 must clear the ENB columns
+    # that reach 0.55 um below the row (M4.b).
+    set tree_gap [expr {$reach_p - $tree_w / 2.0 - 0.55}]
+    if {$tree_gap < 0.21 - 1e-9} {
+        error "unit.nin.w = $size(unit.nin.w) um (unit.nin.nf = $size(unit.nin.nf)) and unit.nsw.w =\
+            $size(unit.nsw.w) um (unit.nsw.nf = $size(unit.nsw.nf)) raise birta_unit's gate rails so far\
+            ([format %.2f $mid(G_P)] and [format %.2f $mid(G_N)] um in a unit [format %.2f $unit_h] um high)\
+            that the P side's tree would pass [format %.2f $tree_gap] um from the ENB columns on Metal4, under\
+            the 0.21 um of rule M4.b"
+    }
+
+    # The resistors lie along the row, their pSD w/2 + 0.18 um from the
+    # centre line. Magic's GDS output merges pSD shapes up to 0.37 um apart,
+    # and the EXTBlock that layout/gds_fix.py draws over the resistor's pSD
+    # would then spread over the unit row, whose tap ring's pSD reaches
+    # 0.18 um past the VSS band's centre.
+    set psd_gap [expr {$res_gap + 0.43 - ($rfb_w / 2.0 + 0.18) + $mid(VSS) - 0.18}]
+    if {$psd_gap < 0.37 + 1e-6} {
+        error "array.rfb.w = $size(array.rfb.w) um: the pSD of RFP would lie [format %.3f $psd_gap] um from that\
+            of the unit row's tap ring, and Magic's GDS output merges pSD up to 0.37 um apart"
+    }
+
+    # -----------------------------------------------------------------------
+    # Capacitor plan
+    # -----------------------------------------------------------------------
+
+    # Every plate must reach a pin of its net through the bridges, joints
+    # and leads drawn below: C1's top plate the OUT bus, C1's bottom and
+    # C2's top RFOUT, the VSS plates a side strip and CCT's top LCT.
+    array set top_net    {c1 OUT c2 RFOUT cct LCT}
+    array set bottom_net {c1 RFOUT c2 VSS cct VSS}
+    set grid_text "a grid of $rows rows and $sides columns a side (array.c1.m = $count(c1), array.c2.m =\
+        $count(c2), array.cct.m = $cct_m)"
+
+    # The C1 leads are TopMetal2 (TM2.a: 2.0 um wide), and the TopMetal1 of
+    # each C2's joint reaches 5.82 um either side of its centre, which the
+    # next column's plates must clear by 1.64 um (TM1.b).
+    set lead_w [expr {min(8.0, $plate(c1) - 4.0)}]
+    if {$lead_w < 2.0 - 1e-9} {
+        error "array.c1.w = $size(array.c1.w) um: the TopMetal2 lead from each C1 of the first row to its bus would\
+            be [format %.2f $lead_w] um wide, under the 2.0 um of rule TM2.a"
+    }
+    if {$big / 2.0 + $cap_gap + 0.8 < 5.82 + 1.64 - 1e-9} {
+        error "array.c1.w = $size(array.c1.w), array.c2.w = $size(array.c2.w) and array.cct.w =\
+            $size(array.cct.w) um give slots [format %.2f $big] um wide, too narrow for the TopMetal1 joint of\
+            each C2, 11.64 um wide, to clear the next column's plates (slots of at least 11.32 um)"
+    }
+
+    foreach side {p n} sign {-1 1} {
+        set S [string toupper $side]
+        set edge [expr {$side eq "p" ? $cap_top_p : $cap_bot_n}]
+        lassign [cap_kinds $rows $sides $count(c1) $count(c2) $count(cct_$side)] order kinds
+        array unset kind
+        array set kind $kinds
+        foreach k {c1 c2 cct} {
+            set asked [expr {$k eq "cct" ? $count(cct_$side) : $count($k)}]
+            set placed [llength [lsearch -all [dict values $kinds] $k]]
+            if {$placed < $asked} {
+                error "only $placed of the $asked [string toupper $k] of side $S find a slot on $grid_text:\
+                    a C2 needs a C1 toward the tree"
+            }
+        }
+
+        set rfout_slot {}
+        set lct_slot {}
+        array unset parent
+        foreach slot $order {
+            if {![info exists kind($slot)]} continue
+            lassign $slot row j
+            set parent($slot\ t) $slot\ t
+            set parent($slot\ b) $slot\ b
+            if {$kind($slot) eq "c2" && $j == -$sides} {set rfout_slot $slot}
+            if {$kind($slot) eq "cct" && $j == $sides && $lct_slot eq ""} {set lct_slot $slot}
+        }
+        if {$rfout_slot eq ""} {
+            error "no C2 of side $S lies at the left edge for the RFOUT_$S pin on $grid_text"
+        }
+        if {$lct_slot eq ""} {
+            error "no CCT of side $S lies at the right edge for the tank lead on $grid_text"
+        }
+        foreach net {OUT RFOUT VSS LCT} {set parent($net) $net}
+
+        # Bridges, as drawn below
+        set skipped {}
+        foreach slot $order {
+            if {![info exists kind($slot)]} continue
+            lassign $slot row j
+            foreach other [cap_pairs $slot] {
+                if {![info exists kind($other)]} continue
+                set ka $kind($slot)
+                set kb $kind($other)
+                set small [expr {min($plate($ka), $plate($kb))}]
+                foreach layer {metal5 metal6} nets {bottom_net top_net} shrink {2.0 3.6} end {b t} least {0.2 1.64} {
+                    if {[set ${nets}($ka)] ne [set ${nets}($kb)]} continue
+                    set half [expr {($small - $shrink) / 2.0}]
+                    if {[lindex $other 0] == $row} {
+                        set y [expr {$edge + $sign * ($row * $row_step + $big / 2.0)}]
+                        lassign [cap_span $slot $other $y $half $edge $sign [expr {$plate(cs) + 1.0}]] lower upper
+                        if {$row == 0 && $j == -1 && $other eq "0 1" && $upper - $lower < 1.64 - 1e-9} {
+                            lappend skipped "$layer [format %.2f [expr {$upper - $lower}]]"
+                            continue
+                        }
+                    }
+                    if {2 * $half < $least - 1e-9} {
+                        set key [expr {$plate($ka) <= $plate($kb) ? $ka : $kb}]
+                        error "array.$key.w = $size(array.$key.w) um: the [expr {$layer eq "metal6" ? "TopMetal1" : "Metal5"}]\
+                            bridge between the [expr {$end eq "t" ? "top" : "bottom"}] plates ([set ${nets}($ka)]) of\
+                            [string toupper $ka] and [string toupper $kb] of side $S would be [format %.2f [expr {2 * $half}]]\
+                            um wide, under the $least um of rule [expr {$layer eq "metal6" ? "TM1.a" : "M5.a"}]"
+                    }
+                    uf_join parent "$slot $end" "$other $end"
+                }
+            }
+        }
+
+        # Joints, leads, pins and strips
+        foreach slot $order {
+            if {![info exists kind($slot)]} continue
+            lassign $slot row j
+            set k $kind($slot)
+            if {$k eq "c2"} {uf_join parent "$slot t" "[expr {$row - 1}] $j b"}
+            if {$k eq "c1" && $row == 0} {uf_join parent "$slot t" OUT}
+            if {$bottom_net($k) eq "VSS" && abs($j) == $sides} {uf_join parent "$slot b" VSS}
+        }
+        uf_join parent "$rfout_slot t" RFOUT
+        uf_join parent "$lct_slot t" LCT
+
+        foreach slot $order {
+            if {![info exists kind($slot)]} continue
+            set k $kind($slot)
+            foreach end {t b} net [list $top_net($k) $bottom_net($k)] {
+                if {[uf_find parent "$slot $end"] ne [uf_find parent $net]} {
+                    set why ""
+                    if {$skipped ne ""} {
+                        set why " (the bridge across the channel beside Cs, array.cs.w = $size(array.cs.w) um, between\
+                            plates of array.c1.w = $size(array.c1.w) um, is left out: it would be [lindex $skipped 0 1] um\
+                            high, under 1.64 um)"
+                    }
+                    error "the [expr {$end eq "t" ? "top" : "bottom"}] plate ($net) of the [string toupper $k] at row\
+                        [lindex $slot 0], column [lindex $slot 1] of side $S joins no $net pin on $grid_text$why"
+                }
+            }
+        }
+        set cap_order($side) $order
+        set cap_kind($side)  $kinds
+    }
+
+    # -----------------------------------------------------------------------
+    # Trim bank plan
+    # -----------------------------------------------------------------------
+
+    if {$fingers(tgn) != $fingers(tgp)} {
+        error "array.tgn.nf ($fingers(tgn)) and array.tgp.nf ($fingers(tgp)) must match for the shared columns"
+    }
+    set bx      [expr {$x0 + $row_w}]
+    set pitch   [expr {$length + 0.38}]
+    set pring   [expr {$nwell_low + 0.15}]
+    set nmos_y1 2.0
+    set nmos_y2 [expr {$nmos_y1 + $finger(tgn)}]
+    set nring   [expr {$nmos_y2 + 0.8}]
+    set pmos_y2 [expr {$unit_h - 1.65}]
+    set pmos_y1 [expr {$pmos_y2 - $finger(tgp)}]
+    # Magic's GDS output draws pSD 0.3 um past a PMOS, which must keep
+    # 0.03 um from the n+ taps of the PMOS ring, 0.45 um above pring
+    # (pSD.d1), so the PMOS row starts 0.78 um above pring.
+    if {$nring > $pring - 2.0 || $pmos_y1 < $pring + 0.78 - 1e-9} {
+        error "array.tgn.w = $size(array.tgn.w) um and array.tgp.w = $size(array.tgp.w) um (array.tgn.nf =\
+            $fingers(tgn)) give fingers of $finger(tgn) and $finger(tgp) um, too long for the unit's height\
+            ([format %.2f $unit_h] um)"
+    }
+    # The trim inverters share the switches' rows.
+    if {$finger(invn) > $finger(tgn)} {
+        error "array.invn.w = $size(array.invn.w) um (array.invn.nf = $fingers(invn)) gives fingers of\
+            $finger(invn) um, longer than the $finger(tgn) um of the trim switches' row"
+    }
+    if {$pmos_y2 - $finger(invp) < $pring + 0.78 - 1e-9} {
+        error "array.invp.w = $size(array.invp.w) um (array.invp.nf = $fingers(invp)) gives fingers of\
+            $finger(invp) um, too long for the unit's height ([format %.2f $unit_h] um)"
+    }
+    set trim_y(0)  [list [expr {$nmos_y1 - 1.0}] [expr {$nmos_y1 - 0.6}]]
+    set trim_y(1)  [list [expr {$nmos_y1 - 1.65}] [expr {$nmos_y1 - 1.25}]]
+    set trimb_y(0) [list [expr {$pmos_y2 + 0.6}] [expr {$pmos_y2 + 1.0}]]
+    set trimb_y(1) [list [expr {$pmos_y2 + 1.25}] [expr {$pmos_y2 + 1.6}]]
+
+    # The switch nodes run on a Metal3 island below the larger trim plate,
+    # whose towers reach 0.3 um past it: it must clear the G_P rail above
+    # and the PD line below by Metal3's space (M3.b).
+    set cap_y     [expr {($low(D_N) + $high(D_P)) / 2.0}]
+    set cap_max   [expr {max($plate(trim0), $plate(trim1))}]
+    set island_y  [expr {$cap_y - $cap_max / 2.0 - 1.0}]
+    if {$island_y + 0.51 > $low(G_P)} {
+        error "array.trim0.w = $size(array.trim0.w) um and array.trim1.w = $size(array.trim1.w) um: the larger trim\
+            plate is too small to bring the switch nodes' island below the G_P rail of the trim bank (a side of at\
+            least [format %.2f [expr {2 * ($cap_y - 1.0 + 0.51 - $low(G_P)) - 1.2}]] um)"
+    }
+    if {$island_y - 0.51 < $nmos_y1 - 0.02} {
+        error "array.trim0.w = $size(array.trim0.w) um and array.trim1.w = $size(array.trim1.w) um: the larger trim\
+            plate is too large: it brings the switch nodes' island onto the PD line of the trim bank (a side of at\
+            most [format %.2f [expr {2 * ($cap_y - 1.0 - 0.51 - $nmos_y1 + 0.02) - 1.2}]] um)"
+    }
+
+    set x [expr {$bx + 1.7}]
+    foreach {bit S} {0 P 1 P 0 N 1 N} {
+        set centre [expr {$x + $plate(trim$bit) / 2.0}]
+        lappend slots [list $bit $S $centre]
+        set x [expr {$x + $plate(trim$bit) + $cap_gap}]
+    }
+    set tg_w  [expr {0.3 + $fingers(tgn) * $pitch}]
+    set inv_x(0) [expr {$x - $cap_gap + 0.8}]
+
+    # Clamps beside each switch, under the same plate: the off plate's clamp
+    # in every slot, and the gate net's clamp in the slots of bit 0.
+    foreach key {clg clt} {
+        if {$finger($key) > $finger(tgn)} {
+            error "array.$key.w gives fingers of $finger($key) um, longer than the $finger(tgn) um of the trim switches' row"
+        }
+        set clamp_w($key) [expr {0.3 + $fingers($key) * $pitch}]
+    }
+    set clamp_gap 0.4
+    set slot_count [llength $slots]
+    for {set k 0} {$k < $slot_count} {incr k} {
+        lassign [lindex $slots $k] bit S centre
+        set at [expr {$centre + $tg_w / 2.0 + $clamp_gap}]
+        set placed_clamps [list clt $at]
+        set at [expr {$at + $clamp_w(clt) + $clamp_gap}]
+        if {$bit == 0} {
+            lappend placed_clamps clg $at
+            set at [expr {$at + $clamp_w(clg) + $clamp_gap}]
+        }
+        if {$k + 1 < $slot_count} {
+            set limit [expr {[lindex $slots [expr {$k + 1}] 2] - $tg_w / 2.0}]
+        } else {
+            set limit [expr {$inv_x(0) - 0.3}]
+        }
+        if {$at > $limit} {
+            error "array.clt.w and array.clg.w give clamps [format %.2f [expr {$at - $limit}]] um too wide for the slot of\
+                trim bit $bit $S (array.trim$bit.w = $size(array.trim$bit.w) um, array.tgn.nf = $fingers(tgn),\
+                array.clt.nf = $fingers(clt), array.clg.nf = $fingers(clg), unit.l = $size(unit.l) um)"
+        }
+        set clamps($k) $placed_clamps
+    }
 
     # -----------------------------------------------------------------------
     # Units
@@ -269,7 +656,7 @@ proc build {root cell} {
         array set level [array get level_$side]
         set edge [expr {$side eq "p" ? $cap_top_p : $cap_bot_n}]
         set y [expr {$edge + $sign * $plate(cs) / 2.0}]
-        draw::mim $name $size(array.cs.w) $size(array.cs.l) $x_mid $y
+        draw::mim $name $size(array.cs.w) $size(array.cs.l) $x_mid $y [draw::sizes array.cs.w]
         draw::rect metal5 [expr {$x_mid - 0.5}] $edge [expr {$x_mid + 0.5}] [expr {$level(8) - $sign * 0.5}]
         draw::via 4 [expr {$x_mid - 0.3}] [expr {$level(8) - 0.3}] [expr {$x_mid + 0.3}] [expr {$level(8) + 0.3}] 0.1 0.1
         set cs_y($side) $y
@@ -279,58 +666,15 @@ proc build {root cell} {
     # Output and tank capacitors
     # -----------------------------------------------------------------------
 
-    # Slots run outward from the channel, left before right, row by row
-    # away from the tree. C1 comes first, then C2 where a C1 plate lies
-    # toward the tree (outer left first), then CCT from the right edge
-    # leftward, so that every tank plate joins its neighbour.
-    array set top_net    {c1 OUT c2 RFOUT cct LCT}
-    array set bottom_net {c1 RFOUT c2 VSS cct VSS}
+    # The slots and their kinds are those of the capacitor plan above
+    # (cap_kinds).
     set right_vss {}
     foreach side {p n} sign {-1 1} {
         set S [string toupper $side]
         set edge [expr {$side eq "p" ? $cap_top_p : $cap_bot_n}]
-        set order {}
-        for {set row 0} {$row < $rows} {incr row} {
-            for {set j 1} {$j <= $sides} {incr j} {
-                lappend order "$row [expr {-$j}]" "$row $j"
-            }
-        }
+        set order $cap_order($side)
         array unset kind
-        set left $count(c1)
-        foreach slot $order {
-            if {$left > 0} {
-                set kind($slot) c1
-                incr left -1
-            }
-        }
-        set left $count(c2)
-        for {set row 1} {$row < $rows && $left > 0} {incr row} {
-            set columns {}
-            for {set j $sides} {$j >= 1} {incr j -1} {lappend columns [expr {-$j}]}
-            for {set j $sides} {$j >= 1} {incr j -1} {lappend columns $j}
-            foreach j $columns {
-                set up "[expr {$row - 1}] $j"
-                if {$left > 0 && ![info exists kind($row\ $j)] && [info exists kind($up)] && $kind($up) eq "c1"} {
-                    set kind($row\ $j) c2
-                    incr left -1
-                }
-            }
-        }
-        set left $count(cct_$side)
-        for {set row 0} {$row < $rows} {incr row} {
-            set columns {}
-            for {set j $sides} {$j >= 1} {incr j -1} {lappend columns $j}
-            for {set j 1} {$j <= $sides} {incr j} {lappend columns [expr {-$j}]}
-            foreach j $columns {
-                if {$left > 0 && ![info exists kind($row\ $j)]} {
-                    set kind($row\ $j) cct
-                    incr left -1
-                }
-            }
-        }
-        if {$left > 0 || [llength [array names kind]] < $count(c1) + $count(c2) + $count(cct_$side)} {
-            error "the capacitors of side $S do not fit the grid of $rows rows"
-        }
+        array set kind $cap_kind($side)
 
         # Capacitors
         array unset spot
@@ -346,16 +690,13 @@ proc build {root cell} {
             lappend placed $slot
             set name [string toupper $k]$S$serial($k)
             incr serial($k)
-            draw::mim $name $size(array.$k.w) $size(array.$k.l) $x $y
+            draw::mim $name $size(array.$k.w) $size(array.$k.l) $x $y [draw::sizes array.$k.w]
         }
 
         # Bridges between neighbours that share a plate net
         foreach slot $placed {
             lassign $slot row j
-            set out [expr {$j < 0 ? -1 : 1}]
-            set pairs [list "$row [expr {$j + $out}]" "[expr {$row + 1}] $j"]
-            if {$j == -1} {lappend pairs "$row 1"}
-            foreach other $pairs {
+            foreach other [cap_pairs $slot] {
                 if {![info exists spot($other)]} continue
                 set ka $kind($slot)
                 set kb $kind($other)
@@ -366,14 +707,8 @@ proc build {root cell} {
                     if {[set ${nets}($ka)] ne [set ${nets}($kb)]} continue
                     set half [expr {($small - $shrink) / 2.0}]
                     if {$y_a == $y_b} {
-                        set lower [expr {$y_a - $half}]
-                        set upper [expr {$y_a + $half}]
-                        # Beside Cs the bridge keeps to the far part of the row.
-                        if {$row == 0 && $j == -1 && $other eq "0 1"} {
-                            set clear [expr {$edge + $sign * ($plate(cs) + 1.0)}]
-                            if {$sign < 0} {set upper [expr {min($upper, $clear)}]} else {set lower [expr {max($lower, $clear)}]}
-                            if {$upper - $lower < 1.64} continue
-                        }
+                        lassign [cap_span $slot $other $y_a $half $edge $sign [expr {$plate(cs) + 1.0}]] lower upper
+                        if {$row == 0 && $j == -1 && $other eq "0 1" && $upper - $lower < 1.64 - 1e-9} continue
                         draw::rect $layer $x_a $lower $x_b $upper
                     } else {
                         draw::rect $layer [expr {$x_a - $half}] $y_a [expr {$x_a + $half}] $y_b
@@ -416,6 +751,7 @@ proc build {root cell} {
             lassign $slot row j
             if {$row != 0 || $kind($slot) ne "c1"} continue
             lassign $spot($slot) x y
+            lappend lead_x($side) [expr {$x - $lead_w / 2.0}] [expr {$x + $lead_w / 2.0}]
             set near [expr {$y - $sign * $plate(c1) / 2.0}]
             draw::rect metal7 [expr {$x - $lead_w / 2.0}] [expr {$near + $sign * 3.8}] [expr {$x + $lead_w / 2.0}] $bus_edge_y
             draw::rect via6 [expr {$x - $lead_w / 2.0 + 0.5}] [expr {$near + $sign * 1.3}] \
@@ -469,70 +805,6 @@ proc build {root cell} {
     # unit's rings and the channel rails run on through it. Each switch
     # sits under its own capacitor, NMOS gates face down to the TRIM lines
     # and PMOS gates face up to the TRIMB lines.
-    if {$fingers(tgn) != $fingers(tgp)} {
-        error "array.tgn.nf ($fingers(tgn)) and array.tgp.nf ($fingers(tgp)) must match for the shared columns"
-    }
-    set bx      $row_x2
-    set pitch   [expr {$length + 0.38}]
-    set pring   [expr {$nwell_low + 0.15}]
-    set nmos_y1 2.0
-    set nmos_y2 [expr {$nmos_y1 + $finger(tgn)}]
-    set nring   [expr {$nmos_y2 + 0.8}]
-    set pmos_y2 [expr {$unit_h - 1.65}]
-    set pmos_y1 [expr {$pmos_y2 - $finger(tgp)}]
-    if {$nring > $pring - 2.0 || $pmos_y1 < $pring + 0.75} {
-        error "array.tgn.w and array.tgp.w give fingers too long for the unit's height"
-    }
-    set trim_y(0)  [list [expr {$nmos_y1 - 1.0}] [expr {$nmos_y1 - 0.6}]]
-    set trim_y(1)  [list [expr {$nmos_y1 - 1.65}] [expr {$nmos_y1 - 1.25}]]
-    set trimb_y(0) [list [expr {$pmos_y2 + 0.6}] [expr {$pmos_y2 + 1.0}]]
-    set trimb_y(1) [list [expr {$pmos_y2 + 1.25}] [expr {$pmos_y2 + 1.6}]]
-
-    set cap_y     [expr {($low(D_N) + $high(D_P)) / 2.0}]
-    set cap_max   [expr {max($plate(trim0), $plate(trim1))}]
-    set island_y  [expr {$cap_y - $cap_max / 2.0 - 1.0}]
-    if {$island_y + 0.51 > $low(G_P)} {
-        error "array.trim*.w give plates too large for the channel of the trim bank"
-    }
-
-    set x [expr {$bx + 1.7}]
-    foreach {bit S} {0 P 1 P 0 N 1 N} {
-        set centre [expr {$x + $plate(trim$bit) / 2.0}]
-        lappend slots [list $bit $S $centre]
-        set x [expr {$x + $plate(trim$bit) + $cap_gap}]
-    }
-    set tg_w  [expr {0.3 + $fingers(tgn) * $pitch}]
-    set inv_x(0) [expr {$x - $cap_gap + 0.8}]
-
-    # Clamps beside each switch, under the same plate: the off plate's clamp
-    # in every slot, and the gate net's clamp in the slots of bit 0.
-    foreach key {clg clt} {
-        if {$finger($key) > $finger(tgn)} {
-            error "array.$key.w gives fingers of $finger($key) um, longer than the $finger(tgn) um of the trim switches' row"
-        }
-        set clamp_w($key) [expr {0.3 + $fingers($key) * $pitch}]
-    }
-    set clamp_gap 0.4
-    set slot_count [llength $slots]
-    for {set k 0} {$k < $slot_count} {incr k} {
-        lassign [lindex $slots $k] bit S centre
-        set at [expr {$centre + $tg_w / 2.0 + $clamp_gap}]
-        set placed_clamps [list clt $at]
-        set at [expr {$at + $clamp_w(clt) + $clamp_gap}]
-        if {$bit == 0} {
-            lappend placed_clamps clg $at
-            set at [expr {$at + $clamp_w(clg) + $clamp_gap}]
-        }
-        if {$k + 1 < $slot_count} {
-            set limit [expr {[lindex $slots [expr {$k + 1}] 2] - $tg_w / 2.0}]
-        } else {
-            set limit [expr {$inv_x(0) - 0.3}]
-        }
-        if {$at > $limit} {
-            error "array.clt.w and array.clg.w give clamps [format %.2f [expr {$at - $limit}]] um too wide for the slot of trim bit $bit $S"
-        }
-        set clamps($k) $placed_clamps
-    }
     set inv_w [expr {0.3 + max($fingers(invn), $fingers(invp)) * $pitch}]
     set inv_x(1) [expr {$inv_x(0) + $inv_w + 1.2}]
     set bw    [expr {$inv_x(1) + $inv_w + 1.7 - $bx}]
@@ -564,8 +836,10 @@ proc build {root cell} {
         lassign $slot bit S centre
         set net G_$S
         set x1 [expr {$centre - $tg_w / 2.0}]
-        set nmos [draw::mos MSN$bit$S sg13_lv_nmos $finger(tgn) $fingers(tgn) $length $x1 [expr {$y0 + $nmos_y1}] bottom]
-        set pmos [draw::mos MSP$bit$S sg13_lv_pmos $finger(tgp) $fingers(tgp) $length $x1 [expr {$y0 + $pmos_y1}] top]
+        set nmos [draw::mos MSN$bit$S sg13_lv_nmos $finger(tgn) $fingers(tgn) $length $x1 [expr {$y0 + $nmos_y1}] bottom \
+            [draw::sizes array.tgn.w array.tgn.nf unit.l]]
+        set pmos [draw::mos MSP$bit$S sg13_lv_pmos $finger(tgp) $fingers(tgp) $length $x1 [expr {$y0 + $pmos_y1}] top \
+            [draw::sizes array.tgp.w array.tgp.nf unit.l]]
         set low_y  [expr {$y0 + $nmos_y1 + 0.3}]
         set high_y [expr {$y0 + $pmos_y2 - 0.3}]
         set island [expr {$y0 + $island_y}]
@@ -594,7 +868,8 @@ proc build {root cell} {
         # The plate's bottom is the far output, its top the switch node.
         set out [expr {$S eq "P" ? "D_N" : "D_P"}]
         set cap_x [expr {($first + $last) / 2.0}]
-        set half [draw::mim CT$bit$S $size(array.trim$bit.w) $size(array.trim$bit.l) $cap_x [expr {$y0 + $cap_y}]]
+        set half [draw::mim CT$bit$S $size(array.trim$bit.w) $size(array.trim$bit.l) $cap_x [expr {$y0 + $cap_y}] \
+            [draw::sizes array.trim$bit.w]]
         draw::tower 3 5 [expr {$cap_x + $half - 0.6}] [expr {$y0 + $mid($out)}]
         draw::tower 3 6 $cap_x $island
         draw::rect metal6 [expr {$cap_x - 0.82}] $island [expr {$cap_x + 0.82}] [expr {$y0 + $cap_y}]
@@ -603,7 +878,8 @@ proc build {root cell} {
         # source, and the gate net's clamp reaches PD on the line below.
         foreach {key x1} $clamps($k) {
             set name [expr {$key eq "clt" ? "MCT$bit$S" : "MCG$S"}]
-            set clamp [draw::mos $name sg13_lv_nmos $finger($key) $fingers($key) $length $x1 [expr {$y0 + $nmos_y1}] bottom]
+            set clamp [draw::mos $name sg13_lv_nmos $finger($key) $fingers($key) $length $x1 [expr {$y0 + $nmos_y1}] bottom \
+                [draw::sizes array.$key.w array.$key.nf unit.l]]
             foreach x [draw::stripes $clamp 0] {draw::stretch $clamp $x [expr {$y0 + $nring - 0.3}]}
             set x [lindex [dict get $clamp stripes] 0]
             set pad [lindex [draw::gate_via $clamp $x] 0]
@@ -635,9 +911,10 @@ proc build {root cell} {
 
     # Inverters from TRIM to TRIMB
     foreach bit {0 1} {
-        set nmos [draw::mos MIN$bit sg13_lv_nmos $finger(invn) $fingers(invn) $length $inv_x($bit) [expr {$y0 + $nmos_y1}] bottom]
+        set nmos [draw::mos MIN$bit sg13_lv_nmos $finger(invn) $fingers(invn) $length $inv_x($bit) [expr {$y0 + $nmos_y1}] bottom \
+            [draw::sizes array.invn.w array.invn.nf unit.l]]
         set pmos [draw::mos MIP$bit sg13_lv_pmos $finger(invp) $fingers(invp) $length $inv_x($bit) \
-            [expr {$y0 + $pmos_y2 - $finger(invp)}] top]
+            [expr {$y0 + $pmos_y2 - $finger(invp)}] top [draw::sizes array.invp.w array.invp.nf unit.l]]
         foreach x [draw::stripes $nmos 0] {draw::stretch $nmos $x [expr {$y0 + $nring - 0.3}]}
         foreach x [draw::stripes $pmos 0] {draw::stretch $pmos $x [expr {$y0 + $pring + 0.3}]}
         set top [expr {[lindex $line_tb($bit) 1]}]
@@ -694,12 +971,35 @@ proc build {root cell} {
     }
     foreach name {RFP RFN} net {G_P G_N} sign {-1 1} {
         set y [expr {$name eq "RFP" ? $y0 - $res_gap - 0.43 : $y1 + $res_gap + 0.43}]
-        lassign [draw::rppd $name $size(array.rfb.w) $size(array.rfb.l) [expr {$x0 + 1.3}] $y] out_x gate_x
+        lassign [draw::rppd $name $size(array.rfb.w) $size(array.rfb.l) [expr {$x0 + 1.3}] $y \
+            [draw::sizes array.rfb.w array.rfb.l]] out_x gate_x
+
+        # The output end climbs on TopMetal2 beside the C1 leads of its
+        # half, which join it or keep TopMetal2's space (TM2.b) from it.
+        set side [expr {$name eq "RFP" ? "p" : "n"}]
+        foreach {a b} $lead_x($side) {
+            set gap [expr {max($a - ($out_x + 1.0), ($out_x - 1.0) - $b)}]
+            if {$gap > 1e-9 && $gap < 2.0 - 1e-9} {
+                error "a C1 lead of side [string toupper $side] (x = [format %.2f $a] to [format %.2f $b] um) would lie\
+                    [format %.2f $gap] um from the TopMetal2 riser of $name at x = [format %.2f $out_x] um, under the\
+                    2.0 um of rule TM2.b: the lead follows array.cs.w = $size(array.cs.w) um, array.c1.w =\
+                    $size(array.c1.w) um and the columns, the riser the row of units\
+                    [format %.2f $unit_w] um wide (unit.l = $size(unit.l) um and the unit's fingers)"
+            }
+        }
         draw::tower 2 7 $out_x $y
         set bus_y [expr {$name eq "RFP" ? $out_p_y1 : $out_n_y2}]
         draw::rect metal7 [expr {$out_x - 1.0}] [expr {$y - $sign * 1.0}] [expr {$out_x + 1.0}] $bus_y
         set blocked [expr {$name eq "RFP" ? $blocked_p : $blocked_n}]
         set riser_x [clear_x $gate_x 0.2 $blocked]
+
+        # The riser climbs to its rail inside the unit row, or in the trim
+        # bank short of its TRIM and TRIMB lines (M3.b).
+        if {$riser_x + 0.2 + 0.21 > $bx + 1.2 + 1e-9} {
+            error "array.rfb.l = $size(array.rfb.l) um: the gate end of $name lies at x = [format %.2f $gate_x] um,\
+                and its Metal3 riser at x = [format %.2f $riser_x] um would meet the TRIM and TRIMB lines of the\
+                trim bank, which start at x = [format %.2f [expr {$bx + 1.2}]] um"
+        }
         set rail_y [expr {$y0 + $mid($net)}]
         draw::rect metal2 [expr {$gate_x - 0.25}] [expr {$y - 0.25}] [expr {$riser_x + 0.25}] [expr {$y + 0.25}]
         draw::via 2 [expr {$riser_x - 0.1}] [expr {$y - 0.1}] [expr {$riser_x + 0.1}] [expr {$y + 0.1}] 0.05 0.05

@@ -15,10 +15,16 @@ proc build {root} {
     # Sizes
     # -----------------------------------------------------------------------
 
+    # Every size is checked before anything is drawn. The limits that the
+    # array's floor plan sets on the unit are checked by birta_array.tcl.
+    # The generators get the sizes as written: Magic names a generated
+    # cell by a hash of the text of its parameters.
+    draw::length unit.l $size(unit.l)
     set length $size(unit.l)
     set pitch  [expr {$length + 0.38}]
     foreach key {nin nsw pin psw} {
-        set fingers($key) $size(unit.$key.nf)
+        set fingers($key) [draw::count unit.$key.nf $size(unit.$key.nf)]
+        draw::number unit.$key.w $size(unit.$key.w)
         set finger($key)  [draw::finger unit.$key $size(unit.$key.w) $fingers($key)]
     }
     foreach key {nin pin} {
@@ -31,6 +37,32 @@ proc build {root} {
         error "unit.nin.nf ($fingers(nin)) and unit.pin.nf ($fingers(pin)) must match for the shared columns"
     }
     set half [expr {$fingers(nin) / 2}]
+
+    # Each drain of an input pair is a Metal1 pad of its via alone, 0.26 um
+    # wide and 0.14 um shorter than the finger, which Metal1's least area
+    # (0.09 um2, M1.d) holds from 0.49 um. Below 0.30 um the generator widens
+    # the diffusion round the contacts, which the switches' routing does not
+    # allow for.
+    foreach key {nin pin nsw psw} least {0.49 0.49 0.30 0.30} why {
+        "whose drain pads hold Metal1's least area of 0.09 um2 (M1.d)"
+        "whose drain pads hold Metal1's least area of 0.09 um2 (M1.d)"
+        "that hold a source and drain contact"
+        "that hold a source and drain contact"
+    } {
+        if {$finger($key) < $least - 1e-9} {
+            error "unit.$key.w = $size(unit.$key.w) um (unit.$key.nf = $fingers($key)): its $finger($key) um\
+                fingers are under the $least um $why"
+        }
+    }
+
+    # CCP and CCN lie 4.6 um apart, centre to centre, and each Metal5
+    # plate is 1.2 um wider than its cap.
+    set cc_side [draw::mim_side unit.cc $size(unit.cc.w) $size(unit.cc.l)]
+    set cc_gap  [expr {4.6 - ($cc_side + 1.2)}]
+    if {$cc_gap < 0.21 - 1e-9} {
+        error "unit.cc.w = $size(unit.cc.w) um: the Metal5 plates of CCP and CCN, 4.6 um apart centre to centre,\
+            would lie [format %.2f $cc_gap] um apart, under the 0.21 um of rule M5.b"
+    }
 
     # -----------------------------------------------------------------------
     # Floor plan
@@ -85,18 +117,22 @@ proc build {root} {
     set order       {P N N P}
     set nmos_bottom [expr {$nmos_top - $finger(nin)}]
     foreach k {0 1} {
-        set dummy(n$k) [draw::mos DN$k sg13_lv_nmos $finger(nin) 1 $length $x_dummy($k) $nmos_bottom top]
-        set dummy(p$k) [draw::mos DP$k sg13_lv_pmos $finger(pin) 1 $length $x_dummy($k) $pmos_bottom bottom]
+        set dummy(n$k) [draw::mos DN$k sg13_lv_nmos $finger(nin) 1 $length $x_dummy($k) $nmos_bottom top \
+            [draw::sizes unit.nin.w unit.nin.nf unit.l]]
+        set dummy(p$k) [draw::mos DP$k sg13_lv_pmos $finger(pin) 1 $length $x_dummy($k) $pmos_bottom bottom \
+            [draw::sizes unit.pin.w unit.pin.nf unit.l]]
     }
     for {set k 0} {$k < 4} {incr k} {
         set side [lindex $order $k]
-        set nmos($k) [draw::mos MN$side$k sg13_lv_nmos $finger(nin) $half $length $x_letter($k) $nmos_bottom top]
-        set pmos($k) [draw::mos MP$side$k sg13_lv_pmos $finger(pin) $half $length $x_letter($k) $pmos_bottom bottom]
+        set nmos($k) [draw::mos MN$side$k sg13_lv_nmos $finger(nin) $half $length $x_letter($k) $nmos_bottom top \
+            [draw::sizes unit.nin.w unit.nin.nf unit.l]]
+        set pmos($k) [draw::mos MP$side$k sg13_lv_pmos $finger(pin) $half $length $x_letter($k) $pmos_bottom bottom \
+            [draw::sizes unit.pin.w unit.pin.nf unit.l]]
     }
     set msn [draw::mos MSN sg13_lv_nmos $finger(nsw) [expr {2 * $fingers(nsw)}] $length \
-        $x_switch [expr {$nmos_top - $finger(nsw)}] top]
+        $x_switch [expr {$nmos_top - $finger(nsw)}] top [draw::sizes unit.nsw.w unit.nsw.nf unit.l]]
     set msp [draw::mos MSP sg13_lv_pmos $finger(psw) [expr {2 * $fingers(psw)}] $length \
-        $x_switch $pmos_bottom bottom]
+        $x_switch $pmos_bottom bottom [draw::sizes unit.psw.w unit.psw.nf unit.l]]
 
     # -----------------------------------------------------------------------
     # Virtual grounds SN and SP

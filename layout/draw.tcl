@@ -11,6 +11,19 @@ namespace eval draw {
     variable cut_edge   0.07
     variable contact    0.16
     variable tap_width  0.30
+
+    # Limits of the kit's generators, which clamp a value outside them to
+    # the limit without an error: sg13_lv lengths from 0.13 um, rppd widths
+    # and lengths from 0.5 um. The cap_cmim generator takes sides of 2.0 to
+    # 30.0 um, and birta size keeps to mim.side_min and mim.side_max of
+    # design/targets.tcl, 2.0 to 28.8 um, for which the floor plans are drawn.
+    variable lmin       0.13
+    variable rppd_min   0.5
+    variable mim_min    2.0
+    variable mim_max    28.8
+
+    # Generated cells of this run, by name: the instance and parameters.
+    variable generated  [dict create]
 }
 
 # ---------------------------------------------------------------------------
@@ -32,17 +45,141 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# ---------------------------------------------------------------------------
+# Size checks
+# ---------------------------------------------------------------------------
+
+# A size of design/sizes.tcl as a number. Tcl's expr would take hex, Inf and
+# NaN, and its own error would not name the size.
+proc draw::number {key value} {
+    set text [string trim $value]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "$key = '$value' is not a number"
+    }
+    set x [expr {double($text)}]
+    if {$x == Inf || $x == -Inf} {
+        error "$key = '$value' is out of the range of a number"
+    }
+    return $x
+}
+
+# A count of design/sizes.tcl, written as a whole number as the generators
+# take it: Magic's generator draws one finger for an nf of 4.0.
+proc draw::count {key value {least 1}} {
+    set text [string trim $value]
+    if {![regexp {^[0-9]+$} $text]} {
+        error "$key = '$value' is not a whole number"
+    }
+    scan $text %d n
+    if {$n < $least} {
+        error "$key = $n is under $least"
+    }
+    return $n
+}
+
+# A length on the 10 nm grid, which birta size writes and on which the
+# halves of a centred device stay on the kit's 5 nm grid.
+proc draw::on_grid {key value} {
+    if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+        error "$key = $value um is off the 10 nm grid"
+    }
+    return $value
+}
+
+# Text of sizes of design/sizes.tcl, for messages
+proc draw::sizes {args} {
+    global size
+    set parts {}
+    foreach key $args {
+        lappend parts "$key = $size($key)"
+    }
+    return [join $parts ", "]
+}
+
+# Length of a sg13_lv device
+proc draw::length {key value} {
+    variable lmin
+    set x [on_grid $key [number $key $value]]
+    if {$x < $lmin - 1e-9} {
+        error "$key = $value um is under the $lmin um least length of sg13_lv_nmos and sg13_lv_pmos"
+    }
+    return $x
+}
+
+# Side of a cap_cmim from its w and l keys (prefix.w, prefix.l). Every
+# cap_cmim is drawn square and centred on its place.
+proc draw::mim_side {prefix w l} {
+    variable mim_min
+    variable mim_max
+    set x [number $prefix.w $w]
+    set y [number $prefix.l $l]
+    if {$x != $y} {
+        error "$prefix.w = $w um and $prefix.l = $l um: the cap_cmim is drawn square, and its place, plates and\
+            bridges are those of a square"
+    }
+    on_grid $prefix.w $x
+    if {$x < $mim_min - 1e-9 || $x > $mim_max + 1e-9} {
+        error "$prefix.w = $w um is outside the $mim_min to $mim_max um of a cap_cmim side (mim.side_min and\
+            mim.side_max of design/targets.tcl)"
+    }
+    return $x
+}
+
+# Width or length of an rppd
+proc draw::rppd_size {key value} {
+    variable rppd_min
+    set x [on_grid $key [number $key $value]]
+    if {$x < $rppd_min - 1e-9} {
+        error "$key = $value um is under the $rppd_min um least of the rppd generator"
+    }
+    return $x
+}
+
 # Finger width on the 10 nm grid
 proc draw::finger {name width fingers} {
-    if {$fingers < 1 || $fingers != int($fingers)} {
-        error "$name: finger count $fingers is not a whole number"
+    if {![regexp {^[0-9]+$} [string trim $fingers]] || [scan [string trim $fingers] %d] < 1} {
+        error "$name: finger count $fingers is not a whole number of at least 1"
     }
+    if {[catch {number $name $width}]} {
+        error "$name: width '$width' is not a number"
+    }
+    set fingers [scan [string trim $fingers] %d]
     set exact   [expr {double($width) / $fingers}]
     set rounded [expr {round($exact * 100.0) / 100.0}]
     if {abs($exact - $rounded) > 1e-6} {
         error "$name: finger width $width/$fingers = $exact um is off the 10 nm grid (nearest $rounded um)"
     }
     return $rounded
+}
+
+# ---------------------------------------------------------------------------
+# Generated devices
+# ---------------------------------------------------------------------------
+
+# Magic names a generated cell by a 30-bit hash of its parameters, and it
+# draws a device into the cell of that name even when an unlike device of
+# the same hash holds it already, which merges the two. A device whose cell
+# name an unlike device of this run took first is refused; sizes, the text
+# of the sizes that the device is drawn from, goes into the message.
+proc draw::generate {model name params {sizes ""}} {
+    variable generated
+    set full [dict merge [sg13g2::${model}_defaults] $params]
+    if {[catch {sg13g2::${model}_check $full} checked]} {
+        set checked $full
+    }
+    set cell ${model}_[magic::get_gencell_hash $checked]
+    if {[dict exists $generated $cell] && [lindex [dict get $generated $cell] 1] ne $checked} {
+        set other [lindex [dict get $generated $cell] 0]
+        set with  [expr {$sizes eq "" ? "" : " ($sizes)"}]
+        error "$name$with: Magic would name its generated cell $cell, the name of the unlike $other drawn before,\
+            and draw both devices into it"
+    }
+    magic::gencell sg13g2::$model $name {*}$params
+    set made [instance list celldef $name]
+    if {$made ne $cell} {
+        error "$name: Magic named its generated cell $made, not $cell as foreseen"
+    }
+    dict set generated $cell [list $name $checked]
 }
 
 # ---------------------------------------------------------------------------
@@ -81,7 +218,7 @@ proc draw::stack {bottom top x y {size 0.4}} {
 # ---------------------------------------------------------------------------
 
 # Generator MOS at diffusion corner
-proc draw::mos {name model width fingers length x y gates} {
+proc draw::mos {name model width fingers length x y gates {sizes ""}} {
     variable gate_ext
     variable pad_reach
     variable well_edge
@@ -106,7 +243,7 @@ proc draw::mos {name model width fingers length x y gates} {
     set bottom [expr {$y - $below}]
     set right  [expr {$x + 2 * $diff_edge + $fingers * $pitch}]
     area $left $bottom $left $bottom
-    magic::gencell sg13g2::$model $name {*}$params
+    generate $model $name $params $sizes
 
     # The routing below relies on this outline, so stop if it moved.
     select cell $name
@@ -115,7 +252,7 @@ proc draw::mos {name model width fingers length x y gates} {
     set expected [list $left $bottom [expr {$right + $side}] [expr {$y + $width + $above}]]
     foreach got $drawn want $expected {
         if {abs($got - $want) > 0.003} {
-            error "$name: the generator drew {$drawn}, not {$expected}"
+            error "$name[expr {$sizes eq "" ? "" : " ($sizes)"}]: the generator drew {$drawn}, not {$expected}"
         }
     }
 
@@ -185,10 +322,10 @@ proc draw::dummy {device y} {
 # ---------------------------------------------------------------------------
 
 # MIM centred on x y; returns the Metal5 plate's half size.
-proc draw::mim {name width length x y} {
+proc draw::mim {name width length x y {sizes ""}} {
     set params [dict merge [sg13g2::cap_cmim_defaults] [list w $width l $length doports 0]]
     area $x $y $x $y
-    magic::gencell sg13g2::cap_cmim $name {*}$params
+    generate cap_cmim $name $params $sizes
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set half [expr {($x2 - $x1) / 2.0}]
@@ -275,11 +412,11 @@ proc draw::tower {bottom top x y {size 0.4}} {
 
 # Straight rppd along x from x y (its left end, centre line); returns the
 # centres of the two metal2 heads as x1 x2.
-proc draw::rppd {name width length x y} {
+proc draw::rppd {name width length x y {sizes ""}} {
     set params [dict merge [sg13g2::rppd_defaults] [list \
         w $width l $length bar 0 guard 0 doports 0]]
     area $x $y $x $y
-    magic::gencell sg13g2::rppd $name {*}$params
+    generate rppd $name $params $sizes
     select cell $name
     rotate 90
     select cell $name
