@@ -3,6 +3,7 @@
 # settle.py : settle time constants, power sensitivity and counts
 # ---------------------------------------------------------------------------
 
+import argparse
 import math
 import sys
 
@@ -24,6 +25,9 @@ ROUND           = 10
 SENSE_CODE      = 0
 MIN_R2          = 0.95
 MAX_CORRELATION = 0.95
+
+# settle count read on the power
+SETTLED_DB = RESIDUAL_DB / 2
 
 # ---------------------------------------------------------------------------
 # Reduction
@@ -149,7 +153,42 @@ def settle_count(tau, step, residual):
     return ROUND * math.ceil(tau * math.log(step / residual) / ROUND)
 
 
-def figures(folder, freq, vdd):
+def power_count(powers, where):
+    """Cycles from the code's edge until its power stays within RESIDUAL_DB of the final level.
+
+    The first FIRST cycles, which hold the edge, are not judged, and a code
+    whose power lies within RESIDUAL_DB from there needs no count, as in
+    settle_count. The count is rounded up to a multiple of ROUND. The last
+    FINAL cycles must agree within SETTLED_DB, or the run is too short to
+    give a final level.
+    """
+    if len(powers) < FINAL + FIRST + MIN_POINTS:
+        raise Refused(f"{where}: {len(powers)} cycles are too few to read a settle count")
+    if not all(math.isfinite(level) for level in powers):
+        raise Refused(f"{where}: a cycle's power is not a finite number")
+    final = sum(powers[-FINAL:]) / FINAL
+    spread = max(abs(level - final) for level in powers[-FINAL:])
+    if spread > SETTLED_DB:
+        raise Refused(f"{where}: the power of the last {FINAL} cycles lies up to {spread:.4f} dB from their mean, "
+                      f"more than {SETTLED_DB:g} dB, so the run ends unsettled")
+    reach = envelope(powers)
+    if reach[FIRST] <= RESIDUAL_DB:
+        return 0, reach[FIRST]
+    first = next(k for k in range(FIRST, len(reach)) if reach[k] <= RESIDUAL_DB)
+    return ROUND * math.ceil(first / ROUND), reach[FIRST]
+
+
+def power_figures(levels, path):
+    """Step and settle count of the power of each code."""
+    values = []
+    for code, (_, _, powers) in levels.items():
+        count, step = power_count(powers, f"{path}: code {code} power")
+        values.append((f"power_step_acw{code}_db", step))
+        values.append((f"power_settle_acw{code}_cycles", count))
+    return values
+
+
+def figures(folder, freq, vdd, kind="sensitivity"):
     path = folder / DATA
     table = read_run(path, freq, extra=(LCT,))
     expected = RUNS["stepped"]
@@ -160,6 +199,11 @@ def figures(folder, freq, vdd):
         gate = [(p + n) / 2 for p, n in zip(table[GATE[0]][first:end], table[GATE[1]][first:end])]
         levels[code] = (cycle_means(gate), cycle_means(table[LCT][first:end]),
                         cycle_powers(table, first, end, f"{path}: code {code}"))
+
+    # With tranlo's square the gate DC and LCT explained 91 % of the power's
+    # change at ss_hot, under MIN_R2, so its counts are read on the power.
+    if kind == "power":
+        return power_figures(levels, path)
 
     # sensitivity at the largest step
     gate, lct, powers = levels[SENSE_CODE]
@@ -192,13 +236,16 @@ def figures(folder, freq, vdd):
             values.append((f"tau_{label}_acw{code}_cycles", tau))
             count = max(count, settle_count(tau, step, residual))
         values.append((f"settle_acw{code}_cycles", count))
-    return values
+    return values + power_figures(levels, path)
 
 
 def main():
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("kind", nargs="?", default="sensitivity", choices=["sensitivity", "power"])
+    kind = parser.parse_args().kind
     try:
         folder, freq, vdd = run_settings()
-        values = figures(folder, freq, vdd)
+        values = figures(folder, freq, vdd, kind)
     except (Refused, OSError, UnicodeDecodeError) as error:
         sys.exit(f"settle: {error}")
     for name, value in values:

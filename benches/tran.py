@@ -184,7 +184,8 @@ def settle_db(p1, p2, p3):
             return abs(d2 * ratio / (1 - ratio))
 
     # Windows that ring, grow or stall give no limit. Ten times the larger
-    # difference bounds the distance of any decay with r up to 0.9 (tau 76 cycles).
+    # difference bounds the distance of any decay with r up to 0.916 (tau 91
+    # cycles), where r^2 / (1 - r) reaches 10.
     return BOUND * max(abs(d1), abs(d2))
 
 

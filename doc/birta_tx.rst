@@ -193,7 +193,8 @@ then runs three windows of 8 cycles, and ``benches/tran.py`` takes the fundament
 voltage in each window by a 32-point DFT. The power of a code is that of its third window into the 100 ohm
 load. Row settle holds the distance of that power from the geometric limit of the three window powers (Aitken's
 extrapolation, d2 r / (1 - r) with r = d2 / d1), or ten times the larger window difference where r is not
-between 0 and 0.9, which bounds the distance of any decay up to 76 cycles. The change between two windows alone
+between 0 and 0.9, which bounds the distance of any decay up to 91 cycles (r of 0.916, where r^2 / (1 - r)
+reaches 10). The change between two windows alone
 is only 1 - exp(-8/tau) of the error left, so at tau = 43 cycles a change of 0.05 dB would hide 0.245 dB.
 Efficiency counts every DC current from VDD at
 ACW 111 (driver, decoder, output stage and bias paths). PAE takes off the RF power that RFIN draws from the

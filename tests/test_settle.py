@@ -84,9 +84,10 @@ def write_run(path, taus=(20.0,) * 8, lct_taus=(10.0,) * 8, step=3e-3, lct_steps
     return path.parent
 
 
-def run_post(folder):
+def run_post(folder, *args):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_FREQ=str(FREQ), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(POST), *args], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
 
 
 def figures(done):
@@ -302,6 +303,111 @@ def test_decay_too_fast_to_fit_is_refused():
     levels = [0.6 + 20e-3 * math.exp(-cycle / 0.3) for cycle in range(120)]
     with pytest.raises(settle.Refused, match="too few to read a time constant"):
         settle.time_constant(levels, "fast")
+
+
+# ---------------------------------------------------------------------------
+# Settle count read on the power
+# ---------------------------------------------------------------------------
+
+def decaying_power(step, tau, cycles=CYCLES):
+    return [5.0 + step * math.exp(-k / tau) for k in range(cycles)]
+
+
+@pytest.mark.parametrize("scale, count", [(1.001, 50), (0.999, 40)])
+def test_power_count_either_side_of_a_round_count(scale, count):
+    # 0.01 e^4 dB decays to the residual at exactly cycle 40 with tau 10
+    step = settle.RESIDUAL_DB * math.exp(4.0) * scale
+    found, _ = settle.power_count(decaying_power(step, 10.0), "case")
+    assert found == count
+
+
+def test_power_count_by_hand():
+    # 0.5 dB with tau 20: 20 ln(0.5 / 0.01) = 78.2, so cycle 79, rounded to 80
+    found, step = settle.power_count(decaying_power(0.5, 20.0), "case")
+    assert found == 80
+    assert step == pytest.approx(0.5 * math.exp(-settle.FIRST / 20.0), rel=1e-3)
+
+
+@pytest.mark.parametrize("scale, count", [(1.01, 10), (0.99, 0)])
+def test_power_step_either_side_of_the_residual(scale, count):
+    powers = [5.0] * CYCLES
+    powers[settle.FIRST] += settle.RESIDUAL_DB * scale
+    assert settle.power_count(powers, "case")[0] == count
+
+
+@pytest.mark.parametrize("early, late, count", [(0.02, 0.0, 10), (0.0, 0.02, 60), (0.02, 0.015, 60)])
+def test_power_count_takes_the_latest_excursion_either_order(early, late, count):
+    powers = [5.0] * CYCLES
+    powers[8] += early
+    powers[55] += late
+    assert settle.power_count(powers, "case")[0] == count
+
+
+def test_power_that_ends_unsettled_is_refused():
+    # one cycle of the last 40 lifts their mean by a fortieth of its excursion
+    lift = settle.FINAL / (settle.FINAL - 1)
+    powers = [5.0] * CYCLES
+    powers[-3] += 1.01 * settle.SETTLED_DB * lift
+    with pytest.raises(settle.Refused, match="ends unsettled"):
+        settle.power_count(powers, "case")
+    powers[-3] = 5.0 + 0.99 * settle.SETTLED_DB * lift
+    assert settle.power_count(powers, "case")[0] == 0
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_power_that_is_not_finite_is_refused(bad):
+    powers = decaying_power(0.5, 20.0)
+    powers[30] = bad
+    with pytest.raises(settle.Refused, match="not a finite number"):
+        settle.power_count(powers, "case")
+
+
+def test_too_few_cycles_for_a_power_count_are_refused():
+    with pytest.raises(settle.Refused, match="too few to read a settle count"):
+        settle.power_count([5.0] * (settle.FINAL + settle.FIRST + settle.MIN_POINTS - 1), "case")
+
+
+def test_power_mode_reads_counts_where_the_sensitivity_is_refused(tmp_path):
+    # The power follows neither the gate nor LCT, so the sensitivity fit is
+    # refused, and a flat power needs no count.
+    folder = write_run(tmp_path / "run/settle.dat", sens=(0.0, 0.0), **CODE0)
+    assert_refused(run_post(folder), "of the power change")
+    found = figures(run_post(folder, "power"))
+    assert sorted(found) == sorted([f"power_step_acw{code}_db" for code in range(8)]
+                                   + [f"power_settle_acw{code}_cycles" for code in range(8)])
+    assert all(found[f"power_settle_acw{code}_cycles"] == 0 for code in range(8))
+
+
+def test_power_counts_of_a_run_by_hand(tmp_path):
+    # Code 0 moves the power by 2.5 x 60 mV exp(-c/30) - 1.5 x 70 mV exp(-c/10)
+    # dB, c in cycles from the start, and cycle k is read at c = k + 0.5. Its
+    # distance from the mean of the last 40 cycles (0.45 mdB above the
+    # settled level) falls to 0.01 dB at cycle 80, so the count is 80. The
+    # later codes' 3 mV steps move the power by 0.003 dB at most. The step is
+    # the largest distance from cycle 2 on, 0.069 dB at cycle 11, where the
+    # LCT term has faded.
+    def deviation(c):
+        return 2.5 * 60e-3 * math.exp(-c / 30) - 1.5 * 70e-3 * math.exp(-c / 10)
+
+    final = sum(deviation(k + 0.5) for k in range(CYCLES - 40, CYCLES)) / 40
+    distance = [abs(deviation(k + 0.5) - final) for k in range(CYCLES)]
+    first = next(k for k in range(2, CYCLES) if max(distance[k:]) <= 0.01)
+    assert first == 80 and distance[79] > 0.01
+
+    folder = write_run(tmp_path / "run/settle.dat", **CODE0)
+    found = figures(run_post(folder, "power"))
+    assert found["power_settle_acw0_cycles"] == 80
+    assert found["power_step_acw0_db"] == pytest.approx(max(distance[2:]), abs=1e-3)
+    assert [found[f"power_settle_acw{code}_cycles"] for code in range(1, 8)] == [0] * 7
+    both = figures(run_post(folder))
+    assert both["power_settle_acw0_cycles"] == 80
+    assert both["settle_acw0_cycles"] > 0
+
+
+def test_unknown_mode_fails(tmp_path):
+    done = run_post(write_run(tmp_path / "run/settle.dat", **CODE0), "nokind")
+    assert done.returncode != 0
+    assert done.stdout == ""
 
 
 def test_missing_centre_tap_column_fails(tmp_path):

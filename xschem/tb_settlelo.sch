@@ -96,8 +96,12 @@ C {code_shown.sym} -300 -900 0 0 {name=CONTROL only_toplevel=false value="
 * The step is written here and not in .control, where a vector reaches the
 * tran command with six digits only and the samples drift off the cycle.
 * interp writes every step from 0, so each window ends on a written point.
+* The square's corners are breakpoints, which put the solver's points off
+* that grid, and the linear interpolation onto it moved the power of one
+* cycle by up to 0.03 dB at ss_hot. The largest step is therefore half the
+* print step, which leaves about 0.005 dB.
 .param tstep = \{1/(32*freq)\}
-.tran \{tstep\} \{t8\} 0 \{tstep\}
+.tran \{tstep\} \{t8\} 0 \{tstep/2\}
 .options interp
 
 .control

@@ -68,14 +68,12 @@ C {code_shown.sym} -1100 -1100 0 0 {name=PARAMETERS only_toplevel=false value="
 .param tedge  = \{0.05/freq\}
 "}
 C {code_shown.sym} -1100 -850 0 0 {name=SCHEDULE only_toplevel=false value="
-* Settle counts in cycles, tau ln(step / residual) for the gate DC and LCT
-* of each code from benches/settle.py on the extracted top at the five
-* corners, the residual being worth 0.01 dB. Only code 0, which settles from
-* the .op point, needs a count there (120 cycles at ss_hot). The later codes
-* start from the settled state of the code before with steps inside their
-* residual, and keep 10 cycles, the most that the schematic runs asked for.
-* Every code ends in three 8-cycle windows, whose powers give the settle
-* figure by extrapolation.
+* Settle counts in cycles, from the bench settlelo on the extracted top at
+* ss_hot and ff_cold: the cycles until the power of each code stays within
+* 0.01 dB of its settled value. Code 0 settles from the .op point and needs
+* 120 cycles at ss_hot. Of the later codes only ACW 010 at ff_cold needs a
+* count (10 cycles), so each keeps 10. Every code ends in three 8-cycle
+* windows, whose powers give the settle figure by extrapolation.
 .param window  = 24
 .param settle0 = 120
 .param settle1 = 10
@@ -102,8 +100,12 @@ C {code_shown.sym} -300 -900 0 0 {name=CONTROL only_toplevel=false value="
 * The step is written here and not in .control, where a vector reaches the
 * tran command with six digits only and the samples drift off the cycle.
 * interp writes every step from 0, so each window ends on a written point.
+* The square's corners are breakpoints, which put the solver's points off
+* that grid, and the linear interpolation onto it moved the power of one
+* cycle by up to 0.03 dB at ss_hot. The largest step is therefore half the
+* print step, which leaves about 0.005 dB.
 .param tstep = \{1/(32*freq)\}
-.tran \{tstep\} \{t8\} 0 \{tstep\}
+.tran \{tstep\} \{t8\} 0 \{tstep/2\}
 .options interp
 
 .control

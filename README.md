@@ -37,6 +37,7 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | tranlo | `xschem/tb_tranlo.sch`, post script `benches/tran.py` | birta_tx | the same from a rail-to-rail square at RFIN |
 | tran111 | `xschem/tb_tran111.sch`, post script `benches/tran.py single` | birta_tx | ACW 111 alone, for the mismatch samples of row pout_mc |
 | settle | `xschem/tb_settle.sch`, post script `benches/settle.py` | birta_tx | time constant and step of the gate DC and LCT after each code step, the power sensitivity to both at ACW 000, and the settle count of each code for tran; run by hand |
+| settlelo | `xschem/tb_settlelo.sch`, post script `benches/settle.py` | birta_tx | the same from tranlo's rail-to-rail square, for the settle counts of tranlo; run by hand |
 | wake | `xschem/tb_wake.sch`, post script `benches/wake.py` | birta_tx | time from PD falling to the ACW 111 power within 0.05 dB of its settled value (section 4.1 of `doc/birta_tx.rst`); run by hand |
 | sp | `xschem/tb_sp.sch`, post script `benches/spstage.py sp` | birta_tx | mixed-mode S12, S11 and S22 of the whole block at every code and trim |
 | op | `xschem/tb_op.sch`, post script `benches/op.py` | birta_tx | supply current with PD high at every code, started from every net at VSS and at VDD, the spread of the two starts, the largest distance from VSS of the nets clamped in power-down, and the supply current at ACW 111 with PD low |
