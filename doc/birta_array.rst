@@ -481,5 +481,5 @@ as listed below (tt, ``design/gatecap.csv``).
 
 The clamps add 5.4 fF to each gate net (the gate clamp's drain and the drain and gate-column wiring of the
 plate clamp of the bit that is on), and the larger unit Cc another 5.2 fF. The power-down current, the levels
-of the held nets and the wake-up time of the whole block are given in ``doc/birta_tx.rst``, sections 4.1 and 4.2.
+of the held nets and the wake-up time of the whole block are given in ``doc/birta_tx.rst``, sections 4.2 and 4.3.
 

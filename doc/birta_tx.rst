@@ -113,7 +113,7 @@ figures below within 0.01 dB or 0.01 points of section 5: pout 2.50 dBm and drai
 2.485 GHz), step 0.607 dB, span 14.86 dB, fit 0.213 dB, settle 0.022 dB, s12 -82.8 dB, s12_default -75.2 dB,
 step_lo 0.625 dB, pout_lo 2.60 dBm and lead_loss 0.106 dB, with row arrival at 0.408 degree (fs, 2.485 GHz).
 
-The power-down clamps of section 4.2 came with a resized unit Cc (2.63 um), Cs (17.10 um), match (C1 27.92 um,
+The power-down clamps of section 4.3 came with a resized unit Cc (2.63 um), Cs (17.10 um), match (C1 27.92 um,
 C2 14.31 um) and second driver stage (20 / 50 um). The CI-form run of commit 4dbc165 (2026-12-23) met every row
 again, worst over the corners and band points: pout 2.65 dBm and drain_eff 20.8 % (ss_hot, 2.485 GHz), step
 0.627 dB and span 14.93 dB (ff_cold), fit 0.225 dB, settle 0.021 dB, s12_stage -44.9 dB, s12_stage_default
@@ -203,7 +203,8 @@ R0 of Eq. 11 to the eight powers, with RL given as 50 ohm, and its largest absol
 ``fit_err_db``. The largest error does not depend on RL, which only scales R0.
 
 The benches ``tranlo`` and ``tran111`` run the same way, the first with a rail-to-rail square at RFIN (edges of
-5 % of a cycle), the second at ACW 111 alone, for the 10 mismatch samples of row pout_mc.
+5 % of a cycle) and its own settle counts (section 4.1), the second at ACW 111 alone, for the 10 mismatch
+samples of row pout_mc.
 
 The settle count of each code is tau ln(step / residual), rounded up to a multiple of 10 cycles, for the gate DC
 and for LCT, whichever is larger. The bench ``settle`` (``xschem/tb_settle.sch``, 300 cycles a code, reduced by
@@ -300,7 +301,67 @@ the harmonics that the tank and match let through. The mean supply current of th
 reductions to hand values on synthetic runs, and the 10 samples of ``tran111`` (5.07 to 5.15 dBm) bracket the
 code-7 power of the stepped run.
 
-4.1 Wake-up
+4.1 Settle of tranlo
+--------------------
+
+The corners of tranlo's square are breakpoints of the solver, so its time points fall off the 32-point print
+grid, and ngspice's ``interp`` reads each printed sample by linear interpolation between them. On a sine of
+32 points a cycle that reads the fundamental up to 0.5 % low (0.04 dB of power), and the error changes from cycle to cycle while
+the step pattern does. At ss_hot, 2.4425 GHz, the power of single cycles scattered by 0.01 to 0.03 dB between
+cycles 60 and 190 of code 000 and then fell to a constant offset once the circuit had settled. Reading the
+solver's own points by linear interpolation gave the same scatter, and points every half print step cut it to
+about 0.005 dB, with 8-cycle windows to about a tenth of that. The scatter reached the settle figure through
+its fallback of ten times the larger window difference: in the CI run of d0ef4fd tranlo's settle figures at
+ss_hot were up to 0.034 dB at full print step, against 0.013 dB at most with half of it at the same counts
+(``signoff sim signoff/birta_tx.toml tranlo --corner ss_hot --at freq=2.4e9,2.4425e9,2.485e9``, 2026-12-24).
+``tb_tranlo.sch`` and ``tb_settlelo.sch`` therefore take half the print step as the largest step. At ss_hot,
+2.4 GHz, the power of code 000 moved by 0.023 dB and that of code 001 by 0.014 dB.
+
+The bench ``settlelo`` (``xschem/tb_settlelo.sch``) is the bench ``settle`` with tranlo's square. With the
+square the gate DC and LCT no longer set the power by two fixed slopes: at ss_hot they explained 91.3 % of
+its change after code 000's step, under the 95 % that ``benches/settle.py`` asks of a sensitivity, and the
+slopes fitted at ff_cold changed fourfold with the cycles fitted. Its counts are therefore read on the power
+itself (``benches/settle.py power``). Each code's count is the number of cycles after its edge until the power
+of every later cycle lies within 0.01 dB of the settled power (the mean of the last 40 cycles), rounded up to
+a multiple of 10. This is the residual of the count rule above, judged on the power and not through the
+slopes. A code whose power lies within 0.01 dB from its third cycle needs no count. The table gives the runs
+of ``signoff sim signoff/birta_tx.toml settlelo --corner CORNER --at freq=2.4425e9`` on the extracted top
+(2026-12-24). The run at ss_hot with the sensitivity reading failed its fit, and ``benches/settle.py power``
+was then run on the same two run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+     - ff_cold
+   * - code 000 count on the power (cycles)
+     - 120
+     - 60
+   * - later codes needing a count
+     - none
+     - ACW 010, 10 cycles
+   * - largest power step of a later code from its third cycle (dB)
+     - 0.006
+     - 0.014
+   * - sensitivity fit of gate DC and LCT over code 000 (share of the power change)
+     - 91.3 %, refused
+     - 97.2 %
+   * - code 000 count by the slopes (cycles)
+     - no count
+     - 110
+
+tranlo keeps 120 cycles for code 000 and 10 for each later code, as before. At ff_cold the count by the slopes
+(110 cycles) is the longer of the two readings, because the slopes fitted there make a residual of 0.9 mV of
+gate DC. Code 000's power count was compared once with tranlo itself: with 120 cycles its settle figure at
+ss_hot was 0.0023 to 0.0026 dB over the three band points, inside the 0.01 dB that the count asks for.
+``tests/test_settle.py`` holds the count on synthetic runs against hand values, either side of the residual
+and of a round count, with the latest excursion winning in either order, and refuses a run whose last 40
+cycles spread by more than 0.005 dB, a power that is not finite and a run too short. Row settle_lo holds
+tranlo's settle figure to 0.05 dB at ff_cold and ss_hot, three band points. In the CI run of 0f539f8 it was
+0.0128 dB at worst (ss_hot, 2.485 GHz, ACW 011).
+
+4.2 Wake-up
 -----------
 
 The wake-up time is the time from the 50 % point of PD's falling edge to the start of the first window from which
@@ -318,7 +379,7 @@ bench is run by hand at each corner with::
     signoff sim signoff/birta_tx.toml wake --corner ss_hot --at freq=2.4425e9
 
 The table gives the runs of commit 3d69679 on the extracted top at 2.4425 GHz (2026-12-23), each on one core,
-with every net of section 4.2 clamped at VSS before PD falls. The design review estimated about 220 cycles
+with every net of section 4.3 clamped at VSS before PD falls. The design review estimated about 220 cycles
 (90 ns) at ss_hot by the count rule of section 4, which asks for the residual of a fifth of row settle, where the
 wake-up ends at 0.05 dB.
 
@@ -351,7 +412,7 @@ one outside the band, so the wake-up ends 80 cycles after the first sample at or
 sample lies 0.00144 cycles after the 50 % point, which gives 80.00144 cycles, as the script printed. ``tests/cases/wake_ss_hot_windows.csv`` holds the FFT reading of every window of that run, and
 ``tests/test_wake.py`` holds the reduction to it and to exponential and ringing approaches of known crossing.
 
-4.2 Power-down
+4.3 Power-down
 --------------
 
 With PD high the decoder opens every switch of the units and of the driver, and DENB, which is PD buffered by
@@ -602,6 +663,11 @@ the power-down current is 16 nA at tt. The stretch rows pae (20.1 to 31.2 % agai
 drain efficiency, and the match transforms the load for power and not for a return loss. Row arrival runs on
 ``birta_array`` extracted with wire resistance and is met at every corner and band point (0.408 degree at worst,
 fs, 2.485 GHz, ``doc/birta_array.rst``, section 8).
+
+Row settle_lo came after the run above, with half the print step in tranlo (section 4.1). In the CI run of
+0f539f8 it was 0.0128 dB at worst at ss_hot and 0.0022 dB at ff_cold. The same run gave step_lo 0.907 and
+0.627 dB, span_lo 16.73 and 14.94 dB and pout_lo 2.77 and 5.60 dBm (ss_hot and ff_cold), which also hold the
+power-down clamps and sizes of section 4.3.
 
 The table below compares the schematic of the top (CI run of commit 55b31cf, two windows and 1028 cycles a
 stepped run) with the extracted top (the run above, three windows and 382 cycles), worst over the band points.

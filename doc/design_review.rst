@@ -403,7 +403,7 @@ own, found while the clamps were sized.
        row held them.
      - low
      - Rows settle_lo (ff_cold, ss_hot, three band points) and ipd_spread (tt).
-     - Row ipd_spread in CI. Row settle_lo is not built yet and stands in ``signoff/pending``.
+     - Rows ipd_spread and settle_lo in CI (section 7).
    * - 30
      - With the plates of the off trim bits left to leakage, each trim step moved the extracted array's cross
        over same-side ratio by 5.3 % against a drawn LSB of 9 % (``design/arraycap.csv`` of fd93332): the
@@ -423,7 +423,8 @@ own, found while the clamps were sized.
 =====================
 
 A reading of the landed checks and their tests found the gaps below. Each now has its case or its correction,
-and the table gives the test or text that covers it.
+and the table gives the test or text that covers it. The first two came from the review's random draw of
+sizes and from tranlo's own settle figures.
 
 .. list-table::
    :header-rows: 1
@@ -431,6 +432,27 @@ and the table gives the test or text that covers it.
 
    * - gap
      - cover
+   * - A random draw set ``array.c1.w`` to 17.00 um with ``array.c1.l`` left at 28.33 um, and
+       ``layout/birta_array.tcl`` drew a layout whose extraction shorted RFOUT_N to OUT_N and LCT. Make
+       passed, and only sign-off's LVS failed.
+     - Every layout script checks each size it reads before it draws and refuses, naming the size key and
+       its value, a garbled value, a count that is no whole number, a length off the 10 nm grid, a
+       cap_cmim that is not square or lies outside 2.0 to 28.8 um, and each limit of its floor plan
+       (section 3 of ``doc/birta_unit.rst``, ``doc/birta_array.rst``, ``doc/birta_drv.rst`` and
+       ``doc/birta_dec.rst``, section 1 of ``doc/birta_tx.rst``). ``tests/test_layout_unit.py``,
+       ``tests/test_layout_array.py`` (with the case review), ``tests/test_layout_drv.py``,
+       ``tests/test_layout_dec.py``, ``tests/test_layout_tx.py`` and ``tests/test_drv_clamps.py`` hold each
+       limit just past and just inside. The limits were set by drawing past them and running DRC and LVS,
+       which also showed that driver clamp fingers of 0.30 um, accepted before, failed M1.d and LVS (the
+       least is now 0.49 um). The committed sizes draw the same GDS on every layer and the same LEF.
+   * - ``xschem/tb_tranlo.sch`` copied tran's settle counts, which the bench ``settle`` set with a sine, and
+       no row held tranlo's settle figure (0.098 dB at ss_hot, 2.4425 GHz, code 001 in CI of fd93332).
+     - The scatter behind that figure came from the linear interpolation of the square's off-grid time
+       points onto the print grid. Both benches with the square take half the print step as the largest
+       step, and the bench ``settlelo`` sets tranlo's counts on the power at ss_hot and ff_cold
+       (``doc/birta_tx.rst``, section 4.1). Row settle_lo (ff_cold, ss_hot, three band points)
+       holds, 0.0128 dB at worst (ss_hot, 2.485 GHz, ACW 011) in the CI run of 0f539f8.
+       ``tests/test_settle.py`` holds the count read on the power.
    * - ``layout/check_guard.py`` requires the block ring to be tied to VSS alone, but no case failed that
        rule.
      - The cases block_vdd (a block ring on VDD) and block_untied (a block ring on no labelled net) of

@@ -38,7 +38,7 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | tran111 | `xschem/tb_tran111.sch`, post script `benches/tran.py single` | birta_tx | ACW 111 alone, for the mismatch samples of row pout_mc |
 | settle | `xschem/tb_settle.sch`, post script `benches/settle.py` | birta_tx | time constant and step of the gate DC and LCT after each code step, the power sensitivity to both at ACW 000, and the settle count of each code for tran; run by hand |
 | settlelo | `xschem/tb_settlelo.sch`, post script `benches/settle.py` | birta_tx | the same from tranlo's rail-to-rail square, for the settle counts of tranlo; run by hand |
-| wake | `xschem/tb_wake.sch`, post script `benches/wake.py` | birta_tx | time from PD falling to the ACW 111 power within 0.05 dB of its settled value (section 4.1 of `doc/birta_tx.rst`); run by hand |
+| wake | `xschem/tb_wake.sch`, post script `benches/wake.py` | birta_tx | time from PD falling to the ACW 111 power within 0.05 dB of its settled value (section 4.2 of `doc/birta_tx.rst`); run by hand |
 | sp | `xschem/tb_sp.sch`, post script `benches/spstage.py sp` | birta_tx | mixed-mode S12, S11 and S22 of the whole block at every code and trim |
 | op | `xschem/tb_op.sch`, post script `benches/op.py` | birta_tx | supply current with PD high at every code, started from every net at VSS and at VDD, the spread of the two starts, the largest distance from VSS of the nets clamped in power-down, and the supply current at ACW 111 with PD low |
 
@@ -127,6 +127,11 @@ one core, are listed below, with the corners at which each ran.
 | drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 116 to 118 s |
 | dec | extracted `birta_dec`, 16 operating points | five | 9 to 11 s |
 | unitcap | extracted `birta_unit`, one AC point | five | under 1 s |
+
+Since commit 0f539f8 the benches with tranlo's square take half the print step as their largest step
+(section 4.1 of `doc/birta_tx.rst`). In the CI run of that commit on a clean clone, unpinned on the eight
+cores of the machine, one tranlo run took 284 to 298 s, the spec rows 939 s and the whole `.ci/run` 24 min
+28 s. That run is not comparable with the pinned runs above.
 
 Between the two runs every bench but leadloss took 20 to 40 % longer per run, and the unit tests went from 180
 to 272 s as their count went from 527 to 617. Neither run was repeated, so how much of the growth comes from the
