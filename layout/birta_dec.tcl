@@ -78,40 +78,6 @@ proc dec::columns {k counts} {
 }
 
 # ---------------------------------------------------------------------------
-# Sizes the layout can draw
-# ---------------------------------------------------------------------------
-
-# Each refusal is a Tcl error that names the size key and its value, and
-# all come before anything is drawn. The limits below were found by
-# drawing past them: the kit's generator rounds a value off its 10 nm grid
-# and clamps one under its least without a word, and LVS or DRC fails.
-
-# The value of a size key, refused unless it is a plain decimal number
-proc dec::number {key} {
-    global size
-    if {![info exists size($key)]} {
-        error "$key is not set in design/sizes.tcl"
-    }
-    set value $size($key)
-    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "$key = \"$value\" is not a number"
-    }
-    return $value
-}
-
-# A length in um on the 10 nm grid of the kit's generator, at least least
-proc dec::length {key least why} {
-    set value [number $key]
-    if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
-        error "$key = $value um is off the 10 nm grid that the kit's generator draws"
-    }
-    if {$value < $least - 1e-6} {
-        error "$key = $value um is under the $least um $why"
-    }
-    return $value
-}
-
-# ---------------------------------------------------------------------------
 # Unit pitch
 # ---------------------------------------------------------------------------
 
@@ -212,13 +178,21 @@ proc dec::build {root cell} {
     # Sizes
     # -----------------------------------------------------------------------
 
+    # Each refusal is a Tcl error that names the size key and its value, and
+    # all come before anything is drawn. The limits below were found by
+    # drawing past them: the kit's generator rounds a value off its 10 nm
+    # grid and clamps one under its least without a word, and LVS or DRC
+    # fails.
     foreach key {dec.l dec.n.w dec.p.w dec.en.n.w dec.en.p.w dec.enb.n.w dec.enb.p.w} {
-        number $key
+        draw::number $key [draw::size_value $key]
     }
 
     # Other lengths draw as well, on the generator's grid, as far as the
-    # slices fit the unit pitch (below).
-    set length [length dec.l 0.13 "least gate length of sg13_lv_nmos and sg13_lv_pmos"]
+    # slices fit the unit pitch (below). The generator gets the sizes as
+    # written: Magic names a generated cell by a hash of the text of its
+    # parameters.
+    draw::length dec.l $size(dec.l)
+    set length $size(dec.l)
     set pitch  [expr {$length + 0.38}]
 
     # Output stages are drawn as fingers of the logic gates' width, so each
@@ -226,7 +200,8 @@ proc dec::build {root cell} {
     # contact column alone, whose Metal1 (0.26 um by the finger less
     # 0.14 um) meets the 0.09 um2 least area from 0.49 um.
     foreach side {n p} {
-        set finger($side) [length dec.$side.w 0.49 "whose output contacts' Metal1 meets the 0.09 um2 least area"]
+        draw::length dec.$side.w $size(dec.$side.w) 0.49 "whose output contacts' Metal1 meets the 0.09 um2 least area"
+        set finger($side) $size(dec.$side.w)
         set fingers(logic.$side) 1
         foreach class {en enb} {
             set ratio [expr {double($size(dec.$class.$side.w)) / $finger($side)}]

@@ -9,81 +9,13 @@ source $here/draw.tcl
 namespace eval drv {}
 
 # ---------------------------------------------------------------------------
-# Sizes the layout can draw
+# Mirrored sides
 # ---------------------------------------------------------------------------
-
-# Each refusal is a Tcl error that names the size key and its value, and
-# all come before anything is drawn. The limits below were found by
-# drawing past them: the kit's generators clamp a value out of their range
-# and round one off their 10 nm grid without a word, and LVS or DRC fails.
-
-# The value of a size key, refused unless it is a plain decimal number
-proc drv::number {key} {
-    global size
-    if {![info exists size($key)]} {
-        error "$key is not set in design/sizes.tcl"
-    }
-    set value $size($key)
-    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "$key = \"$value\" is not a number"
-    }
-    return $value
-}
-
-# A length in um on the 10 nm grid of the kit's generators
-proc drv::on_grid {key} {
-    set value [number $key]
-    if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
-        error "$key = $value um is off the 10 nm grid that the kit's generators draw"
-    }
-    return $value
-}
-
-# A length in um from low to high, each limit given with why it holds
-proc drv::within {key low low_why high high_why} {
-    set value [on_grid $key]
-    if {$value < $low - 1e-6} {
-        error "$key = $value um is under the $low um $low_why"
-    }
-    if {$high ne "" && $value > $high + 1e-6} {
-        error "$key = $value um is over the $high um $high_why"
-    }
-    return $value
-}
-
-# A finger count, a whole number from 1
-proc drv::count {key} {
-    set value [number $key]
-    if {$value != floor($value) || $value < 1} {
-        error "$key = $value is not a whole number of fingers"
-    }
-    return [expr {int($value)}]
-}
-
-# Finger width of device drv.NAME, on the 10 nm grid and at least least um
-proc drv::finger {name least why} {
-    set width [number drv.$name.w]
-    set count [count drv.$name.nf]
-    set exact [expr {double($width) / $count}]
-    if {abs($exact * 100.0 - round($exact * 100.0)) > 1e-6} {
-        error "drv.$name.w = $width um over drv.$name.nf = $count gives [format %.6g $exact] um fingers, off the 10 nm grid"
-    }
-    set finger [draw::finger drv.$name $width $count]
-    if {$finger < $least - 0.001} {
-        error "drv.$name.w = $width um (drv.$name.nf = $count): its $finger um fingers are under the\
-            [format %.2f $least] um $why"
-    }
-    return $finger
-}
 
 # x of stripe k of a P-side device at x, as draw::mos places it
 proc drv::stripe {x k pitch} {
     return [expr {$x + 0.15 + $k * $pitch}]
 }
-
-# ---------------------------------------------------------------------------
-# Mirrored sides
-# ---------------------------------------------------------------------------
 
 # Generator MOS of one side, placed by its P-side diffusion corner. The N
 # side is the mirror image about x = mid, and its stripes are listed from
@@ -191,17 +123,25 @@ proc build {root} {
     # Sizes
     # -----------------------------------------------------------------------
 
+    # Each refusal is a Tcl error that names the size key and its value, and
+    # all come before anything is drawn. The limits below were found by
+    # drawing past them: the kit's generators clamp a value out of their
+    # range and round one off their 10 nm grid without a word, and LVS or
+    # DRC fails.
     set devices {n1 p1 n2 p2 ns1 ps1 ns2 ps2 cl}
     set read {drv.l drv.cin.w drv.cin.l drv.rfb.w drv.rfb.l}
     foreach key $devices {
         lappend read drv.$key.w drv.$key.nf
     }
     foreach key $read {
-        drv::number $key
+        draw::number $key [draw::size_value $key]
     }
 
-    # Other lengths draw as well, on the generator's grid.
-    set length [drv::within drv.l 0.13 "least gate length of sg13_lv_nmos and sg13_lv_pmos" "" ""]
+    # Other lengths draw as well, on the generator's grid. The generators
+    # get the sizes as written: Magic names a generated cell by a hash of
+    # the text of its parameters.
+    draw::length drv.l $size(drv.l)
+    set length $size(drv.l)
     set pitch  [expr {$length + 0.38}]
 
     # A drain of the inverters and the clamps is a via on the generator's
@@ -211,12 +151,15 @@ proc build {root} {
     # widens the diffusion round the contacts, which the routing does not
     # allow for.
     foreach key $devices {
-        set fingers($key) [drv::count drv.$key.nf]
+        set fingers($key) [draw::count drv.$key.nf $size(drv.$key.nf)]
         if {$key in {ns1 ps1 ns2 ps2}} {
-            set finger($key) [drv::finger $key 0.30 "that hold a source and drain contact"]
+            set least 0.30
+            set why   "that hold a source and drain contact"
         } else {
-            set finger($key) [drv::finger $key 0.49 "whose drain contacts' Metal1 meets the 0.09 um2 least area"]
+            set least 0.49
+            set why   "whose drain contacts' Metal1 meets the 0.09 um2 least area"
         }
+        set finger($key) [draw::finger drv.$key $size(drv.$key.w) $fingers($key) $least $why]
     }
 
     # Each switch is drawn as two halves, one in each side's rows, which
@@ -228,16 +171,13 @@ proc build {root} {
         set fingers($key) [expr {$fingers($key) / 2}]
     }
 
-    # The input caps are drawn square, in the generator's range.
-    set cin [drv::within drv.cin.w 2.0 "least of cap_cmim" 30.0 "most of cap_cmim"]
-    if {abs([drv::on_grid drv.cin.l] - $cin) > 1e-6} {
-        error "drv.cin.l = $size(drv.cin.l) um differs from drv.cin.w = $size(drv.cin.w) um, and the input caps are drawn square"
-    }
+    # The input caps are drawn square, in the generator's whole range.
+    draw::mim_side drv.cin $size(drv.cin.w) $size(drv.cin.l) 30.0 "of the cap_cmim generator"
 
     # From 1.44 um wide the generator's rppd breaks Rppd.c (SalBlock to
     # Cont, 0.20 um at least and most).
-    drv::within drv.rfb.w 0.5 "least of rppd" 1.43 "up to which the generator's rppd keeps Rppd.c"
-    set rfb_l [drv::within drv.rfb.l 0.5 "least of rppd" "" ""]
+    draw::rppd_size drv.rfb.w $size(drv.rfb.w) 1.43 "up to which the generator's rppd keeps Rppd.c"
+    set rfb_l [draw::rppd_size drv.rfb.l $size(drv.rfb.l)]
 
     set fingers(dn) 1
     set fingers(dp) 1

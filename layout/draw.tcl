@@ -49,6 +49,15 @@ proc draw::rect {layer x1 y1 x2 y2} {
 # Size checks
 # ---------------------------------------------------------------------------
 
+# Text of a size of design/sizes.tcl, which must be set
+proc draw::size_value {key} {
+    global size
+    if {![info exists size($key)]} {
+        error "$key is not set in design/sizes.tcl"
+    }
+    return $size($key)
+}
+
 # A size of design/sizes.tcl as a number. Tcl's expr would take hex, Inf and
 # NaN, and its own error would not name the size.
 proc draw::number {key value} {
@@ -96,21 +105,31 @@ proc draw::sizes {args} {
     return [join $parts ", "]
 }
 
-# Length of a sg13_lv device
-proc draw::length {key value} {
+# Length of a sg13_lv device, or a width on the grid whose least is given
+# with its reason
+proc draw::length {key value {least ""} {why ""}} {
     variable lmin
+    if {$least eq ""} {
+        set least $lmin
+        set why   "least length of sg13_lv_nmos and sg13_lv_pmos"
+    }
     set x [on_grid $key [number $key $value]]
-    if {$x < $lmin - 1e-9} {
-        error "$key = $value um is under the $lmin um least length of sg13_lv_nmos and sg13_lv_pmos"
+    if {$x < $least - 1e-9} {
+        error "$key = $value um is under the $least um $why"
     }
     return $x
 }
 
 # Side of a cap_cmim from its w and l keys (prefix.w, prefix.l). Every
-# cap_cmim is drawn square and centred on its place.
-proc draw::mim_side {prefix w l} {
+# cap_cmim is drawn square and centred on its place. A cell whose floor
+# plan holds larger sides gives its own most with the reason.
+proc draw::mim_side {prefix w l {most ""} {why ""}} {
     variable mim_min
     variable mim_max
+    if {$most eq ""} {
+        set most $mim_max
+        set why  "of a cap_cmim side (mim.side_min and mim.side_max of design/targets.tcl)"
+    }
     set x [number $prefix.w $w]
     set y [number $prefix.l $l]
     if {$x != $y} {
@@ -118,25 +137,29 @@ proc draw::mim_side {prefix w l} {
             bridges are those of a square"
     }
     on_grid $prefix.w $x
-    if {$x < $mim_min - 1e-9 || $x > $mim_max + 1e-9} {
-        error "$prefix.w = $w um is outside the $mim_min to $mim_max um of a cap_cmim side (mim.side_min and\
-            mim.side_max of design/targets.tcl)"
+    if {$x < $mim_min - 1e-9 || $x > $most + 1e-9} {
+        error "$prefix.w = $w um is outside the $mim_min to $most um $why"
     }
     return $x
 }
 
-# Width or length of an rppd
-proc draw::rppd_size {key value} {
+# Width or length of an rppd, with a most and its reason where a cell
+# sets one
+proc draw::rppd_size {key value {most ""} {why ""}} {
     variable rppd_min
     set x [on_grid $key [number $key $value]]
     if {$x < $rppd_min - 1e-9} {
         error "$key = $value um is under the $rppd_min um least of the rppd generator"
     }
+    if {$most ne "" && $x > $most + 1e-9} {
+        error "$key = $value um is over the $most um $why"
+    }
     return $x
 }
 
-# Finger width on the 10 nm grid
-proc draw::finger {name width fingers} {
+# Finger width on the 10 nm grid, and no less than least where a reason
+# is given
+proc draw::finger {name width fingers {least ""} {why ""}} {
     if {![regexp {^[0-9]+$} [string trim $fingers]] || [scan [string trim $fingers] %d] < 1} {
         error "$name: finger count $fingers is not a whole number of at least 1"
     }
@@ -148,6 +171,9 @@ proc draw::finger {name width fingers} {
     set rounded [expr {round($exact * 100.0) / 100.0}]
     if {abs($exact - $rounded) > 1e-6} {
         error "$name: finger width $width/$fingers = $exact um is off the 10 nm grid (nearest $rounded um)"
+    }
+    if {$least ne "" && $rounded < $least - 1e-9} {
+        error "$name.w = $width um ($name.nf = $fingers): its $rounded um fingers are under the $least um $why"
     }
     return $rounded
 }

@@ -48,9 +48,9 @@ REFUSED = {
     "width_over":   ("18.45", "1", "drv.cl.w = 18.45 um (drv.cl.nf = 1): its 18.45 um fingers take the clamp ring below the input plates, which allow 18.44 um with drv.cin.w = 20.0 um"),
     "width_under":  ("0.48",  "1", "drv.cl.w = 0.48 um (drv.cl.nf = 1): its 0.48 um fingers are under the 0.49 um whose drain contacts' Metal1 meets the 0.09 um2 least area"),
     "fingers_over": ("4.0",   "4", "drv.cl.nf = 4: the three clamps of a side need 7.82 um, and the A and DO leads leave 7.12 um"),
-    "off_grid":     ("1.0",   "3", "drv.cl.w = 1.0 um over drv.cl.nf = 3 gives 0.333333 um fingers, off the 10 nm grid"),
-    "fingers_half": ("1.0",   "1.5", "drv.cl.nf = 1.5 is not a whole number of fingers"),
-    "garbled":      ("1.O",   "1", 'drv.cl.w = "1.O" is not a number'),
+    "off_grid":     ("1.0",   "3", "drv.cl: finger width 1.0/3 = 0.3333333333333333 um is off the 10 nm grid (nearest 0.33 um)"),
+    "fingers_half": ("1.0",   "1.5", "drv.cl.nf = '1.5' is not a whole number"),
+    "garbled":      ("1.O",   "1", "drv.cl.w = '1.O' is not a number"),
 }
 
 

@@ -51,9 +51,9 @@ def fingers(side, width):
 
 
 REFUSED = {
-    "garbled":         ({"dec.p.w": "2.O"}, 'dec.p.w = "2.O" is not a number'),
+    "garbled":         ({"dec.p.w": "2.O"}, "dec.p.w = '2.O' is not a number"),
     "length_under":    ({"dec.l": "0.12"},
-                        "dec.l = 0.12 um is under the 0.13 um least gate length of sg13_lv_nmos and sg13_lv_pmos"),
+                        "dec.l = 0.12 um is under the 0.13 um least length of sg13_lv_nmos and sg13_lv_pmos"),
     "length_off_grid": ({"dec.l": "0.135"}, "dec.l = 0.135 um is off the 10 nm grid"),
     "length_slice":    ({"dec.l": "0.24"},
                         "dec.l = 0.24 um with 2 fingers an EN stage (dec.en.n.w = 2.0 um) and 4 an ENB stage"

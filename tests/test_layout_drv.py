@@ -51,15 +51,15 @@ def test_magic_on_path():
 B_RAIL = {"drv.p1.nf": "2", "drv.p2.w": "42.0"}
 
 REFUSED = {
-    "garbled_width":   ({"drv.n1.w": "16.O"}, 'drv.n1.w = "16.O" is not a number'),
-    "garbled_count":   ({"drv.p2.nf": "8x"}, 'drv.p2.nf = "8x" is not a number'),
+    "garbled_width":   ({"drv.n1.w": "16.O"}, "drv.n1.w = '16.O' is not a number"),
+    "garbled_count":   ({"drv.p2.nf": "8x"}, "drv.p2.nf = '8x' is not a number"),
     "length_under":    ({"drv.l": "0.12"},
-                        "drv.l = 0.12 um is under the 0.13 um least gate length of sg13_lv_nmos and sg13_lv_pmos"),
+                        "drv.l = 0.12 um is under the 0.13 um least length of sg13_lv_nmos and sg13_lv_pmos"),
     "length_off_grid": ({"drv.l": "0.135"}, "drv.l = 0.135 um is off the 10 nm grid"),
-    "count_half":      ({"drv.n2.nf": "2.5"}, "drv.n2.nf = 2.5 is not a whole number of fingers"),
-    "count_zero":      ({"drv.n2.nf": "0"}, "drv.n2.nf = 0 is not a whole number of fingers"),
+    "count_half":      ({"drv.n2.nf": "2.5"}, "drv.n2.nf = '2.5' is not a whole number"),
+    "count_zero":      ({"drv.n2.nf": "0"}, "drv.n2.nf = 0 is under 1"),
     "finger_off_grid": ({"drv.p2.w": "50.004"},
-                        "drv.p2.w = 50.004 um over drv.p2.nf = 8 gives 6.2505 um fingers, off the 10 nm grid"),
+                        "drv.p2: finger width 50.004/8 = 6.2505 um is off the 10 nm grid (nearest 6.25 um)"),
     "inverter_finger": ({"drv.n1.w": "0.96"},
                         "drv.n1.w = 0.96 um (drv.n1.nf = 2): its 0.48 um fingers are under the 0.49 um whose drain"
                         " contacts' Metal1 meets the 0.09 um2 least area"),
@@ -69,20 +69,21 @@ REFUSED = {
     "switch_odd":      ({"drv.ns1.w": "30.0", "drv.ns1.nf": "5"},
                         "drv.ns1.nf = 5 cannot be split between the two sides"),
     "cin_not_square":  ({"drv.cin.l": "19.99"},
-                        "drv.cin.l = 19.99 um differs from drv.cin.w = 20.0 um, and the input caps are drawn square"),
+                        "drv.cin.w = 20.0 um and drv.cin.l = 19.99 um: the cap_cmim is drawn square, and its place, plates"
+                        " and bridges are those of a square"),
     "cin_over":        ({"drv.cin.w": "30.01", "drv.cin.l": "30.01"},
-                        "drv.cin.w = 30.01 um is over the 30.0 um most of cap_cmim"),
+                        "drv.cin.w = 30.01 um is outside the 2.0 to 30.0 um of the cap_cmim generator"),
     "cin_under":       ({"drv.cin.w": "1.99", "drv.cin.l": "1.99"},
-                        "drv.cin.w = 1.99 um is under the 2.0 um least of cap_cmim"),
+                        "drv.cin.w = 1.99 um is outside the 2.0 to 30.0 um of the cap_cmim generator"),
     "cin_clamps":      ({"drv.cin.w": "2.04", "drv.cin.l": "2.04", "drv.cl.w": "0.49", "drv.rfb.l": "5.0"},
                         "drv.cl.w = 0.49 um (drv.cl.nf = 1): its 0.49 um fingers take the clamp ring below the input"
                         " plates, which allow 0.48 um with drv.cin.w = 2.04 um"),
     "cin_off_grid":    ({"drv.cin.w": "20.005", "drv.cin.l": "20.005"}, "drv.cin.w = 20.005 um is off the 10 nm grid"),
     "rfb_w_over":      ({"drv.rfb.w": "1.44"},
                         "drv.rfb.w = 1.44 um is over the 1.43 um up to which the generator's rppd keeps Rppd.c"),
-    "rfb_w_under":     ({"drv.rfb.w": "0.49"}, "drv.rfb.w = 0.49 um is under the 0.5 um least of rppd"),
+    "rfb_w_under":     ({"drv.rfb.w": "0.49"}, "drv.rfb.w = 0.49 um is under the 0.5 um least of the rppd generator"),
     "rfb_w_off_grid":  ({"drv.rfb.w": "0.505"}, "drv.rfb.w = 0.505 um is off the 10 nm grid"),
-    "rfb_l_under":     ({"drv.rfb.l": "0.49"}, "drv.rfb.l = 0.49 um is under the 0.5 um least of rppd"),
+    "rfb_l_under":     ({"drv.rfb.l": "0.49"}, "drv.rfb.l = 0.49 um is under the 0.5 um least of the rppd generator"),
     "rfb_l_reach":     ({"drv.rfb.l": "45.55"},
                         "drv.rfb.l = 45.55 um takes the feedback resistor's B head above the first PMOS row, which"
                         " allows 45.54 um with drv.cin.w = 20.0 um"),
