@@ -2,40 +2,13 @@
 # test_drv_clamps.py : clamp sizes that the driver layout refuses
 # ---------------------------------------------------------------------------
 
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
+import layouts
 
 
 def build(tmp_path, width, fingers):
-    """Runs layout/birta_drv.tcl on a copy of the sizes with the clamp size set."""
-    (tmp_path / "layout").mkdir()
-    (tmp_path / "design").mkdir()
-    for name in ("birta_drv.tcl", "draw.tcl"):
-        shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
-    sizes = (ROOT / "design/sizes.tcl").read_text()
-    sizes += f"set size(drv.cl.w) {width}\nset size(drv.cl.nf) {fingers}\n"
-    (tmp_path / "design/sizes.tcl").write_text(sizes)
-    for folder in ("mag", "gds", "lef"):
-        (tmp_path / "build" / folder).mkdir(parents=True)
-
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "../../layout/birta_drv.tcl"],
-                         cwd=tmp_path / "build/mag", stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                         timeout=120)
-    gds = tmp_path / "build/gds/birta_drv.gds"
-    return run.returncode, run.stdout + run.stderr, gds.is_file() and gds.stat().st_size > 0
-
-
-def test_magic_on_path():
-    assert shutil.which("magic"), "magic is not on the PATH"
-    assert MAGICRC.is_file(), f"{MAGICRC} is missing"
+    return layouts.build(tmp_path, "birta_drv", {"drv.cl.w": width, "drv.cl.nf": fingers})
 
 # ---------------------------------------------------------------------------
 # Sizes that must be refused

@@ -12,53 +12,19 @@
 # limits were found on layouts that signoff's drc and lvs passed just inside
 # them and failed just outside (doc/birta_array.rst, section 3).
 
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
-UNIT    = ROOT / "build/gds/birta_unit.gds"
+import layouts
 
-
-def magic(tmp_path, script):
-    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"../../layout/{script}"],
-                          cwd=tmp_path / "build/mag", stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                          timeout=120)
+UNIT = ("gds/birta_unit.gds", "mag/birta_unit*.mag")
 
 
 def build(tmp_path, sizes):
-    """Runs layout/birta_array.tcl on a copy of the sizes with the given sizes set."""
-    (tmp_path / "layout").mkdir()
-    (tmp_path / "design").mkdir()
-    for name in ("birta_unit.tcl", "birta_array.tcl", "draw.tcl"):
-        shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
-    text = (ROOT / "design/sizes.tcl").read_text()
-    text += "".join(f"set size({key}) {{{value}}}\n" for key, value in sizes.items())
-    (tmp_path / "design/sizes.tcl").write_text(text)
-    for folder in ("mag", "gds", "lef"):
-        (tmp_path / "build" / folder).mkdir(parents=True)
-
     # A unit that its own script refuses is taken as built, so that the
     # array's own refusal of the same size is seen.
-    if not any(key.startswith("unit.") for key in sizes) or magic(tmp_path, "birta_unit.tcl").returncode:
-        assert UNIT.is_file(), f"{UNIT} is missing: run make first"
-        shutil.copy(UNIT, tmp_path / "build/gds")
-        for mag in (ROOT / "build/mag").glob("birta_unit*.mag"):
-            shutil.copy(mag, tmp_path / "build/mag")
-
-    run = magic(tmp_path, "birta_array.tcl")
-    gds = tmp_path / "build/gds/birta_array.gds"
-    return run.returncode, run.stdout + run.stderr, gds.is_file() and gds.stat().st_size > 0
-
-
-def test_magic_on_path():
-    assert shutil.which("magic"), "magic is not on the PATH"
-    assert MAGICRC.is_file(), f"{MAGICRC} is missing"
+    if any(key.startswith("unit.") for key in sizes):
+        return layouts.build(tmp_path, "birta_array", sizes, before=["birta_unit.tcl"], fallback=UNIT)
+    return layouts.build(tmp_path, "birta_array", sizes, built=UNIT)
 
 
 def square(key, side):

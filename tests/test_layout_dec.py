@@ -7,38 +7,11 @@
 # The sizes just inside are drawn; those of independent limits share a build.
 # The decoder takes its pin pitch from the unit's LEF, which make builds.
 
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
-UNIT    = ROOT / "build/lef/birta_unit.lef"
+import layouts
 
-
-def build(tmp_path, sizes):
-    """Runs layout/birta_dec.tcl on a copy of design/sizes.tcl with sizes (key: value) set after it."""
-    assert UNIT.is_file(), f"{UNIT} is missing: run make layout"
-    (tmp_path / "layout").mkdir()
-    (tmp_path / "design").mkdir()
-    for name in ("birta_dec.tcl", "draw.tcl"):
-        shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
-    text = (ROOT / "design/sizes.tcl").read_text()
-    text += "".join(f"set size({key}) {{{value}}}\n" for key, value in sizes.items())
-    (tmp_path / "design/sizes.tcl").write_text(text)
-    for folder in ("mag", "gds", "lef"):
-        (tmp_path / "build" / folder).mkdir(parents=True)
-    shutil.copy(UNIT, tmp_path / "build/lef")
-
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "../../layout/birta_dec.tcl"],
-                         cwd=tmp_path / "build/mag", stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                         timeout=120)
-    gds = tmp_path / "build/gds/birta_dec.gds"
-    return run.returncode, run.stdout + run.stderr, gds.is_file() and gds.stat().st_size > 0
+UNIT = ("lef/birta_unit.lef",)
 
 # ---------------------------------------------------------------------------
 # Sizes that must be refused
@@ -78,7 +51,7 @@ REFUSED = {
 @pytest.mark.parametrize("case", sorted(REFUSED))
 def test_size_refused(tmp_path, case):
     sizes, message = REFUSED[case]
-    status, log, drawn = build(tmp_path, sizes)
+    status, log, drawn = layouts.build(tmp_path, "birta_dec", sizes, built=UNIT)
     assert status == 1, log[-2000:]
     assert f"birta_dec: {message}" in " ".join(log.split()), log[-2000:]
     assert not drawn
@@ -100,7 +73,7 @@ DRAWN = {
 @pytest.mark.parametrize("case", sorted(DRAWN))
 def test_size_drawn(tmp_path, case):
     sizes, line = DRAWN[case]
-    status, log, drawn = build(tmp_path, sizes)
+    status, log, drawn = layouts.build(tmp_path, "birta_dec", sizes, built=UNIT)
     assert status == 0, log[-2000:]
     assert line in log, log[-2000:]
     assert drawn

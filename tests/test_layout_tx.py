@@ -9,45 +9,16 @@
 # the array and decoder that make built. A driver just past a limit must stop
 # the top with a message that names the sizes; one just inside is drawn.
 
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
-BUILT   = ROOT / "build/mag"
+import layouts
 
-
-def magic(folder, script):
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"../../layout/{script}"],
-                         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    return run.returncode, run.stdout + run.stderr
+# The array places make's unit.
+LEAVES = ("mag/birta_unit*.mag", "mag/birta_array*.mag", "mag/birta_dec*.mag")
 
 
 def build(tmp_path, sizes):
-    """Draws birta_drv and then birta_tx on a copy of design/sizes.tcl with sizes (key: value) set after it."""
-    for cell in ("birta_array", "birta_dec"):
-        assert (BUILT / f"{cell}.mag").is_file(), f"{BUILT / cell}.mag is missing: run make layout"
-    (tmp_path / "layout").mkdir()
-    (tmp_path / "design").mkdir()
-    for name in ("birta_drv.tcl", "birta_tx.tcl", "draw.tcl"):
-        shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
-    text = (ROOT / "design/sizes.tcl").read_text()
-    text += "".join(f"set size({key}) {{{value}}}\n" for key, value in sizes.items())
-    (tmp_path / "design/sizes.tcl").write_text(text)
-    for folder in ("gds", "lef"):
-        (tmp_path / "build" / folder).mkdir(parents=True)
-    shutil.copytree(BUILT, tmp_path / "build/mag", ignore=shutil.ignore_patterns("birta_drv*", "birta_tx*"))
-
-    status, log = magic(tmp_path / "build/mag", "birta_drv.tcl")
-    assert status == 0, log[-2000:]
-    status, log = magic(tmp_path / "build/mag", "birta_tx.tcl")
-    gds = tmp_path / "build/gds/birta_tx.gds"
-    return status, log, gds.is_file() and gds.stat().st_size > 0
+    return layouts.build(tmp_path, "birta_tx", sizes, built=LEAVES, before=["birta_drv.tcl"], timeout=300)
 
 # ---------------------------------------------------------------------------
 # Drivers that must be refused

@@ -9,40 +9,17 @@
 # signoff's drc and lvs passed just inside them and failed just outside
 # (doc/birta_unit.rst, section 3).
 
-import os
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
+import layouts
 
 
-def build(tmp_path, sizes):
-    """Runs layout/birta_unit.tcl on a copy of the sizes with the given sizes set."""
-    (tmp_path / "layout").mkdir()
-    (tmp_path / "design").mkdir()
-    for name in ("birta_unit.tcl", "draw.tcl"):
-        shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
-    text = (ROOT / "design/sizes.tcl").read_text()
-    text += "".join(f"set size({key}) {{{value}}}\n" for key, value in sizes.items())
-    (tmp_path / "design/sizes.tcl").write_text(text)
-    for folder in ("mag", "gds", "lef"):
-        (tmp_path / "build" / folder).mkdir(parents=True)
-
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "../../layout/birta_unit.tcl"],
-                         cwd=tmp_path / "build/mag", stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                         timeout=120)
-    gds = tmp_path / "build/gds/birta_unit.gds"
-    return run.returncode, run.stdout + run.stderr, gds.is_file() and gds.stat().st_size > 0
-
-
+# The layout tests of every cell run Magic with the kit's rc file.
 def test_magic_on_path():
     assert shutil.which("magic"), "magic is not on the PATH"
-    assert MAGICRC.is_file(), f"{MAGICRC} is missing"
+    assert layouts.MAGICRC.is_file(), f"{layouts.MAGICRC} is missing"
 
 # ---------------------------------------------------------------------------
 # Sizes that must be refused
@@ -85,7 +62,7 @@ REFUSED = {
 @pytest.mark.parametrize("case", sorted(REFUSED))
 def test_size_refused(tmp_path, case):
     sizes, message = REFUSED[case]
-    status, log, drawn = build(tmp_path, sizes)
+    status, log, drawn = layouts.build(tmp_path, "birta_unit", sizes)
     assert status == 1, log[-2000:]
     assert message in log, log[-2000:]
     assert not drawn
@@ -107,7 +84,7 @@ DRAWN = {
 @pytest.mark.parametrize("case", sorted(DRAWN))
 def test_size_drawn(tmp_path, case):
     sizes, line = DRAWN[case]
-    status, log, drawn = build(tmp_path, sizes)
+    status, log, drawn = layouts.build(tmp_path, "birta_unit", sizes)
     assert status == 0, log[-2000:]
     assert line in log
     assert drawn
