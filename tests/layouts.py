@@ -31,6 +31,8 @@ def copy_built(tmp_path, patterns):
 def build(tmp_path, cell, sizes, built=(), before=(), fallback=(), timeout=120):
     """Lays out cell on a copy of the scripts in tmp_path, with sizes (key: value) set after design/sizes.tcl.
 
+    A value of None unsets its key.
+
     built names files of make's build folder (globs below it) that the run places. The scripts of before are
     run first and must draw, but where fallback names built files, those replace what a refused script would
     have drawn. Returns the exit status and log of the cell's run and whether its GDS was written.
@@ -40,7 +42,8 @@ def build(tmp_path, cell, sizes, built=(), before=(), fallback=(), timeout=120):
     for name in ("draw.tcl", *before, f"{cell}.tcl"):
         shutil.copy(ROOT / "layout" / name, tmp_path / "layout" / name)
     text = (ROOT / "design/sizes.tcl").read_text()
-    text += "".join(f"set size({key}) {{{value}}}\n" for key, value in sizes.items())
+    text += "".join(f"unset size({key})\n" if value is None else f"set size({key}) {{{value}}}\n"
+                    for key, value in sizes.items())
     (tmp_path / "design/sizes.tcl").write_text(text)
     for folder in ("mag", "gds", "lef"):
         (tmp_path / "build" / folder).mkdir(parents=True)

@@ -24,6 +24,7 @@ def fingers(side, width):
 
 
 REFUSED = {
+    "missing":         ({"dec.enb.p.w": None}, "dec.enb.p.w is not set in design/sizes.tcl"),
     "garbled":         ({"dec.p.w": "2.O"}, "dec.p.w = '2.O' is not a number"),
     "length_under":    ({"dec.l": "0.12"},
                         "dec.l = 0.12 um is under the 0.13 um least length of sg13_lv_nmos and sg13_lv_pmos"),

@@ -20,6 +20,7 @@ import layouts
 B_RAIL = {"drv.p1.nf": "2", "drv.p2.w": "42.0"}
 
 REFUSED = {
+    "missing":         ({"drv.rfb.w": None}, "drv.rfb.w is not set in design/sizes.tcl"),
     "garbled_width":   ({"drv.n1.w": "16.O"}, "drv.n1.w = '16.O' is not a number"),
     "garbled_count":   ({"drv.p2.nf": "8x"}, "drv.p2.nf = '8x' is not a number"),
     "length_under":    ({"drv.l": "0.12"},
