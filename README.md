@@ -129,9 +129,10 @@ one core, are listed below, with the corners at which each ran.
 | unitcap | extracted `birta_unit`, one AC point | five | under 1 s |
 
 Since commit 0f539f8 the benches with tranlo's square take half the print step as their largest step
-(section 4.1 of `doc/birta_tx.rst`). In the CI run of that commit on a clean clone, unpinned on the eight
-cores of the machine, one tranlo run took 284 to 298 s, the spec rows 939 s and the whole `.ci/run` 24 min
-28 s. That run is not comparable with the pinned runs above.
+(section 4.1 of `doc/birta_tx.rst`), and the unit tests hold the layout scripts' refusals. The whole
+`.ci/run` of commit ef3cc8f on a clean clone with an empty HOME took 44 min 28 s under `taskset -c 0-3` on
+2026-12-24, with nothing else running on the machine: unit tests 347 s (795 tests), spec rows 2046 s and the
+ten faults 239 s. One tranlo run took 323 to 334 s and one tran run 139 to 170 s.
 
 Between the two runs every bench but leadloss took 20 to 40 % longer per run, and the unit tests went from 180
 to 272 s as their count went from 527 to 617. Neither run was repeated, so how much of the growth comes from the
