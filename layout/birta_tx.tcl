@@ -82,16 +82,6 @@ proc top::place {cell instance x y orient} {
     select clear
 }
 
-# The driver's sizes, as its script read them, for the messages below
-proc top::drv_keys {keys} {
-    global size
-    set words {}
-    foreach key $keys {
-        lappend words "drv.$key = $size(drv.$key)"
-    }
-    return [join $words ", "]
-}
-
 proc build {root cell} {
     global size
     source $root/design/sizes.tcl
@@ -186,12 +176,12 @@ proc build {root cell} {
     # The driver's Metal5 plates lie along its turned length, so the whole
     # of it must lie between the VSS straps below the decoder and above the
     # array, a Metal5 space (0.21 um) clear of both.
-    set drv_keys {l cin.w n1.nf p1.nf n2.nf p2.nf ns1.nf ps1.nf ns2.nf ps2.nf}
+    set drv_keys {drv.l drv.cin.w drv.n1.nf drv.p1.nf drv.n2.nf drv.p2.nf drv.ns1.nf drv.ps1.nf drv.ns2.nf drv.ps2.nf}
     set most [expr {2 * min($axis - $vss_b2, $top_1 - $axis) - 2 * 0.21}]
     if {$drv_w > $most + 0.001} {
         error "birta_drv is [format %.2f $drv_w] um wide, over the [format %.2f $most] um that the top allows it: centred on\
             the array's axis, it must clear the VSS straps below the decoder and above the array by a Metal5 space.\
-            Its width is set by [top::drv_keys $drv_keys]"
+            Its width is set by [draw::sizes {*}$drv_keys]"
     }
 
     # The VDD feeds on the driver's near edge cross the DO leads' Metal4
@@ -206,7 +196,7 @@ proc build {root cell} {
                 error "the top's VDD feed at y = [format %.3f $y] um comes within [format %.3f [expr {abs($y - $lead)}]] um\
                     of the lead of $net at y = [format %.3f $lead] um, under the 1.21 um it needs: birta_drv's DO leads lie\
                     [format %.3f [expr {($do_n - $do_p) / 2.0}]] um off its axis, set by\
-                    [top::drv_keys {l n2.nf p2.nf ns1.nf ps1.nf ns2.nf ps2.nf}]"
+                    [draw::sizes drv.l drv.n2.nf drv.p2.nf drv.ns1.nf drv.ps1.nf drv.ns2.nf drv.ps2.nf]"
             }
         }
     }
