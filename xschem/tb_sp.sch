@@ -85,13 +85,24 @@ set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 
+* The loop sets the ACW and trim sources with alter. alterparam would need
+* a reset at each point, and reset reads the kit's model libraries again.
+* The levels are scaled from the VDD source, because signoff sets vdd after
+* this section.
+let supply = @vdd[dc]
+
 * sp solves its own operating point before each point, and the trim
 * switches change it, so each of the 32 runs pays for one.
 foreach code 0 1 2 3 4 5 6 7
+
+  * ACW bits
+  alter @vacw0[dc] = supply*($code - 2*floor($code/2))
+  alter @vacw1[dc] = supply*(floor($code/2) - 2*floor($code/4))
+  alter @vacw2[dc] = supply*floor($code/4)
+
   foreach setting 0 1 2 3
-    alterparam acw = $code
-    alterparam trim = $setting
-    reset
+    alter @vtrim0[dc] = supply*($setting - 2*floor($setting/2))
+    alter @vtrim1[dc] = supply*floor($setting/2)
     sp lin 1 $&fband $&fband
     wrdata sp_acw\{$code\}_trim\{$setting\}.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
     destroy all

@@ -164,13 +164,25 @@ set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 
+* The loop sets the enable and trim sources with alter. alterparam would
+* need a reset at each point, and reset reads the kit's model libraries
+* again. The levels are scaled from the VDD source, so that they follow a
+* vdd set after this section.
+let supply = @vdd[dc]
+
 * sp solves its own operating point before each point, so every one of the
 * 32 runs pays for one. ngspice cannot share one .op per code among the trims.
 foreach code 0 1 2 3 4 5 6 7
+
+  * thermometer enables
+  foreach unit 0 1 2 3 4 5 6 7
+    alter @ven\{$unit\}[dc] = supply*($code ge $unit)
+    alter @venb\{$unit\}[dc] = supply*($code lt $unit)
+  end
+
   foreach setting 0 1 2 3
-    alterparam acw = $code
-    alterparam trim = $setting
-    reset
+    alter @vtrim0[dc] = supply*($setting - 2*floor($setting/2))
+    alter @vtrim1[dc] = supply*floor($setting/2)
     sp lin 1 $&fband $&fband
     wrdata balun_acw\{$code\}_trim\{$setting\}.dat s_1_1 s_1_2 s_2_1 s_2_2
     destroy all
