@@ -11,21 +11,25 @@ import subprocess
 import sys
 from pathlib import Path
 
-from waveform import Refused, number, phasor, read_table, run_settings
+from waveform import Refused, number, phasor, read_table, resample, run_settings
 
 ROOT      = Path(__file__).resolve().parents[1]
 DATA      = "tran.dat"
 CODES_CSV = "tran_codes.csv"
 
-POINTS    = 32
-WINDOW    = 8
-WINDOWS   = 3
-LOAD_OHM  = 100.0
-FIT_RL    = 50.0
-STEP_TOL  = 1e-4
-GRID_TOL  = 0.01
-LOGIC_LOW  = 0.1
-LOGIC_HIGH = 0.9
+POINTS        = 32
+SOLVER_POINTS = 16
+WINDOW        = 8
+WINDOWS       = 3
+LOAD_OHM      = 100.0
+FIT_RL        = 50.0
+STEP_TOL      = 1e-3
+LOGIC_LOW     = 0.1
+LOGIC_HIGH    = 0.9
+
+# A drive off the band point drifts in phase against the grid, 2.2 degrees
+# a cycle for 0.6 % off.
+DRIVE_DRIFT_DEG = 1.0
 
 # settle figure
 RATIO_MAX = 0.9
@@ -55,25 +59,19 @@ def flat_name(name):
 
 
 def read_run(path, freq, extra=(), columns=COLUMNS):
-    """Columns of a run whose samples lie on a uniform grid of POINTS a cycle."""
+    """Columns of a run read on a uniform grid of POINTS a cycle from t = 0."""
     table = read_table(path)
     for name in (*columns, *extra):
         if name not in table and flat_name(name) in table:
             table[name] = table[flat_name(name)]
         if name not in table:
             raise Refused(f"{path}: no column {name}")
-    times = table["time"]
-    if len(times) < 2:
-        raise Refused(f"{path}: fewer than two data rows")
-
-    # the grid is the one that the file itself shows, once that agrees with
-    # freq within STEP_TOL
-    step = (times[-1] - times[0]) / (len(times) - 1)
-    if abs(step * POINTS * freq - 1) > STEP_TOL:
-        raise Refused(f"{path}: the time step is not 1/{POINTS} of a cycle at {freq:g} Hz")
-    for row, time in enumerate(times):
-        if abs((time - times[0]) / step - row) > GRID_TOL:
-            raise Refused(f"{path}: time {time:g} s is off the grid of {POINTS} points a cycle")
+    table, longest = resample(table, 1 / (POINTS * freq), path)
+    if longest * SOLVER_POINTS * freq > 1 + STEP_TOL:
+        raise Refused(f"{path}: the solver stepped {longest * freq:.4f} of a cycle, "
+                      f"more than 1/{SOLVER_POINTS}")
+    if len(table["time"]) < 2:
+        raise Refused(f"{path}: fewer than two samples")
     return table
 
 
@@ -189,6 +187,16 @@ def settle_db(p1, p2, p3):
     return BOUND * max(abs(d1), abs(d2))
 
 
+def drive_drift(table, spans, path):
+    """Refuse a run whose drive is not at the band point that the grid was cut for."""
+    angles = [math.degrees(cmath.phase(phasor(difference(table, IN, rows), POINTS)))
+              for code_spans in spans.values() for rows in code_spans]
+    drift = max(abs(wrapped(angle - angles[0])) for angle in angles)
+    if drift > DRIVE_DRIFT_DEG:
+        raise Refused(f"{path}: the drive's phase moves {drift:.2f} degrees over the run, more than "
+                      f"{DRIVE_DRIFT_DEG:g}, so it is not at the band point")
+
+
 def fit_error_db(powers, folder):
     path = folder / CODES_CSV
     path.write_text("code,pout_dbm\n" + "".join(f"{code},{power:.6f}\n" for code, power in powers.items()))
@@ -208,6 +216,7 @@ def figures(folder, freq, vdd, kind):
     expected = RUNS[kind]
     spans = windows(table, vdd, expected, path)
 
+    drive_drift(table, spans, path)
     powers, settle, gate_dc, phases = {}, {}, {}, {}
     for code in expected:
         levels = [dbm(power_w(table, rows), f"{path}: code {code}") for rows in spans[code]]

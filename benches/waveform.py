@@ -11,6 +11,10 @@ from pathlib import Path
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+ORDER    = 4
+GRID_TOL = 1e-6
+
+
 class Refused(Exception):
     pass
 
@@ -62,6 +66,46 @@ def read_table(path):
         for name, word in zip(names, words):
             columns[name].append(number(word, f"{path}:{row}"))
     return columns
+
+
+def resample(table, step, where):
+    """Columns of a run read at every multiple of step, by cubic interpolation between the solver's points.
+
+    ngspice's interp reads samples by linear interpolation, which reads a sine
+    of 32 points a cycle up to 0.5 % low wherever the solver's points fall
+    between the samples. Four-point Lagrange interpolation leaves under a
+    thousandth of that.
+    """
+    times = table["time"]
+    kept = [row for row in range(len(times)) if row + 1 == len(times) or times[row + 1] != times[row]]
+    if any(times[a] > times[b] for a, b in zip(kept, kept[1:])):
+        raise Refused(f"{where}: time runs backwards")
+    if len(kept) < ORDER:
+        raise Refused(f"{where}: fewer than {ORDER} time points")
+    times = [times[row] for row in kept]
+
+    first = math.ceil(times[0] / step - GRID_TOL)
+    last = math.floor(times[-1] / step + GRID_TOL)
+    columns = {name: [] for name in table}
+    near = 0
+    for index in range(first, last + 1):
+        moment = index * step
+        while near + 1 < len(times) and times[near + 1] <= moment:
+            near += 1
+        start = min(max(near - ORDER // 2 + 1, 0), len(times) - ORDER)
+        span = range(start, start + ORDER)
+        weights = []
+        for point in span:
+            weight = 1.0
+            for other in span:
+                if other != point:
+                    weight *= (moment - times[other]) / (times[point] - times[other])
+            weights.append(weight)
+        columns["time"].append(moment)
+        for name, values in table.items():
+            if name != "time":
+                columns[name].append(sum(weight * values[kept[point]] for weight, point in zip(weights, span)))
+    return columns, max(b - a for a, b in zip(times, times[1:]))
 
 
 def phasor(samples, points):

@@ -448,9 +448,90 @@ def test_missing_file_fails(tmp_path):
     assert_refused(done, "no such file")
 
 
-def test_wrong_time_step_fails(tmp_path):
+def test_drive_off_the_band_point_fails(tmp_path):
     done = run_post(write_run(tmp_path / "run/tran.dat"), freq=2.4e9)
-    assert_refused(done, "time step")
+    assert_refused(done, "not at the band point")
+
+
+@pytest.mark.parametrize("degrees, refused", [(0.99, False), (1.01, True), (-1.01, True), (359.5, False)])
+def test_drive_drift_either_side_of_its_limit(degrees, refused):
+    """Two windows of a drive whose phase moves by degrees between them."""
+    angles = [0.0, math.radians(degrees)]
+    table = {name: [] for name in tran.IN}
+    for angle in angles:
+        for sample in range(POINTS):
+            value = 0.1 * math.cos(2 * math.pi * sample / POINTS + angle)
+            table[tran.IN[0]].append(value)
+            table[tran.IN[1]].append(-value)
+    spans = {0: [range(0, POINTS)], 1: [range(POINTS, 2 * POINTS)]}
+    if refused:
+        with pytest.raises(tran.Refused, match="not at the band point"):
+            tran.drive_drift(table, spans, "run")
+    else:
+        tran.drive_drift(table, spans, "run")
+
+# ---------------------------------------------------------------------------
+# Reading the solver's points
+# ---------------------------------------------------------------------------
+
+def write_solver_points(path, steps, cycles=4, amplitude_v=0.5, phase_deg=30.0, backwards=False):
+    """A sine at FREQ on the time points that the repeating pattern of steps (in grid steps) gives."""
+    times, moment, index = [], 0.0, 0
+    while moment <= cycles / FREQ * (1 + 1e-9):
+        times.append(moment)
+        moment += steps[index % len(steps)] * STEP
+        index += 1
+    if backwards:
+        times[5], times[6] = times[6], times[5]
+    lines = ["time v(out)"]
+    for moment in times:
+        value = amplitude_v * math.cos(2 * math.pi * FREQ * moment + math.radians(phase_deg))
+        lines.append(f"{moment:.15e} {value:.15e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("steps", [[2.0], [1.3, 0.7, 1.9, 0.1], [0.5]])
+def test_solver_points_read_on_the_grid(tmp_path, steps):
+    """Cubic interpolation reads the fundamental within 5e-4 in amplitude and 0.01 degree in phase.
+
+    Linear interpolation halfway between points a sixteenth of a cycle apart
+    reads a sine 1.9 % low there.
+    """
+    path = write_solver_points(tmp_path / "tran.dat", steps)
+    table = tran.read_run(path, FREQ, columns=("v(out)",))
+    assert table["time"][0] == 0
+    assert table["time"][POINTS] == pytest.approx(1 / FREQ, rel=1e-9)
+    found = tran.phasor(table["v(out)"][:4 * POINTS], POINTS)
+    assert abs(found) == pytest.approx(0.5, rel=5e-4)
+    assert math.degrees(math.atan2(found.imag, found.real)) == pytest.approx(30.0, abs=0.01)
+
+
+def test_solver_step_past_a_sixteenth_of_a_cycle_fails(tmp_path):
+    path = write_solver_points(tmp_path / "tran.dat", [2.0, 2.0, 2.1])
+    with pytest.raises(tran.Refused, match="more than 1/16"):
+        tran.read_run(path, FREQ, columns=("v(out)",))
+
+
+def test_solver_step_of_a_sixteenth_of_a_cycle_is_taken(tmp_path):
+    path = write_solver_points(tmp_path / "tran.dat", [2.0])
+    tran.read_run(path, FREQ, columns=("v(out)",))
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = write_solver_points(tmp_path / "tran.dat", [1.0], backwards=True)
+    with pytest.raises(tran.Refused, match="backwards"):
+        tran.read_run(path, FREQ, columns=("v(out)",))
+
+
+def test_repeated_time_point_takes_the_later_value(tmp_path):
+    path = write_solver_points(tmp_path / "tran.dat", [1.0])
+    lines = path.read_text().split("\n")
+    moment = lines[3].split()[0]
+    lines.insert(3, f"{moment} 9.0")
+    path.write_text("\n".join(lines))
+    table = tran.read_run(path, FREQ, columns=("v(out)",))
+    assert abs(max(table["v(out)"])) < 0.51
 
 
 def test_missing_environment_fails(tmp_path):

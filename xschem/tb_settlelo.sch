@@ -93,22 +93,20 @@ C {code_shown.sym} -300 -1100 0 0 {name=TRIM only_toplevel=false value="tcleval(
 .param trim = $size(array.trim.default)
 )"}
 C {code_shown.sym} -300 -900 0 0 {name=CONTROL only_toplevel=false value="
-* The step is written here and not in .control, where a vector reaches the
-* tran command with six digits only and the samples drift off the cycle.
-* interp writes every step from 0, so each window ends on a written point.
-* The square's corners are breakpoints, which put the solver's points off
-* that grid, and the linear interpolation onto it moved the power of one
-* cycle by up to 0.03 dB at ss_hot. The largest step is therefore half the
-* print step, which leaves about 0.005 dB.
-.param tstep = \{1/(32*freq)\}
-.tran \{tstep\} \{t8\} 0 \{tstep/2\}
-.options interp
+* The solver steps at most 1/solver of a cycle and writes its own points,
+* which benches/tran.py reads on a grid of 32 points a cycle by cubic
+* interpolation. The square needs twice the sine's points: at a sixteenth of
+* a cycle the input power and the phase of single codes were read wrong
+* where the interpolation spans the square's corners.
+.param solver = 32
+.param tstep  = \{1/(32*freq)\}
+.tran \{tstep\} \{t8\} 0 \{1/(solver*freq)\}
 
 .control
 set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.dat v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vsp) i(vsn) i(vdd) v(xdut.xarray.g_p) v(xdut.xarray.g_n) v(acw0) v(acw1) v(acw2) v(lct)
+wrdata settle.dat v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vsp) i(vsn) i(vdd) v(xdut.xarray.g_p) v(xdut.xarray.g_n) v(acw0) v(acw1) v(acw2) v(lct) v(xdut.do_p) v(xdut.do_n) v(xdut.xdrv.a_p) v(xdut.xdrv.a_n) v(xdut.xarray.xu1.sp) v(xdut.xarray.xu1.sn) v(xdut.xarray.xu2.sp) v(xdut.xarray.xu2.sn) v(xdut.xarray.xu3.sp) v(xdut.xarray.xu3.sn) v(xdut.xarray.xu4.sp) v(xdut.xarray.xu4.sn) v(xdut.xarray.xu5.sp) v(xdut.xarray.xu5.sn) v(xdut.xarray.xu6.sp) v(xdut.xarray.xu6.sn) v(xdut.xarray.xu7.sp) v(xdut.xarray.xu7.sn)
 .endc
 "}

@@ -76,16 +76,17 @@ C {code_shown.sym} -1100 -1100 0 0 {name=PARAMETERS only_toplevel=false value="
 .param tedge  = 20p
 "}
 C {code_shown.sym} -1100 -850 0 0 {name=SCHEDULE only_toplevel=false value="
-* Settle counts in cycles, tau ln(step / residual) for the gate DC and LCT
-* of each code from benches/settle.py on the extracted top at the five
-* corners, the residual being worth 0.01 dB. Only code 0, which settles from
-* the .op point, needs a count there (120 cycles at ss_hot). The later codes
-* start from the settled state of the code before with steps inside their
-* residual, and keep 10 cycles, the most that the schematic runs asked for.
-* Every code ends in three 8-cycle windows, whose powers give the settle
-* figure by extrapolation.
+* Settle counts in cycles. Code 0 starts from its driven state at the run's
+* corner, read at the start of a cycle from the bench settle
+* (benches/initial.csv, written into the deck by benches/stepped.py), and
+* its power lies within 0.01 dB of its settled value from its third cycle.
+* From the .op point it took 80 to 90 cycles. The later codes start from
+* the settled state of the code before, with steps inside 0.01 dB, and keep
+* 10 cycles, the most that the schematic runs asked for. Every code ends in
+* three 8-cycle windows, whose powers give the settle figure by
+* extrapolation.
 .param window  = 24
-.param settle0 = 120
+.param settle0 = 10
 .param settle1 = 10
 .param settle2 = 10
 .param settle3 = 10
@@ -107,12 +108,14 @@ C {code_shown.sym} -300 -1100 0 0 {name=TRIM only_toplevel=false value="tcleval(
 .param trim = $size(array.trim.default)
 )"}
 C {code_shown.sym} -300 -900 0 0 {name=CONTROL only_toplevel=false value="
-* The step is written here and not in .control, where a vector reaches the
-* tran command with six digits only and the samples drift off the cycle.
-* interp writes every step from 0, so each window ends on a written point.
-.param tstep = \{1/(32*freq)\}
-.tran \{tstep\} \{t8\} 0 \{tstep\}
-.options interp
+* The solver steps at most 1/solver of a cycle and writes its own points,
+* which benches/tran.py reads on a grid of 32 points a cycle by cubic
+* interpolation. ngspice's interp reads them by linear interpolation, which
+* read the fundamental up to 0.05 dB low wherever the solver's points fell
+* between the grid's.
+.param solver = 16
+.param tstep  = \{1/(32*freq)\}
+.tran \{tstep\} \{t8\} 0 \{1/(solver*freq)\}
 
 .control
 set num_threads = 1

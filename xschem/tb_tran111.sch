@@ -76,10 +76,12 @@ C {code_shown.sym} -1100 -1100 0 0 {name=PARAMETERS only_toplevel=false value="
 .param tedge  = 20p
 "}
 C {code_shown.sym} -1100 -850 0 0 {name=SCHEDULE only_toplevel=false value="
-* ACW 111 settles from the .op point with a time constant of 12 to 14
-* cycles at tt, ss_hot and ff_cold, then runs its three 8-cycle windows.
+* ACW 111 starts from its driven state at the run's corner, read at the
+* start of a cycle (benches/initial.csv, written into the deck by
+* benches/stepped.py), where from the .op point it settled with a time
+* constant of 12 to 14 cycles. It then runs its three 8-cycle windows.
 .param window  = 24
-.param settle0 = 80
+.param settle0 = 10
 .param t8      = \{(settle0 + window)/freq\}
 "}
 C {code_shown.sym} -300 -1100 0 0 {name=TRIM only_toplevel=false value="tcleval(
@@ -87,12 +89,14 @@ C {code_shown.sym} -300 -1100 0 0 {name=TRIM only_toplevel=false value="tcleval(
 .param trim = $size(array.trim.default)
 )"}
 C {code_shown.sym} -300 -900 0 0 {name=CONTROL only_toplevel=false value="
-* The step is written here and not in .control, where a vector reaches the
-* tran command with six digits only and the samples drift off the cycle.
-* interp writes every step from 0, so each window ends on a written point.
-.param tstep = \{1/(32*freq)\}
-.tran \{tstep\} \{t8\} 0 \{tstep\}
-.options interp
+* The solver steps at most 1/solver of a cycle and writes its own points,
+* which benches/tran.py reads on a grid of 32 points a cycle by cubic
+* interpolation. ngspice's interp reads them by linear interpolation, which
+* read the fundamental up to 0.05 dB low wherever the solver's points fell
+* between the grid's.
+.param solver = 16
+.param tstep  = \{1/(32*freq)\}
+.tran \{tstep\} \{t8\} 0 \{1/(solver*freq)\}
 
 .control
 set num_threads = 1

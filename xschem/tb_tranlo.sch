@@ -70,12 +70,14 @@ C {code_shown.sym} -1100 -1100 0 0 {name=PARAMETERS only_toplevel=false value="
 C {code_shown.sym} -1100 -850 0 0 {name=SCHEDULE only_toplevel=false value="
 * Settle counts in cycles, from the bench settlelo on the extracted top at
 * ss_hot and ff_cold: the cycles until the power of each code stays within
-* 0.01 dB of its settled value. Code 0 settles from the .op point and needs
+* 0.01 dB of its settled value. Code 0 starts from its driven state at the
+* run's corner, read at the start of a cycle (benches/initial.csv, written
+* into the deck by benches/stepped.py), where from the .op point it needed
 * 120 cycles at ss_hot. Of the later codes only ACW 010 at ff_cold needs a
 * count (10 cycles), so each keeps 10. Every code ends in three 8-cycle
 * windows, whose powers give the settle figure by extrapolation.
 .param window  = 24
-.param settle0 = 120
+.param settle0 = 10
 .param settle1 = 10
 .param settle2 = 10
 .param settle3 = 10
@@ -97,16 +99,14 @@ C {code_shown.sym} -300 -1100 0 0 {name=TRIM only_toplevel=false value="tcleval(
 .param trim = $size(array.trim.default)
 )"}
 C {code_shown.sym} -300 -900 0 0 {name=CONTROL only_toplevel=false value="
-* The step is written here and not in .control, where a vector reaches the
-* tran command with six digits only and the samples drift off the cycle.
-* interp writes every step from 0, so each window ends on a written point.
-* The square's corners are breakpoints, which put the solver's points off
-* that grid, and the linear interpolation onto it moved the power of one
-* cycle by up to 0.03 dB at ss_hot. The largest step is therefore half the
-* print step, which leaves about 0.005 dB.
-.param tstep = \{1/(32*freq)\}
-.tran \{tstep\} \{t8\} 0 \{tstep/2\}
-.options interp
+* The solver steps at most 1/solver of a cycle and writes its own points,
+* which benches/tran.py reads on a grid of 32 points a cycle by cubic
+* interpolation. The square needs twice the sine's points: at a sixteenth of
+* a cycle the input power and the phase of single codes were read wrong
+* where the interpolation spans the square's corners.
+.param solver = 32
+.param tstep  = \{1/(32*freq)\}
+.tran \{tstep\} \{t8\} 0 \{1/(solver*freq)\}
 
 .control
 set num_threads = 1
