@@ -19,7 +19,7 @@ TBS      := $(BENCHES:%=build/netlist/%.spice)
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
-.PHONY: all netlist layout lef venv check-fit check-guard lvs-klayout test clean
+.PHONY: all netlist layout lef venv check-fit check-guard lvs-klayout unit unit-layout unit-other test clean
 
 all: netlist layout
 
@@ -93,10 +93,23 @@ check-guard: build/gds/birta_tx.gds
 lvs-klayout: build/gds/birta_tx.gds build/netlist/birta_tx.spice
 	python3 layout/lvs_klayout.py birta_tx
 
+# The unit tests run in two halves of about equal time, side by side under
+# make -j. The layout and LVS tests make the first half.
+UNIT_LAYOUT = tests/test_lvs_klayout.py tests/test_layout_array.py tests/test_layout_drv.py \
+              tests/test_layout_dec.py
+UNIT_OTHER  = $(filter-out $(UNIT_LAYOUT),$(sort $(wildcard tests/test_*.py)))
+
+unit: unit-layout unit-other
+
+unit-layout: all $(VENV)/ready
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(UNIT_LAYOUT)
+
+unit-other: all $(VENV)/ready
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(UNIT_OTHER)
+
 # Sign-off runs only when the unit tests and both layout checks of the top
 # have passed. The top's LVS by the kit's deck also runs in the unit tests.
-test: all $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
+test: unit
 	$(MAKE) check-guard
 	$(MAKE) lvs-klayout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/birta_tx.toml; status=$$?; \

@@ -12,6 +12,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 ORDER    = 4
+SPACING  = 0.25
 GRID_TOL = 1e-6
 
 
@@ -74,7 +75,10 @@ def resample(table, step, where):
     ngspice's interp reads samples by linear interpolation, which reads a sine
     of 32 points a cycle up to 0.5 % low wherever the solver's points fall
     between the samples. Four-point Lagrange interpolation leaves under a
-    thousandth of that.
+    thousandth of that. The solver crowds its points at a breakpoint, and a
+    cubic through points a hundredth of a step apart magnifies the solver's
+    own error, so the outer two points of each stencil are taken at least
+    SPACING steps from their neighbours.
     """
     times = table["time"]
     kept = [row for row in range(len(times)) if row + 1 == len(times) or times[row + 1] != times[row]]
@@ -83,6 +87,7 @@ def resample(table, step, where):
     if len(kept) < ORDER:
         raise Refused(f"{where}: fewer than {ORDER} time points")
     times = [times[row] for row in kept]
+    apart = SPACING * step
 
     first = math.ceil(times[0] / step - GRID_TOL)
     last = math.floor(times[-1] / step + GRID_TOL)
@@ -90,10 +95,9 @@ def resample(table, step, where):
     near = 0
     for index in range(first, last + 1):
         moment = index * step
-        while near + 1 < len(times) and times[near + 1] <= moment:
+        while near + 2 < len(times) and times[near + 1] <= moment:
             near += 1
-        start = min(max(near - ORDER // 2 + 1, 0), len(times) - ORDER)
-        span = range(start, start + ORDER)
+        span = stencil(times, near, apart)
         weights = []
         for point in span:
             weight = 1.0
@@ -106,6 +110,30 @@ def resample(table, step, where):
             if name != "time":
                 columns[name].append(sum(weight * values[kept[point]] for weight, point in zip(weights, span)))
     return columns, max(b - a for a, b in zip(times, times[1:]))
+
+
+def stencil(times, near, apart):
+    """ORDER points round the interval from near to near + 1, the outer ones apart from their neighbours."""
+    left, right = [near], [near + 1]
+    point = near - 1
+    while point >= 0 and len(left) < ORDER // 2:
+        if times[left[-1]] - times[point] >= apart:
+            left.append(point)
+        point -= 1
+    point = near + 2
+    while point < len(times) and len(left) + len(right) < ORDER:
+        if times[point] - times[right[-1]] >= apart:
+            right.append(point)
+        point += 1
+
+    # at either end of the run the stencil borrows from the other side
+    point = left[-1] - 1
+    while len(left) + len(right) < ORDER and point >= 0:
+        left.append(point)
+        point -= 1
+    if len(left) + len(right) < ORDER:
+        raise Refused("too few time points round a grid point")
+    return sorted(left + right)
 
 
 def phasor(samples, points):

@@ -507,6 +507,23 @@ def test_solver_points_read_on_the_grid(tmp_path, steps):
     assert math.degrees(math.atan2(found.imag, found.real)) == pytest.approx(30.0, abs=0.01)
 
 
+def test_points_crowded_at_a_breakpoint_are_not_magnified(tmp_path):
+    """A breakpoint's crowded points, each off by the solver's own 1e-4, leave the grid samples within 1e-3."""
+    path = write_solver_points(tmp_path / "tran.dat", [1.3, 0.7])
+    lines = path.read_text().split("\n")
+    moment = float(lines[40].split()[0])
+    assert abs(moment / STEP - round(moment / STEP)) > 0.2
+    crowd = []
+    for k in range(1, 4):
+        extra = moment + k * 1e-3 * STEP
+        value = 0.5 * math.cos(2 * math.pi * FREQ * extra + math.radians(30.0)) + (-1) ** k * 1e-4
+        crowd.append(f"{extra:.15e} {value:.15e}")
+    path.write_text("\n".join(lines[:41] + crowd + lines[41:]))
+    table = tran.read_run(path, FREQ, columns=("v(out)",))
+    for moment, value in zip(table["time"], table["v(out)"]):
+        assert value == pytest.approx(0.5 * math.cos(2 * math.pi * FREQ * moment + math.radians(30.0)), abs=1e-3)
+
+
 def test_solver_step_past_a_sixteenth_of_a_cycle_fails(tmp_path):
     path = write_solver_points(tmp_path / "tran.dat", [2.0, 2.0, 2.1])
     with pytest.raises(tran.Refused, match="more than 1/16"):

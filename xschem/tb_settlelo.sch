@@ -95,9 +95,10 @@ C {code_shown.sym} -300 -1100 0 0 {name=TRIM only_toplevel=false value="tcleval(
 C {code_shown.sym} -300 -900 0 0 {name=CONTROL only_toplevel=false value="
 * The solver steps at most 1/solver of a cycle and writes its own points,
 * which benches/tran.py reads on a grid of 32 points a cycle by cubic
-* interpolation. The square needs twice the sine's points: at a sixteenth of
-* a cycle the input power and the phase of single codes were read wrong
-* where the interpolation spans the square's corners.
+* interpolation. Half the print step, which the square took under interp,
+* gave the same figures. At a sixteenth of a cycle the input power and the
+* phase of single codes were read wrong where the interpolation spans the
+* square's corners.
 .param solver = 32
 .param tstep  = \{1/(32*freq)\}
 .tran \{tstep\} \{t8\} 0 \{1/(solver*freq)\}

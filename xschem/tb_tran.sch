@@ -112,8 +112,10 @@ C {code_shown.sym} -300 -900 0 0 {name=CONTROL only_toplevel=false value="
 * which benches/tran.py reads on a grid of 32 points a cycle by cubic
 * interpolation. ngspice's interp reads them by linear interpolation, which
 * read the fundamental up to 0.05 dB low wherever the solver's points fell
-* between the grid's.
-.param solver = 16
+* between the grid's. At 16 points a cycle the settle figure moved by up to
+* 0.045 dB against 32, because the power of single cycles scattered with the
+* solver's step pattern.
+.param solver = 32
 .param tstep  = \{1/(32*freq)\}
 .tran \{tstep\} \{t8\} 0 \{1/(solver*freq)\}
 
