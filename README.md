@@ -33,11 +33,11 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | arrival | `benches/arrival.sp`, post script `benches/arrival.py` | birta_array | spread of the RF arrival phase over the eight units at ACW 111 and every trim code, on the array extracted with wire resistance |
 | drv | `xschem/tb_drv.sch`, post script `benches/drv.py` | birta_drv with birta_array | driver output at nominal and low drive and in power-down, gate swing, driver current |
 | dec | `benches/dec.sp`, post script `benches/dec.py` | birta_dec | outputs away from their rail over all 16 inputs, current in power-down |
-| tran | `xschem/tb_tran.sch`, post script `benches/tran.py` | birta_tx | the eight codes stepped in one transient from a 0 dBm sine: Pout, efficiency, steps, span, fit, phase, settle, gate DC |
-| tranlo | `xschem/tb_tranlo.sch`, post script `benches/tran.py` | birta_tx | the same from a rail-to-rail square at RFIN |
-| tran111 | `xschem/tb_tran111.sch`, post script `benches/tran.py single` | birta_tx | ACW 111 alone, for the mismatch samples of row pout_mc |
-| settle | `xschem/tb_settle.sch`, post script `benches/settle.py` | birta_tx | time constant and step of the gate DC and LCT after each code step, the power sensitivity to both at ACW 000, and the settle count of each code for tran; run by hand |
-| settlelo | `xschem/tb_settlelo.sch`, post script `benches/settle.py` | birta_tx | the same from tranlo's rail-to-rail square, for the settle counts of tranlo; run by hand |
+| tran | `xschem/tb_tran.sch`, run by `benches/stepped.py` from the driven state in `benches/initial.csv`, post script `benches/tran.py` | birta_tx | the eight codes stepped in one transient from a 0 dBm sine: Pout, efficiency, steps, span, fit, phase, settle, gate DC |
+| tranlo | `xschem/tb_tranlo.sch`, run as tran | birta_tx | the same from a rail-to-rail square at RFIN |
+| tran111 | `xschem/tb_tran111.sch`, run as tran, post script `benches/tran.py single` | birta_tx | ACW 111 alone, for the mismatch samples of row pout_mc |
+| settle | `xschem/tb_settle.sch`, run as tran, post script `benches/settle.py power` | birta_tx | 300 cycles a code: the power step and settle count of each code for tran, and the runs from which `benches/initial.py` writes `benches/initial.csv`; run by hand |
+| settlelo | `xschem/tb_settlelo.sch`, run as tran, post script `benches/settle.py power` | birta_tx | the same from tranlo's rail-to-rail square, for tranlo; run by hand |
 | wake | `xschem/tb_wake.sch`, post script `benches/wake.py` | birta_tx | time from PD falling to the ACW 111 power within 0.05 dB of its settled value (section 4.2 of `doc/birta_tx.rst`); run by hand |
 | sp | `xschem/tb_sp.sch`, post script `benches/spstage.py sp` | birta_tx | mixed-mode S12, S11 and S22 of the whole block at every code and trim |
 | op | `xschem/tb_op.sch`, post script `benches/op.py` | birta_tx | supply current with PD high at every code, started from every net at VSS and at VDD, the spread of the two starts, the largest distance from VSS of the nets clamped in power-down, and the supply current at ACW 111 with PD low |
@@ -79,14 +79,15 @@ views to `build/lef/`. Make never reruns BIRTA, so every build reads `design/siz
 
 The tests are run with
 
-    make test
+    make -j"$(nproc)" test
 
-which builds the design, makes the Python venv `.venv` when it is missing, runs the unit tests under `tests/`
-with pytest from that venv, runs `make check-guard` and `make lvs-klayout`, and, when all of these pass, runs
+which builds the design and makes the Python venv `.venv` when it is missing, side by side, runs the unit tests under
+`tests/` with pytest from that venv in two halves side by side (`make unit`: the layout and LVS tests, and the
+rest), runs `make check-guard` and `make lvs-klayout`, and, when all of these pass, runs
 `signoff run signoff/birta_tx.toml` and prints `signoff/pending`. The venv holds
 the packages pinned in `requirements.txt` and is remade only when that file changes. Nothing else needs to be set
 up by hand, and an empty HOME is enough. `.ci/run` installs the Debian packages that the build needs, checks that
-the tools are on the PATH, and calls `make test`.
+the tools are on the PATH, and calls that command. Plain `make test` runs the same steps one at a time.
 
 Two layout checks of the top run beside sign-off's DRC and LVS, each in a few seconds.
 
