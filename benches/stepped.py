@@ -11,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tran import flat_name
 from waveform import Refused, environment, number
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -67,11 +68,8 @@ def defined_cells(text):
 
 
 def flat_node(node, flat):
-    """A probe below XDUT, as the extraction names it when the top is flat."""
-    if not flat:
-        return node
-    head, _, inner = node.partition(".")
-    return f"{head}.{inner.replace('.', '_')}" if inner else node
+    """A node below XDUT, as the extraction names it when the top is flat."""
+    return flat_name(f"v({node})")[2:-1] if flat else node
 
 
 def deck_body(text, flat):
@@ -93,8 +91,7 @@ def deck_body(text, flat):
     if skipping:
         raise Refused(f"the deck's copy of {skipping} has no .ends")
     body = "\n".join(kept)
-    return re.sub(r"v\((xdut\.[^)\s]+)\)", lambda match: f"v({flat_node(match.group(1), flat)})", body,
-                  flags=re.IGNORECASE)
+    return re.sub(r"v\((xdut\.[^)\s]+)\)", lambda match: f"v({flat_node(match.group(1), flat)})", body)
 
 
 def write_deck(folder, deck, header, netlist, initial):

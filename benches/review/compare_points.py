@@ -10,17 +10,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT    = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from waveform import Refused, number  # noqa: E402
+
+ROOT    = HERE.parents[1]
 CONFIGS = [ROOT / "signoff/birta_tx.limits.toml", ROOT / "signoff/birta_tx.toml"]
 LOG     = "command.log"
 CODES   = 8
 SHARE   = 0.1
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class Refused(Exception):
-    pass
 
 # ---------------------------------------------------------------------------
 # Runs
@@ -34,13 +33,10 @@ def read_figures(path):
     for line in path.read_text().split("\n"):
         if not line.strip():
             continue
-        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not match:
             raise Refused(f"{path}: cannot read '{line.strip()}'")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            raise Refused(f"{path}: {match.group(1)} is not finite")
-        found.setdefault(match.group(1), []).append(value)
+        found.setdefault(match.group(1), []).append(number(match.group(2), f"{path}: {match.group(1)}"))
     return found
 
 
