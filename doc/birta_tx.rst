@@ -187,10 +187,11 @@ the locked limits) and, where the row says so, at the three band points.
 4. Transient benches
 ====================
 
-The bench ``tran`` (``xschem/tb_tran.sch``) steps ACW from 000 to 111 inside one transient at 32 points a cycle.
-Code 000 settles from the ``.op`` point and each later code from the settled state of the code before. Each code
-then runs three windows of 8 cycles, and ``benches/tran.py`` takes the fundamental of the differential output
-voltage in each window by a 32-point DFT. The power of a code is that of its third window into the 100 ohm
+The bench ``tran`` (``xschem/tb_tran.sch``) steps ACW from 000 to 111 inside one transient. Code 000 starts from
+its driven state at the run's corner (section 4.4) and each later code from the settled state of the code before.
+Each code settles for 10 cycles and then runs three windows of 8 cycles. The solver steps at most a
+thirty-second of a cycle, ``benches/tran.py`` reads the solver's own points on a grid of 32 points a cycle
+(section 4.5) and takes the fundamental of the differential output voltage in each window by a 32-point DFT. The power of a code is that of its third window into the 100 ohm
 load. Row settle holds the distance of that power from the geometric limit of the three window powers (Aitken's
 extrapolation, d2 r / (1 - r) with r = d2 / d1), or ten times the larger window difference where r is not
 between 0 and 0.9, which bounds the distance of any decay up to 91 cycles (r of 0.916, where r^2 / (1 - r)
@@ -206,15 +207,16 @@ The benches ``tranlo`` and ``tran111`` run the same way, the first with a rail-t
 5 % of a cycle) and its own settle counts (section 4.1), the second at ACW 111 alone, for the 10 mismatch
 samples of row pout_mc.
 
-The settle count of each code is tau ln(step / residual), rounded up to a multiple of 10 cycles, for the gate DC
-and for LCT, whichever is larger. The bench ``settle`` (``xschem/tb_settle.sch``, 300 cycles a code, reduced by
+From the ``.op`` point, the settle count of each code was tau ln(step / residual), rounded up to a multiple of
+10 cycles, for the gate DC and for LCT, whichever is larger. The bench ``settle`` (``xschem/tb_settle.sch``, 300 cycles a code, reduced by
 ``benches/settle.py``) reads the step of each after the code's edge and its time constant, fitted to the envelope
 of the deviation from the final level between 30 % and 3 % of its peak, so ringing reads as its decay. The
 residual is the deviation whose power error is 0.01 dB, a fifth of row settle. It is set by the slopes of output
 power against gate DC and against LCT, fitted together by least squares over the settle of ACW 000, because the
 gate DC alone explained only about half of the power change there. A step at or below its residual needs no
 count, and its time constant is not read. The table gives the runs of ``signoff sim signoff/birta_tx.toml settle
---at freq=2.4425e9`` on the extracted top at the five corners (2026-12-23).
+--at freq=2.4425e9`` on the extracted top at the five corners (2026-12-23), which then started from the ``.op``
+point and read the samples through ngspice's ``interp``.
 
 .. list-table::
    :header-rows: 1
@@ -282,14 +284,16 @@ count, and its time constant is not read. The table gives the runs of ``signoff 
 
 Every later code starts from the settled state of the code before, with a gate DC step of 0.32 to
 2.12 mV and an LCT step of 1.84 to 5.52 mV at every corner, each inside its residual, so the
-rule gives no count there. Code 000 is given 120 cycles, the count at ss_hot, and every later code 10 cycles,
-the most that the same rule asked for on the schematic of the top (at sf). With three windows a stepped run is
-382 cycles, against 1028 before. Note that the residual rests on the slopes read at code 000 alone. On the
+rule gives no count there. Code 000 was given 120 cycles, the count at ss_hot, and every later code 10 cycles,
+the most that the same rule asked for on the schematic of the top (at sf). With three windows a stepped run was
+382 cycles, against 1028 before. Code 000 now starts from its driven state and keeps 10 cycles like the later
+codes (section 4.4), so a stepped run is 272 cycles. Note that the residual rests on the slopes read at code 000 alone. On the
 schematic at tt the LCT slope fitted at codes 010 to 101 was -1.6 to -2.0 dB/V. At -2.0 dB/V the residual of
 LCT is 5 mV, and the largest later step (5.52 mV at sf, code 001, whose LCT time constant read 49 cycles) would
 ask for 5 cycles, inside the 10 given. Row settle holds every code at every corner and band point in any case.
 ACW 111 alone, from the ``.op`` point, settled with 12 to 14 cycles at
-tt, ss_hot and ff_cold, so ``tran111`` settles for 80 cycles. The loop is this fast because the feedback
+tt, ss_hot and ff_cold, so ``tran111`` settled for 80 cycles. It now starts from its driven state and settles
+for 10. The loop is this fast because the feedback
 resistor of each gate net is 14.9 kohm (section 2 of ``doc/birta_array.rst``). At 50 kohm the time constant at
 ACW 111 was about 42 cycles, and a stepped run needed about 2000 cycles.
 
@@ -314,7 +318,9 @@ about 0.005 dB, with 8-cycle windows to about a tenth of that. The scatter reach
 its fallback of ten times the larger window difference: in the CI run of d0ef4fd tranlo's settle figures at
 ss_hot were up to 0.034 dB at full print step, against 0.013 dB at most with half of it at the same counts
 (``signoff sim signoff/birta_tx.toml tranlo --corner ss_hot --at freq=2.4e9,2.4425e9,2.485e9``, 2026-12-24).
-``tb_tranlo.sch`` and ``tb_settlelo.sch`` therefore take half the print step as the largest step. At ss_hot,
+``tb_tranlo.sch`` and ``tb_settlelo.sch`` therefore took half the print step as the largest step. With the
+reading of section 4.5 both take a thirty-second of a cycle, which gave tranlo's figures of the half step
+within a tenth of each row's margin (README, section 3). At ss_hot,
 2.4 GHz, the power of code 000 moved by 0.023 dB and that of code 001 by 0.014 dB.
 
 The bench ``settlelo`` (``xschem/tb_settlelo.sch``) is the bench ``settle`` with tranlo's square. With the
@@ -351,7 +357,8 @@ was then run on the same two run folders.
      - no count
      - 110
 
-tranlo keeps 120 cycles for code 000 and 10 for each later code, as before. At ff_cold the count by the slopes
+tranlo kept 120 cycles for code 000 and 10 for each later code. Code 000 now starts from its driven state with 10
+cycles (section 4.4). At ff_cold the count by the slopes
 (110 cycles) is the longer of the two readings, because the slopes fitted there make a residual of 0.9 mV of
 gate DC. Code 000's power count was compared once with tranlo itself: with 120 cycles its settle figure at
 ss_hot was 0.0023 to 0.0026 dB over the three band points, inside the 0.01 dB that the count asks for.
@@ -509,11 +516,130 @@ leakage. The drains there sit 11.5 mV above VSS, the switches' leakage through t
 resistors. At the ss_cold crossing the review read -0.80 to -0.54 uA from an unsettled transient, and the
 clamped block gives 0.7 nA.
 
+4.4 Driven initial state
+------------------------
+
+From the ``.op`` point code 000 needed 80 to 120 cycles, a third of every stepped run. The undriven ``.op`` already
+holds the gate nets and LCT within 3.3 mV of their driven DC (0.6203 V against 0.6190 V at tt, 0.5887 V against
+0.5854 V at fs), so an initial condition at the driven DC alone saves nothing. The step comes from the drive
+itself. The driver's second stage is not self-biased, and its output moves from 0.706 V undriven to a mean of
+0.603 V once it switches (tt). The Cs pass part of that step to the gate nets, whose mean falls to 0.572 V in the
+first cycle and returns through the 14.9 kohm feedback resistors with a time constant of about 36 cycles, LCT
+following. The source nodes of the units that are off also float on their input devices, and drift from 0.732 V
+to 0.678 V (SP at tt) over some 250 cycles. Started from the driven means of the gate nets, LCT and the driver's
+nodes alone, code 000 still lay 0.01 to 0.02 dB off over its first 15 cycles at tt.
+
+Every stepped bench therefore starts from the state of a settled run at the start of a cycle: the two gate nets,
+LCT, the driver's inputs (A_P, A_N) and outputs (DO_P, DO_N) and the SP and SN nodes of every unit that is off,
+21 nodes at code 000 and 7 at ACW 111. The level at the start of a cycle, not the cycle's mean, is taken because
+a capacitor's charge is set by the levels on both its sides at t = 0, and the square's RFIN starts at a rail:
+started from cycle means, the square's driver inputs began 0.5 V from their driven levels, and code 000 at ss_hot
+was still 2.9 dB low at its tenth cycle. ``benches/initial.py`` writes the levels
+to ``benches/initial.csv`` from the last 40 cycles of code 000 and ACW 111 of the runs of ``settle`` (five
+corners) and ``settlelo`` (ss_hot and ff_cold) at 2.4425 GHz. The same levels serve all three band points.
+``benches/stepped.py``, the command of the benches ``tran``, ``tranlo``, ``tran111``, ``settle`` and
+``settlelo``, writes each run's deck from xschem's netlist, signoff's header and the extracted netlist, adds the
+``.ic`` line of the run's drive, corner and first code, runs ngspice and then the post script. It fails on a
+corner or code missing from the table, a garbled or implausible level (outside -VDD to 2 VDD), a node that the
+netlist lacks and any ngspice error, and ``tests/test_stepped.py`` and ``tests/test_initial.py`` hold each case.
+The table in the repository was written from runs started at the ``.op`` point on the design of commit 57418c8.
+After a change to the design it is written again from new settle runs, which start from the old table and
+settle to the new state within their 300 cycles a code.
+
+The start was checked once against the ``.op`` start with both runs' largest step cut to 1/128 of a cycle,
+where the reading itself adds under 0.003 dB (``tran`` at tt, 2.4425 GHz, decks of ``signoff sim`` with the
+largest step edited by hand). With 10 cycles from the driven state and 120 from the ``.op`` point, every code's
+power agreed within 0.0003 dB and its phase within 0.005 degree. The table gives the power step of each code
+from its third cycle and the count that ``benches/settle.py power`` reads from it, in the runs of
+``signoff sim signoff/birta_tx.toml settle --at freq=2.4425e9`` (five corners) and ``settlelo`` (ss_hot, ff_cold)
+from the driven state, with the benches of commit f41c0d5 (2026-12-24). A settle run of 2400 cycles took 13 to
+15 minutes on one core, a settlelo run 25 to 27 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - square, ss_hot
+     - square, ff_cold
+   * - code 000 power step from its third cycle (dB)
+     - 0.003
+     - 0.004
+     - 0.001
+     - 0.005
+     - 0.004
+     - 0.002
+     - 0.007
+   * - code 000 count (cycles)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - largest power step of a later code (dB)
+     - 0.013
+     - 0.006
+     - 0.015
+     - 0.013
+     - 0.011
+     - 0.006
+     - 0.014
+   * - later codes needing a count
+     - 010, 10 cycles
+     - none
+     - 010, 10 cycles
+     - 001, 010 and 100, 10 cycles; 101 to 111, 20 cycles
+     - 010, 10 cycles
+     - none
+     - 010, 10 cycles
+
+Code 000 needs no count at any corner with either drive, and keeps 10 cycles, so a stepped run is 272 cycles
+against 382. Every later code keeps 10 cycles. At sf the count asks 20 cycles of codes 101 to 111, whose power
+moves by up to 0.013 dB after its third cycle. The same counts came from the bench started at the ``.op`` point
+(sf, 2026-12-24), and with 10 cycles the settle figures of those codes at sf were 0.004 dB at most in the
+comparison runs at a thirty-second of a cycle (README, section 3), so they keep 10. Rows settle and settle_lo
+hold every code at every corner and band point in CI.
+
+4.5 Reading the solver's points
+-------------------------------
+
+ngspice's ``interp`` writes each sample on the print grid by linear interpolation between the solver's points. On
+a sine of 32 points a cycle that reads the fundamental up to 0.5 % low (0.04 dB of power), by an amount that
+depends on where the solver's points fall, which each breakpoint (an ACW edge) and the start of the run shift.
+At tt, 2.4425 GHz the same settled code 000 read -11.519 dBm from the ``.op`` point and -11.499 dBm from the
+driven state, and -11.478 dBm in both with the largest step at 1/128 of a cycle, where the ACW 111 power rose from
+4.386 to 4.435 dBm. The stepped benches therefore drop ``interp``: ngspice writes its own points, and
+``benches/tran.py`` reads them on the 32-point grid by four-point Lagrange (cubic) interpolation. Where the solver
+crowds its points at a breakpoint, the outer points of the stencil are taken at least a quarter of a grid step from
+their neighbours, because a cubic through points a thousandth of a step apart magnifies the solver's own error.
+At the same step the cubic reading gave 4.427 dBm at ACW 111, 0.009 dB under the fine step, and every step
+between codes within 0.001 dB of it. The reading also refuses a solver step over a sixteenth of a cycle, time
+that runs backwards, and a drive whose phase moves by more than 1 degree over the run, which a run cut for
+another band point shows. ``tests/test_tran.py`` holds the reading on a sine over uneven points within 5e-4 in
+amplitude, points crowded at a breakpoint, and each refusal.
+
+The fewest points a cycle were sought by comparison runs at every sign-off corner and band point (README, section
+3). With the solver at a sixteenth of a cycle, tran's power, steps and phase step stayed within a tenth of their
+rows' margins, but its settle figure moved by up to 0.045 dB (ff_cold, 2.4 GHz, codes 011 to 110), because the
+power of single cycles scattered by up to 0.007 dB with the solver's step pattern and reached the figure through
+its ten-times bound. tran therefore keeps a thirty-second of a cycle. With the square, a sixteenth of a cycle read
+the input power (PAE 10.4 % against 18.3 %) and the phase of single codes wrong where the interpolation spans the
+square's corners, and took longer than a thirty-second. tranlo takes a thirty-second of a cycle in place of the
+sixty-fourth that it needed under ``interp`` (section 4.1). Against the sixty-fourth, at ss_hot and ff_cold and the
+three band points, every figure of tranlo's rows stayed within a tenth of its margin (power 0.007 dB, steps
+0.0014 dB, settle figure 0.0011 dB), and its phase step within 0.011 degree.
+
 5. Figures
 ==========
 
 The table gives every row of the top at every corner, worst over the band points, from the ``signoff run`` of
-commit 29c3dd3 on a clean clone under ``taskset -c 0-3`` with an empty HOME (CI form, 2026-12-23). Every figure is
+commit 2f693eb on a clean clone under ``taskset -c 0-1`` with an empty HOME (CI form, 2026-12-24). Every figure is
 that of the extracted top (section 7). Rows that the specification holds at fewer corners show a dash elsewhere.
 Rows s12 and s12_default are in dB, so the worst is the largest.
 
@@ -529,98 +655,98 @@ Rows s12 and s12_default are in dB, so the worst is the largest.
      - fs
    * - pout_tt
      - at least 0 dBm
-     - 4.317
+     - 4.414
      - -
      - -
      - -
      - -
    * - pout
      - at least -2 dBm
-     - 4.317
-     - 2.492
-     - 5.500
-     - 4.413
-     - 4.176
+     - 4.414
+     - 2.677
+     - 5.565
+     - 4.515
+     - 4.274
    * - drain_eff
      - at least 15 %
-     - 27.24
-     - 21.12
-     - 31.75
-     - 27.53
-     - 26.80
+     - 26.81
+     - 20.98
+     - 31.15
+     - 27.11
+     - 26.37
    * - s12
      - at most -30 dB
-     - -88.57
-     - -101.8
-     - -82.83
-     - -88.16
-     - -91.93
+     - -95.14
+     - -90.50
+     - -88.01
+     - -91.66
+     - -108.3
    * - step
      - at least 0.5 dB
-     - 0.748
-     - 0.892
-     - 0.607
-     - 0.733
-     - 0.760
+     - 0.766
+     - 0.908
+     - 0.627
+     - 0.752
+     - 0.778
    * - span
      - at least 12 dB
-     - 15.83
-     - 16.64
-     - 14.87
-     - 15.73
-     - 15.92
+     - 15.91
+     - 16.74
+     - 14.94
+     - 15.80
+     - 16.00
    * - fit
      - at most 1 dB
-     - 0.155
-     - 0.08911
-     - 0.213
-     - 0.159
-     - 0.150
+     - 0.160
+     - 0.108
+     - 0.214
+     - 0.167
+     - 0.157
    * - ipd
      - at most 1 uA
-     - 0.01591
+     - 0.03052
      - -
      - -
      - -
      - -
    * - pae
      - at least 35 % (stretch)
-     - 26.40
-     - 20.10
-     - 31.04
-     - 26.70
-     - 25.94
+     - 25.97
+     - 20.00
+     - 30.42
+     - 26.29
+     - 25.52
    * - s22
      - at most -10 dB (stretch)
-     - -1.912
-     - -1.818
-     - -2.067
-     - -1.925
-     - -1.921
+     - -1.945
+     - -1.890
+     - -2.026
+     - -1.956
+     - -1.923
    * - phase_step
      - at most 5 deg (stretch)
-     - 1.251
-     - 0.09684
-     - 1.989
-     - 1.263
-     - 1.251
+     - 1.099
+     - 0.428
+     - 1.947
+     - 1.102
+     - 1.102
    * - settle
      - at most 0.05 dB
-     - 0.01229
-     - 0.00903
-     - 0.00202
-     - 0.02178
-     - 0.00837
+     - 0.01221
+     - 0.01688
+     - 0.00217
+     - 0.0279
+     - 0.00648
    * - drive_dc
      - at least 0.35, at most 0.85 V
-     - 0.612 to 0.619
-     - 0.609 to 0.613
-     - 0.619 to 0.630
-     - 0.639 to 0.652
+     - 0.612 to 0.620
+     - 0.609 to 0.615
+     - 0.620 to 0.631
+     - 0.639 to 0.654
      - 0.584 to 0.585
    * - pout_mc
      - at least -2 dBm
-     - 4.310
+     - 4.396
      - -
      - -
      - -
@@ -628,49 +754,56 @@ Rows s12 and s12_default are in dB, so the worst is the largest.
    * - step_lo
      - at least 0.5 dB
      - -
-     - 0.908
+     - 0.907
      - 0.625
      - -
      - -
    * - span_lo
      - at least 12 dB
      - -
-     - 16.66
-     - 14.87
+     - 16.73
+     - 14.93
      - -
      - -
    * - pout_lo
      - at least -2 dBm
      - -
-     - 2.597
-     - 5.546
+     - 2.769
+     - 5.610
+     - -
+     - -
+   * - settle_lo
+     - at most 0.05 dB
+     - -
+     - 0.01398
+     - 0.00218
      - -
      - -
    * - s12_default
      - at most -30 dB
-     - -80.14
-     - -101.8
-     - -75.20
-     - -79.80
-     - -80.52
+     - -80.93
+     - -90.50
+     - -75.45
+     - -80.61
+     - -81.25
 
 Every binding row and every project row of the top is met on the extracted top. The smallest margins are those
-of step at ff_cold, 2.485 GHz (0.607 dB against 0.5 dB), of drv_out_lo at ss_hot, 2.485 GHz (0.608 V against
-0.6 V, ``doc/birta_drv.rst``) and of drain_eff at ss_hot, 2.485 GHz (21.1 % against 15 %). The largest settle
-figure is 0.022 dB (sf, 2.4 GHz). Row pout_mc gives 4.31 to 4.36 dBm over its 10 samples at tt, 2.4425 GHz, and
-the power-down current is 16 nA at tt. The stretch rows pae (20.1 to 31.2 % against 35 %) and s22 (-2.2 to
--1.8 dB against -10 dB) are missed at every corner, for the reasons given for the schematic: PAE sits below the
-drain efficiency, and the match transforms the load for power and not for a return loss. Row arrival runs on
-``birta_array`` extracted with wire resistance and is met at every corner and band point (0.408 degree at worst,
-fs, 2.485 GHz, ``doc/birta_array.rst``, section 8).
+of step at ff_cold, 2.4 GHz (0.627 dB against 0.5 dB), of drv_out_lo at ss_hot, 2.485 GHz (0.620 V against
+0.6 V, ``doc/birta_drv.rst``) and of drain_eff at ss_hot, 2.485 GHz (21.0 % against 15 %). The largest settle
+figure is 0.028 dB (sf, 2.4 GHz, code 001). Row pout_mc gives 4.40 to 4.45 dBm over its 10 samples at tt,
+2.4425 GHz, and the power-down current is 30 nA at tt. The stretch rows pae (20.0 to 30.7 % against 35 %) and s22
+(-2.15 to -1.89 dB against -10 dB) are missed at every corner, for the reasons given for the schematic: PAE sits
+below the drain efficiency, and the match transforms the load for power and not for a return loss. Row arrival
+runs on ``birta_array`` extracted with wire resistance and is met at every corner and band point (0.433 degree at
+worst, fs, 2.485 GHz, ``doc/birta_array.rst``, section 8).
 
-Row settle_lo came after the run above, with half the print step in tranlo (section 4.1). In the CI run of
-0f539f8 it was 0.0128 dB at worst at ss_hot and 0.0022 dB at ff_cold. The same run gave step_lo 0.907 and
-0.627 dB, span_lo 16.73 and 14.94 dB and pout_lo 2.77 and 5.60 dBm (ss_hot and ff_cold), which also hold the
-power-down clamps and sizes of section 4.3.
+Against the CI run of 57418c8 under ``taskset -c 0-1``, which still started from the ``.op`` point and read
+through ``interp``, the powers read 0.03 to 0.04 dB higher. Every other row figure moved by less than a tenth
+of its row's margin, but the settle figure, whose worst rose from 0.021 dB to 0.028 dB (sf, 2.4 GHz, code 001),
+and row pae, which is missed and moved by 0.2 points.
 
 The table below compares the schematic of the top (CI run of commit 55b31cf, two windows and 1028 cycles a
-stepped run) with the extracted top (the run above, three windows and 382 cycles), worst over the band points.
+stepped run) with the extracted top (CI run of 29c3dd3, three windows and 382 cycles), worst over the band points.
 Extraction with capacitance on the top and wire resistance on the array costs 0.5 to 1.3 dB of power at ACW 111
 and 3 to 6 points of efficiency, while the span grows by about 0.7 dB and the smallest step by 0.05 to 0.10 dB.
 
@@ -780,3 +913,9 @@ rows run at the two corners where they bind (``doc/birta_drv.rst``).
 
 The whole ``.ci/run`` of commit 29c3dd3 took 31 min 14 s under ``taskset -c 0-3``, of which the spec rows took
 1593 s and the seven faults 201 s. The runs of that ``signoff run``, each on one core, are listed in the README.
+
+On a machine of two cores the whole ``.ci/run`` of commit 57418c8 took 90 min 13 s under ``taskset -c 0-1``. The
+driven start of section 4.4, which cut a stepped run from 382 to 272 cycles and tran111 from 104 to 34, the
+benches ``sp`` and ``spstage`` stepping their sources with ``alter``, tranlo's coarser step of section 4.5 and the
+unit tests in two halves brought the run of commit 2f693eb to 38 min 18 s under ``taskset -c 0-1`` and 20 min
+51 s on four cores. The README lists those runs and each bench's time.

@@ -448,8 +448,9 @@ sizes and from tranlo's own settle figures.
    * - ``xschem/tb_tranlo.sch`` copied tran's settle counts, which the bench ``settle`` set with a sine, and
        no row held tranlo's settle figure (0.098 dB at ss_hot, 2.4425 GHz, code 001 in CI of fd93332).
      - The scatter behind that figure came from the linear interpolation of the square's off-grid time
-       points onto the print grid. Both benches with the square take half the print step as the largest
-       step, and the bench ``settlelo`` sets tranlo's counts on the power at ss_hot and ff_cold
+       points onto the print grid. Both benches with the square took half the print step as the largest
+       step (since finding 26 the solver's own points are read and both take a thirty-second of a cycle),
+       and the bench ``settlelo`` sets tranlo's counts on the power at ss_hot and ff_cold
        (``doc/birta_tx.rst``, section 4.1). Row settle_lo (ff_cold, ss_hot, three band points)
        holds, 0.0128 dB at worst (ss_hot, 2.485 GHz, ACW 011) in the CI run of 0f539f8.
        ``tests/test_settle.py`` holds the count read on the power.
@@ -484,3 +485,45 @@ sizes and from tranlo's own settle figures.
    * - Finding 22 said that the rebuilt leaf GDS files equal the earlier ones on every layer, which no script
        or run in the repository showed.
      - The comparison was rerun, and finding 22 names the two commits and the command.
+
+8. Two-core budget
+==================
+
+The project's hour holds on a machine of two cores. The whole ``.ci/run`` of commit 57418c8 took 90 min 13 s
+under ``taskset -c 0-1`` (unit tests 417 s, spec rows 4549 s, faults 406 s), with other runs on the machine's
+other cores. Finding 26 listed levers that save too little and proposed an initial condition for code 000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 26
+     - The levers listed for the two-core budget save too little: ``.save`` almost nothing, ``make -j`` under
+       half a minute, and shorter windows break the settle figure's own bound (4-cycle windows hold only to tau
+       45.6 cycles, under code 000's 52.6). About 46 core-minutes had to go.
+     - high
+     - The undriven ``.op`` already holds the gate nets and LCT within 3.3 mV of their driven DC, so the
+       proposed initial condition alone saved nothing. Every stepped bench now starts from the driven state
+       at the start of a cycle: gate nets, LCT, the driver's inputs and outputs and the source nodes of the
+       units that are off (``benches/initial.csv`` from ``benches/initial.py``, written into each run's deck
+       by ``benches/stepped.py``). Code 000 and tran111 keep 10 cycles, so a stepped run is 272 cycles
+       against 382. ``interp`` gave way to a cubic reading of the solver's own points, which also removed
+       a bias of up to 0.05 dB. tran keeps a thirty-second of a cycle (a sixteenth moved its settle figure
+       by 0.045 dB), and tranlo takes a thirty-second in place of a sixty-fourth. The benches ``sp`` and
+       ``spstage`` step their sources with ``alter`` in place of ``alterparam`` and ``reset``, which read the
+       kit's libraries at each of 32 points. ``make -j`` builds the layouts and the venv side by side and
+       runs the unit tests in two halves. ``.save`` was timed and is not used.
+     - The whole ``.ci/run`` of commit 2f693eb took 38 min 18 s under ``taskset -c 0-1`` (75.5 core-minutes, spec
+       rows 1826 s, faults 296 s) and 20 min 51 s on four cores, against 90 min 13 s and 171.6 core-minutes for
+       57418c8 (README, section 3). Every row holds as before: the powers read 0.03 to 0.04 dB higher without
+       the bias of ``interp``, and the largest settle figure is 0.028 dB (sf, 2.4 GHz, code 001) against 0.021.
+       One stepped ``tran`` at tt took 123 s from the ``.op`` point and 90 s from the driven state, 89 s with
+       ``.save``. The comparison runs of 16 against 32 and of 32 against 64 points a cycle at every corner and
+       band point are tabled in the README, and the settle runs from the driven state in section 4.4 of
+       ``doc/birta_tx.rst``. ``tests/test_stepped.py``, ``tests/test_initial.py``, ``tests/test_tran.py`` and
+       ``tests/test_compare_points.py`` hold the new scripts.

@@ -109,39 +109,88 @@ Every row of the top runs on its extracted netlist. The top is extracted with ca
 tt took 841 s on the top's "rc" extraction with KLU against 429 s on its "c" extraction, so "rc" on the top would
 have put the whole run well over the 40-minute target (section 7 of `doc/birta_tx.rst`).
 
-The whole `.ci/run` of commit 35fc64d on a clean clone with an empty HOME took 41 min 53 s under
-`taskset -c 0-3` on 2026-12-23, with nothing else running on the machine, of which the unit tests took 272 s,
-the spec rows 1935 s and the ten faults 262 s. The same form of commit b6c01b4 took 33 min 14 s earlier that day
-(unit tests 180 s, spec rows 1546 s, nine faults 235 s). The runs of the `signoff run` of commit 35fc64d, each on
-one core, are listed below, with the corners at which each ran.
+The project's hour holds on a machine of two cores, so CI is timed under `taskset -c 0-1` on a clean clone with
+an empty HOME. The runs below name their commit. Core-minutes are the user and system time of the whole run.
+
+| commit | cores | whole run | unit tests | spec rows | faults | core-minutes |
+|---|---|---|---|---|---|---|
+| 35fc64d | `taskset -c 0-3` | 41 min 53 s | 272 s | 1935 s | 262 s | not recorded |
+| ef3cc8f | `taskset -c 0-3` | 44 min 28 s | 347 s | 2046 s | 239 s | not recorded |
+| 57418c8 | `taskset -c 0-1` | 90 min 13 s | 417 s | 4549 s | 406 s | 171.6 |
+| 2f693eb | `taskset -c 0-1` | 38 min 18 s | 145 and 152 s, side by side | 1826 s | 296 s | 75.5 |
+| 2f693eb | `taskset -c 2-5`, four cores | 20 min 51 s | 142 and 153 s, side by side | 909 s | 170 s | 74.3 |
+
+The runs of 35fc64d and ef3cc8f had the machine to themselves. During the run of 57418c8 other simulations ran on
+the machine's other cores, and the two runs of 2f693eb (2026-12-24) ran side by side on cores 0-1 and 2-5 with
+nothing else, so their times may read a little long. The four-core run was not made under `taskset -c 0-3`,
+which would have shared two cores with the two-core run. The levers that brought the two-core run under 50 minutes are
+finding 26 of `doc/design_review.rst`. One stepped `tran` at tt, 2.4425 GHz on the extracted top took the times
+below on one core, five runs side by side with nothing else running (2026-12-24).
+
+| form of the run | cycles | one run |
+|---|---|---|
+| from the `.op` point, 120 cycles for code 000, `interp` at 32 points a cycle (57418c8) | 382 | 123 s |
+| from the driven state, 10 cycles for code 000, `interp` | 272 | 89 s |
+| the same, the solver's own points read by cubic interpolation, a thirty-second of a cycle (now) | 272 | 90 s |
+| the same with `.save` of the read vectors alone (not used) | 272 | 89 s |
+| the same at a sixteenth of a cycle (not used, see below) | 272 | 51 s |
+
+`make all` took 17.8 s and `make -j2 all` 10.5 s under `taskset -c 0-1`, and the unit tests took 145 and 152 s
+in two halves side by side against 417 s in one run. The benches `sp` and `spstage` set their sources with
+`alter` in place of `alterparam` and `reset` since commit fe1e362, which cut one run by 2 to 3.6 times with the
+same S-parameter files.
+
+The fewest points a cycle were sought by comparison runs at every sign-off corner and band point of each bench's
+rows (`signoff sim signoff/birta_tx.toml tran --at freq=2.4e9,2.4425e9,2.485e9 --at solver=N`, where solver is
+the deck's number of solver points a cycle, 2026-12-24). Each run's figures were read again with
+`benches/tran.py` of commit 4506abc and the two sets compared by `benches/review/compare_points.py`. The tables
+give, for each figure of a row on the bench, its worst value in each set (the least where the row has both
+limits), the largest difference at any corner, band point and code (step_db is every step between adjacent
+codes), and a tenth of the row's margin in the set at the finer step. For tran, 32 points a cycle against 16:
+
+| figure | 32 points, worst | 16 points, worst | largest difference | a tenth of the margin |
+|---|---|---|---|---|
+| drain_eff_pct | 20.9839 | 20.8127 | 0.2092 | 0.5984 |
+| fit_err_db | 0.2137 | 0.2162 | 0.0026 | 0.0786 |
+| gate_dc_v | 0.5838 | 0.5839 | 0.0001 | 0.0196 |
+| pae_pct | 20.0020 | 19.8263 | 0.2146 | none, the row is missed |
+| phase_step_deg | 1.9474 | 1.9775 | 0.1079 | 0.3053 |
+| pout_dbm | 2.6769 | 2.6369 | 0.0425 | 0.4414 |
+| settle_db | 0.0279 | 0.0463 | 0.0446 | 0.0022 |
+| span_db | 14.9382 | 14.9256 | 0.0129 | 0.2938 |
+| step_db | 0.6269 | 0.6260 | 0.0054 | 0.0127 |
+| step_min_db | 0.6269 | 0.6260 | 0.0025 | 0.0127 |
+
+At 16 points tran's settle figure moved by 0.045 dB (ff_cold, 2.4 GHz), 20 times a tenth of its margin, so tran
+keeps 32 points. Row pae is missed in both sets and has no margin. For tranlo, 64 points against 32:
+
+| figure | 64 points, worst | 32 points, worst | largest difference | a tenth of the margin |
+|---|---|---|---|---|
+| pout_dbm | 2.7763 | 2.7690 | 0.0073 | 0.4776 |
+| settle_db | 0.0137 | 0.0140 | 0.0011 | 0.0036 |
+| span_db | 14.9382 | 14.9305 | 0.0084 | 0.2938 |
+| step_db | 0.6266 | 0.6254 | 0.0014 | 0.0127 |
+| step_min_db | 0.6266 | 0.6254 | 0.0013 | 0.0127 |
+
+tranlo therefore takes 32 points a cycle. Its phase step, which no row of tranlo holds, moved by 0.011 degree at
+most. The runs of the `signoff run` of 2f693eb under `taskset -c 0-1`, each on one core, took the times below.
 
 | bench | netlist | corners | one run |
 |---|---|---|---|
-| tran | extracted top, 382 cycles, 0 dBm sine | five, three band points | 139 to 189 s |
-| tranlo | extracted top, 382 cycles, rail-to-rail square | ss_hot, ff_cold, three band points | 218 to 277 s |
-| tran111 | extracted top, 104 cycles | tt, 10 samples | 41 to 50 s |
-| sp | extracted top, 32 sp points, Sparse | five, three band points | 56 to 71 s |
-| op | extracted top, 17 operating points, Sparse | tt | 33 s |
-| spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 28 to 46 s |
-| leadloss | `birta_array` with wire resistance, one AC point, Sparse | five, three band points | 2 to 3 s |
-| arrival | `birta_array` with wire resistance, four AC points | five, three band points | 4 to 6 s |
-| drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 116 to 118 s |
-| dec | extracted `birta_dec`, 16 operating points | five | 9 to 11 s |
+| tran | extracted top, 272 cycles from the driven state, 0 dBm sine | five, three band points | 85 to 96 s |
+| tranlo | extracted top, 272 cycles from the driven state, rail-to-rail square | ss_hot, ff_cold, three band points | 134 to 142 s |
+| tran111 | extracted top, 34 cycles from the driven state | tt, 10 samples | 11 to 12 s |
+| sp | extracted top, 32 sp points | five, three band points | 19 to 22 s |
+| op | extracted top, 17 operating points | tt | 26 s |
+| spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 9 to 15 s |
+| leadloss | `birta_array` with wire resistance, one AC point | five, three band points | 1 to 2 s |
+| arrival | `birta_array` with wire resistance, four AC points | five, three band points | 3 to 5 s |
+| drv | extracted `birta_drv` and `birta_array` with wire resistance, three 89-cycle transients | ss_hot, ff_cold, 2.485 GHz | 100 to 103 s |
+| dec | extracted `birta_dec`, 16 operating points | five | 7 to 10 s |
 | unitcap | extracted `birta_unit`, one AC point | five | under 1 s |
 
-Since commit 0f539f8 the benches with tranlo's square take half the print step as their largest step
-(section 4.1 of `doc/birta_tx.rst`), and the unit tests hold the layout scripts' refusals. The whole
-`.ci/run` of commit ef3cc8f on a clean clone with an empty HOME took 44 min 28 s under `taskset -c 0-3` on
-2026-12-24, with nothing else running on the machine: unit tests 347 s (795 tests), spec rows 2046 s and the
-ten faults 239 s. One tranlo run took 323 to 334 s and one tran run 139 to 170 s.
-
-Between the two runs every bench but leadloss took 20 to 40 % longer per run, and the unit tests went from 180
-to 272 s as their count went from 527 to 617. Neither run was repeated, so how much of the growth comes from the
-machine and how much from the clamps is not known.
-
-Each fault that builds the design (a patched copy, `make`, extraction and one run of its row) took 150 to 161 s,
-no_cc_side 40 s, and each fit fault 2 s. The two ring faults (a patched copy, the layouts and `make check-guard`)
-took 18 s together in a run of `signoff run --only faults`.
+Each fault that builds the design (a patched copy, `make`, extraction and one run of its row) took
+102 to 119 s, no_cc_side 32 s and no_gate_clamp 42 s, the two ring faults 14 and 15 s and each fit fault 1 s.
 
 The LEF under `lef/` is committed and must equal the one just built. After a change to a layout, copy
 `build/lef/*.lef` to `lef/` and commit it.
