@@ -12,11 +12,12 @@ SIZES   := design/sizes.tcl
 
 CELLS    := birta_unit birta_array birta_drv birta_dec birta_tx
 LAYOUTS  := birta_unit birta_array birta_drv birta_dec birta_tx
+VIEWS    := birta_tx_rc
 BENCHES  := tb_spstage tb_spstage_balun tb_drv tb_tran tb_tranlo tb_tran111 tb_settle tb_settlelo tb_wake tb_sp tb_op
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(VIEWS:%=build/netlist/%.spice)
 TBS      := $(BENCHES:%=build/netlist/%.spice)
-GDS      := $(LAYOUTS:%=build/gds/%.gds)
+GDS      := $(LAYOUTS:%=build/gds/%.gds) $(VIEWS:%=build/gds/%.gds)
 LEFS     := $(LAYOUTS:%=build/lef/%.lef)
 
 .PHONY: all netlist layout lef venv check-fit check-guard lvs-klayout unit unit-layout unit-other test clean
@@ -70,6 +71,21 @@ build/gds/birta_tx.gds build/lef/birta_tx.lef: build/gds/birta_array.gds build/g
 
 build/netlist build/gds build/lef build/mag:
 	mkdir -p $@
+
+# ---------------------------------------------------------------------------
+# Views under another name
+# ---------------------------------------------------------------------------
+
+# birta_tx_rc is the top under a second name, so that sign-off can extract it
+# with wire resistance while birta_tx keeps capacitance alone.
+build/gds/birta_tx_rc.gds: build/gds/birta_tx.gds layout/rename_top.py
+	klayout -b -r layout/rename_top.py -rd input=$< -rd output=$@ -rd name=birta_tx_rc
+
+build/netlist/birta_tx_rc.spice: build/netlist/birta_tx.spice
+	@test "$$(grep -c '^\.subckt birta_tx ' $<)" = 1 \
+	  || { echo "$<: not exactly one '.subckt birta_tx' line"; exit 1; }
+	sed 's/^\.subckt birta_tx /.subckt birta_tx_rc /' $< > $@.tmp
+	mv $@.tmp $@
 
 # ---------------------------------------------------------------------------
 # Tests

@@ -72,7 +72,29 @@ def flat_node(node, flat):
     return flat_name(f"v({node})")[2:-1] if flat else node
 
 
-def deck_body(text, flat):
+def cell_name(text):
+    if not re.fullmatch(r"[A-Za-z_]\w*", text):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a cell name")
+    return text
+
+
+def with_dut(lines, dut):
+    """The lines with the XDUT instance calling dut, its continuation lines joined."""
+    starts = [index for index, line in enumerate(lines) if [word.lower() for word in line.split()[:1]] == ["xdut"]]
+    if len(starts) != 1:
+        raise Refused(f"the deck has {len(starts)} XDUT instances, not one")
+    first = last = starts[0]
+    while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
+        last += 1
+    words = " ".join(line.lstrip().lstrip("+") for line in lines[first:last + 1]).split()
+    cell = max(index for index, word in enumerate(words) if "=" not in word)
+    if cell < 2:
+        raise Refused(f"the deck's XDUT instance '{' '.join(words)}' names no cell")
+    words[cell] = dut
+    return lines[:first] + [" ".join(words)] + lines[last + 1:]
+
+
+def deck_body(text, flat, dut=None):
     """The deck without its own cells, which the netlist and the header give, with probes as the netlist names them."""
     kept, skipping = [], None
     for line in text.split("\n"):
@@ -90,16 +112,20 @@ def deck_body(text, flat):
         kept.append(line)
     if skipping:
         raise Refused(f"the deck's copy of {skipping} has no .ends")
+    if dut:
+        kept = with_dut(kept, dut)
     body = "\n".join(kept)
     return re.sub(r"v\((xdut\.[^)\s]+)\)", lambda match: f"v({flat_node(match.group(1), flat)})", body)
 
 
-def write_deck(folder, deck, header, netlist, initial):
+def write_deck(folder, deck, header, netlist, initial, dut=None):
     header_text = header.read_text()
     netlist_text = netlist.read_text()
     cells = defined_cells(netlist_text)
     if not cells:
         raise Refused(f"{netlist}: defines no cell")
+    if dut and dut.lower() not in cells:
+        raise Refused(f"{netlist}: defines no cell {dut}")
     flat = len(cells) == 1
     settings = [line for line in header_text.split("\n") if re.match(r"\s*\.param\s", line, re.IGNORECASE)]
 
@@ -107,7 +133,7 @@ def write_deck(folder, deck, header, netlist, initial):
     text = "\n".join([
         header_text.rstrip("\n"),
         f".include {netlist}",
-        deck_body(deck.read_text(), flat),
+        deck_body(deck.read_text(), flat, dut),
         "* driven initial state, from benches/initial.csv",
         f".ic {start}",
         "* supply and band point of this run after the deck's defaults",
@@ -138,6 +164,7 @@ def simulate(folder, deck):
 def main():
     parser = argparse.ArgumentParser(description="Run a transient deck from its driven initial state, then its post script.")
     parser.add_argument("--table", type=Path, default=INITIAL)
+    parser.add_argument("--dut", type=cell_name, help="cell that XDUT calls in place of the deck's own")
     parser.add_argument("deck", type=Path)
     parser.add_argument("drive", choices=DRIVES)
     parser.add_argument("code", type=int, choices=range(8))
@@ -156,7 +183,7 @@ def main():
             if not path.is_file():
                 raise Refused(f"{path}: no such file")
         initial = read_initial(options.table, options.drive, corner, options.code, vdd)
-        deck = write_deck(folder, options.deck, header, netlist, initial)
+        deck = write_deck(folder, options.deck, header, netlist, initial, options.dut)
         simulate(folder, deck)
     except (Refused, OSError, UnicodeDecodeError) as error:
         sys.exit(f"stepped: {error}")

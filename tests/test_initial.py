@@ -215,7 +215,7 @@ def test_committed_table_covers_every_stepped_bench():
     """Every corner that a stepped bench runs at has its drive and code in the committed table."""
     stepped = load_module(ROOT / "benches/stepped.py")
     for drive, corners, code in (("sine", ("tt", "ss_hot", "ff_cold", "sf", "fs"), 0),
-                                 ("sine", ("tt",), 7),
+                                 ("sine", ("tt", "ss_hot"), 7),
                                  ("square", ("ss_hot", "ff_cold"), 0)):
         for corner in corners:
             found = stepped.read_initial(stepped.INITIAL, drive, corner, code, VDD)

@@ -13,6 +13,7 @@ from modules import load_module
 
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches/stepped.py"
+CASES  = ROOT / "tests/cases"
 VDD    = 1.2
 
 stepped = load_module(SCRIPT)
@@ -137,6 +138,20 @@ def test_deck_keeps_hierarchical_probes_on_a_hierarchical_netlist():
     assert "v(xdut.inner.node)" in body
 
 
+def test_deck_calls_the_named_cell():
+    deck = DECK.replace("XDUT IN OUT top", "XDUT IN\n+ OUT top w=2")
+    body = stepped.deck_body(deck, flat=True, dut="top_rc")
+    assert "XDUT IN OUT top_rc w=2" in body.split("\n")
+    assert "v(xdut.inner_node)" in body
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("XDUT IN OUT top\n", ""),
+                                  DECK.replace("XDUT IN OUT top\n", "XDUT IN OUT top\nxdut OUT IN top\n")])
+def test_deck_without_one_dut_fails(deck):
+    with pytest.raises(stepped.Refused, match="XDUT instances, not one"):
+        stepped.deck_body(deck, flat=True, dut="top_rc")
+
+
 def test_deck_with_an_open_cell_fails():
     with pytest.raises(stepped.Refused, match="no .ends"):
         stepped.deck_body("* tb\nXDUT IN OUT top\n.subckt top IN OUT\nR1 IN OUT 2k\n.end\n", flat=True)
@@ -173,15 +188,15 @@ RUN_TABLE = "drive,corner,code,node,volts\nsine,tt,0,out,0.5\n"
 POST = [sys.executable, "-c", "import os; print('level =', open(os.environ['SIGNOFF_DIR'] + '/rc.dat').read().split()[1])"]
 
 
-def run(tmp_path, deck=RUN_DECK, table=RUN_TABLE, corner="tt", drop=None):
+def run(tmp_path, deck=RUN_DECK, table=RUN_TABLE, corner="tt", drop=None, netlist=NETLIST, options=()):
     folder = tmp_path / "run"
     folder.mkdir()
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner, SIGNOFF_VDD="1.2",
                        SIGNOFF_HEADER=str(write(tmp_path / "header.spice", HEADER)),
-                       SIGNOFF_NETLIST=str(write(tmp_path / "cells.spice", NETLIST)))
+                       SIGNOFF_NETLIST=str(write(tmp_path / "cells.spice", netlist)))
     if drop:
         del environment[drop]
-    command = [sys.executable, str(SCRIPT), "--table", str(write(tmp_path / "initial.csv", table)),
+    command = [sys.executable, str(SCRIPT), "--table", str(write(tmp_path / "initial.csv", table)), *options,
                str(write(tmp_path / "tb.spice", deck)), "sine", "0", *POST]
     return subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT), folder
 
@@ -220,6 +235,27 @@ def test_cell_that_only_the_deck_gives_fails(tmp_path):
     done, _ = run(tmp_path, deck=DECK.replace("v(xdut.inner.node)", ""))
     assert done.returncode != 0
     assert "stepped: ngspice" in done.stderr
+
+
+def test_run_on_a_second_view(tmp_path):
+    done, folder = run(tmp_path, netlist=(CASES / "stepped_cells_rc.spice").read_text(), options=["--dut", "top_rc"])
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split("=")[1]) == pytest.approx(0.5, abs=1e-6)
+    assert "XDUT IN OUT top_rc" in (folder / "run.sp").read_text().split("\n")
+
+
+def test_dut_that_the_netlist_lacks_fails(tmp_path):
+    done, _ = run(tmp_path, options=["--dut", "top_rc"])
+    assert done.returncode != 0
+    assert "defines no cell top_rc" in done.stderr
+
+
+@pytest.mark.parametrize("dut", ["top rc", "", "x1/top", "top;"])
+def test_garbled_dut_fails(tmp_path, dut):
+    done, folder = run(tmp_path, options=["--dut", dut])
+    assert done.returncode == 2
+    assert "is not a cell name" in done.stderr
+    assert not (folder / "run.sp").exists()
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD"])
