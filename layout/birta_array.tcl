@@ -793,9 +793,24 @@ proc build {root cell} {
 
     # VSS reaches the capacitors of the top half only through the strips
     # at the two sides; the unit row carries it at its bottom edge alone.
+    # The row's supplies enter at its ends through via fields, which the
+    # empty corner beside the first unit holds: VSS up to Metal5 in the
+    # row's lower 6 um, VDD up to Metal4 over its pin.
+    if {$pring < 6.0 + 0.18 - 1e-9} {
+        error "birta_unit's PMOS ring starts [format %.2f $pring] um above the row's foot, under the 6.18 um\
+            that the VSS feed beside the first unit and Metal1's space (M1.b) need"
+    }
     draw::rect metal5 0 0 $strip $height
     draw::rect metal1 0.5 $y0 [expr {$x0 + 0.1}] [expr {$y0 + $high(VSS)}]
-    draw::tower 1 5 1.5 [expr {$y0 + $mid(VSS)}]
+    set feed_x1 [expr {$strip + 0.6}]
+    set feed_x2 [expr {$x0 - 0.5}]
+    draw::rect metal1 [expr {$strip + 0.4}] $y0 [expr {$x0 + 0.1}] [expr {$y0 + 6.0}]
+    draw::field 1 5 $feed_x1 [expr {$y0 + 0.2}] $feed_x2 [expr {$y0 + 5.8}]
+    draw::rect metal5 0 [expr {$y0 + 0.1}] [expr {$feed_x2 + 0.1}] [expr {$y0 + 5.9}]
+    draw::field 4 5 0.3 0.3 [expr {$strip - 0.3}] [expr {$y0 + 5.8}]
+    draw::rect metal4 0.2 [expr {$y0 + 0.1}] $feed_x1 [expr {$y0 + 5.9}]
+    draw::field 1 4 $feed_x1 [expr {$y0 + $pring + 0.2}] $feed_x2 [expr {$y1 - 0.2}]
+    draw::rect metal4 0 [expr {$y0 + $pring + 0.1}] [expr {$feed_x2 + 0.1}] [expr {$y1 - 0.1}]
 
     # -----------------------------------------------------------------------
     # Trim bank
@@ -939,16 +954,17 @@ proc build {root cell} {
     set width [expr {$xs + $strip}]
     draw::rect metal5 $xs 0 $width $height
     draw::rect metal7 $xs 0 $width $height
-    draw::tower 1 5 [expr {$bx2 - 0.45}] [expr {$y0 + $nmos_y1 + 1.5}]
-    draw::rect metal5 [expr {$bx2 - 0.85}] [expr {$y0 + $nmos_y1 + 1.0}] $xs [expr {$y0 + $nmos_y1 + 2.0}]
+    draw::field 1 5 [expr {$bx2 - 0.75}] [expr {$y0 + $nmos_y1 + 0.3}] [expr {$bx2 - 0.15}] [expr {$y0 + $nring - 0.3}]
+    draw::rect metal5 [expr {$bx2 - 0.85}] [expr {$y0 + $nmos_y1 + 0.2}] $xs [expr {$y0 + $nring - 0.2}]
+    draw::field 4 5 [expr {$xs + 0.3}] 0.3 [expr {$width - 0.3}] [expr {$y0 + $nring - 0.3}]
+    draw::rect metal4 [expr {$bx2 - 0.85}] [expr {$y0 + $nmos_y1 + 0.2}] [expr {$xs + 0.4}] [expr {$y0 + $nring - 0.2}]
     foreach {x lower upper} $right_vss {
         draw::rect metal5 $x $lower $xs $upper
     }
     # VDD tab at the row's right end, so that the level above can feed the
     # unit row's supply from both ends
-    set vdd_tab_y [expr {$y0 + ($pring + $unit_h) / 2.0}]
-    draw::tower 1 4 [expr {$bx2 - 0.45}] $vdd_tab_y
-    draw::rect metal4 [expr {$bx2 - 0.75}] [expr {$vdd_tab_y - 0.5}] $width [expr {$vdd_tab_y + 0.5}]
+    draw::field 1 4 [expr {$bx2 - 0.75}] [expr {$y0 + $pring + 0.3}] [expr {$bx2 - 0.15}] [expr {$y1 - 0.3}]
+    draw::rect metal4 [expr {$bx2 - 0.85}] [expr {$y0 + $pring + 0.2}] $width [expr {$y1 - 0.2}]
     foreach side {p n} {
         lassign $lct($side) x y
         draw::rect metal6 $x [expr {$y - 1.0}] [expr {$width - 0.5}] [expr {$y + 1.0}]

@@ -532,11 +532,17 @@ proc build {root} {
         incr index
     }
 
-    # DO climbs on metal4 from the drain jumper over the PMOS row.
+    # DO climbs on metal4 from the drain jumper over the PMOS row. Via2
+    # along the whole jumper and a Via3 field under the wide part of the
+    # lead carry the stage's RF current into Cs. The lead narrows to 0.8 um
+    # at the cell's edge, where the top's VDD feeds pass it.
     foreach side {P N} {
-        set x $do_x($side)
-        draw::via 2 [expr {$x - 0.1}] [expr {$jumper - 0.1}] [expr {$x + 0.1}] [expr {$jumper + 0.1}] 0.1 0.1
-        draw::via 3 [expr {$x - 0.1}] [expr {$jumper - 0.1}] [expr {$x + 0.1}] [expr {$jumper + 0.1}] 0.1 0.1
+        set x  $do_x($side)
+        set x1 [tcl::mathfunc::min {*}$do_drains($side)]
+        set x2 [tcl::mathfunc::max {*}$do_drains($side)]
+        draw::via 2 [expr {$x1 - 0.1}] [expr {$jumper - 0.1}] [expr {$x2 + 0.1}] [expr {$jumper + 0.1}] 0.03 0.1
+        draw::via 3 [expr {$x - 0.6}] [expr {$jumper - 0.1}] [expr {$x + 0.6}] [expr {$jumper + 0.1}] 0.1 0.1
+        draw::rect metal4 [expr {$x - 0.8}] [expr {$jumper - 0.2}] [expr {$x + 0.8}] [expr {$height - 2.0}]
         draw::rect metal4 [expr {$x - 0.4}] [expr {$jumper - 0.2}] [expr {$x + 0.4}] $height
         draw::pin metal4 DO_$side $index [expr {$x - 0.4}] [expr {$height - 0.5}] [expr {$x + 0.4}] $height
         incr index

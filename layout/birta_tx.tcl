@@ -238,7 +238,8 @@ proc build {root cell} {
         lassign [top::centre [top::placed $drv $net $drv_x $drv_y 270]] x y
         set bar_y [set $bar]
         draw::rect metal4 [expr {$riser_x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {$y + 0.4}]
-        draw::tower 4 7 $riser_x $y
+        draw::field 4 5 [expr {$riser_x - 0.2}] [expr {$y - 0.2}] [expr {$riser_x + 2.2}] [expr {$y + 0.2}]
+        draw::tower 5 7 $riser_x $y
         set half [expr {$do_w / 2.0}]
         draw::rect metal7 [expr {$riser_x - $half}] [expr {min($y, $bar_y) - $half}] \
                           [expr {$riser_x + $half}] [expr {max($y, $bar_y) + $half}]
@@ -311,6 +312,25 @@ proc build {root cell} {
     draw::rect metal5 $array_x $vss_b1 [expr {$array_x + $strap_w}] $top_2
     draw::rect metal5 [expr {$array_r - $strap_w}] $vss_b1 $array_r $top_2
 
+    # Metal4 under the strap below the decoder and under the side strips
+    # up to the decoder's VDD rail ends, tied to Metal5 along their length
+    set under_top [expr {$dec_y + $dec_h - 1.5}]
+    set under_low [expr {$dec_y - 2.9}]
+    draw::field 4 5 [expr {$array_x + 0.3}] [expr {$vss_b1 + 0.3}] [expr {$vss_r2 - 0.3}] $under_low
+    foreach x [list $array_x [expr {$array_r - $strap_w}]] {
+        draw::field 4 5 [expr {$x + 0.3}] [expr {$under_low + 0.6}] [expr {$x + $strap_w - 0.3}] $under_top
+        draw::rect metal4 [expr {$x + 0.2}] $under_low [expr {$x + $strap_w - 0.2}] [expr {$under_top + 0.1}]
+    }
+
+    # Both top metals over the strap below the decoder, tied to it every 5 um
+    set low  [expr {$vss_b1 + 0.2}]
+    set high [expr {$dec_y - 0.2}]
+    draw::rect metal6 $array_x $low $vss_r2 $high
+    draw::rect metal7 $array_x $low $vss_r2 $high
+    for {set x [expr {$array_x + 1.5}]} {$x < $vss_r2 - 1.4} {set x [expr {$x + 5.0}]} {
+        draw::tower 5 7 $x [expr {($low + $high) / 2.0}]
+    }
+
     # decoder rail ends
     top::rail_ends [top::placed $dec VSS $dec_x $dec_y 0] $dec_x [expr {$dec_x + $dec_w}] 1.2 5
 
@@ -332,12 +352,15 @@ proc build {root cell} {
     draw::rect metal4 $vdd_l1 $top_1 $vdd_r2 $top_2
     draw::rect metal4 $vdd_r1 [expr {$dec_y + $dec_h - 1.0}] $vdd_r2 $top_2
 
+    # Metal2 and Metal3 under the strap above the array and the left strap,
+    # tied to Metal4 along their length. Beside the array the trim lines
+    # take Metal2 and Metal3, so the right strap is Metal4 alone.
+    draw::field 2 4 [expr {$vdd_l1 + 0.3}] [expr {$top_1 + 0.3}] [expr {$vdd_r1 - 0.3}] [expr {$top_2 - 0.3}]
+    draw::field 2 4 [expr {$vdd_l1 + 0.3}] [expr {$array_y - 4.5}] [expr {$vdd_l2 - 0.3}] [expr {$top_2 - 0.3}]
+
     # array left pin and right tab
     lassign [top::placed $array VDD $array_x $array_y 0] a b c d
-    set y [expr {($b + $d) / 2.0}]
-    draw::rect metal1 [expr {$array_x - 1.8}] [expr {$y - 0.8}] [expr {$a + 1.0}] [expr {$y + 0.8}]
-    draw::tower 1 4 [expr {$array_x - 1.0}] $y 1.0
-    draw::rect metal4 $vdd_l1 [expr {$y - 0.8}] [expr {$array_x - 0.4}] [expr {$y + 0.8}]
+    draw::rect metal4 $vdd_l1 [expr {$b + 0.1}] [expr {$a + 1.0}] [expr {$d - 0.1}]
     lassign [top::moved $array [dict get $array tab] $array_x $array_y 0] - a - b
     draw::rect metal4 [expr {$array_r - 0.3}] $a $vdd_r2 $b
 

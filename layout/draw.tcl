@@ -223,6 +223,17 @@ proc draw::via {level x1 y1 x2 y2 {over_x 0.05} {over_y 0.05}} {
     rect via$level $x1 $y1 $x2 $y2
 }
 
+# Via field between metal levels up to Metal5 over a rectangle, for
+# supply feeds that carry the row's whole current
+proc draw::field {bottom top x1 y1 x2 y2} {
+    if {$top > 5} {
+        error "a via field reaches Metal5 at most, not metal $top"
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        via $level $x1 $y1 $x2 $y2 0.1 0.1
+    }
+}
+
 # Square stack between metal levels
 proc draw::stack {bottom top x y {size 0.4}} {
     set half [expr {$size / 2.0}]
