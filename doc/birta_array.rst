@@ -153,8 +153,10 @@ rppd, which Magic does not write and rule Rppd.d needs.
 
 EN and ENB of every unit reach the bottom edge at the decoder's pitch. ENB leaves the unit at its top edge, so
 it crosses the row on Metal4 in the free column between the unit's D_P tower and the next unit's D_N tower and
-returns to its own x below the row. A Metal4 tab at the right end of the row, under the side strips, lets the
-top feed the unit row's VDD from both ends. Each C2 top plate joins the C1 bottom plate beside it through a row
+returns to its own x below the row. The unit row's supplies enter at both ends through via fields. VSS climbs
+from the row's Metal1 to the side strips' Metal5 over the lower 6 um of the row, and below the row each strip
+also carries Metal4 tied to its Metal5. VDD climbs to Metal4 over the pin at the left end and over a tab at the
+right end that reaches under the right strip, so that the top feeds the row from both ends. Each C2 top plate joins the C1 bottom plate beside it through a row
 of TopVia1 cuts 10.6 um long, because the whole load current of a side passes there (section 7).
 
 The six clamps sit in the NMOS row of the trim bank, inside its p+ ring, each beside the transmission gate under

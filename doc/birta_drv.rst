@@ -102,7 +102,9 @@ same capacitance. The input caps lie along the bottom edge, with RFIN_P and RFIN
 VSS pin between them. Above them lie the NMOS row in a p+ ring tied to VSS and the PMOS row in an n-well ring tied
 to VDD. Each half holds, from the outside in, a dummy, the first inverter, the second inverter and its half of
 the switches, which meet at the centre. The feedback resistors run straight under the outer part of the caps.
-DO_P, EN, ENB and DO_N leave on Metal4 at the top edge.
+DO_P, EN, ENB and DO_N leave on Metal4 at the top edge. Each DO jumper carries a Metal3 strap tied by Via2
+along its length, and a Via3 field joins it to a 1.6 um Metal4 lead, which narrows to 0.8 um for the last 2 um
+before the edge.
 
 The clamps lie under the input plates beside the feedback resistors, so the cell keeps the outline and the pins
 that it had without them. The three clamps of a side stand in a row inside a p+ ring of their own, whose inner band
@@ -294,6 +296,20 @@ clamps on commit fd93332 and with them on commit 7165a08. The figures of section
      - 0.0059
      - 0.301
      - 2.93
+   * - ss_hot
+     - edabac7
+     - 0.637
+     - 0.619
+     - 0.0061
+     - 0.308
+     - 2.87
+   * - ff_cold
+     - edabac7
+     - 0.708
+     - 0.704
+     - 0.0059
+     - 0.296
+     - 2.96
 
 The rows of commit 4dbc165 are its CI-form run, with the second inverter at 20 / 50 um and the array resized
 for the clamped trim plates (Cs 17.10 um). With the clamps the power-down output falls by 28 % at ss_hot and by
@@ -301,4 +317,6 @@ for the clamped trim plates (Cs 17.10 um). With the clamps the power-down output
 at most 3.6 mV (``drv_out_lo_v`` at ss_hot, 0.6078 to 0.6042 V), which leaves that row 4 mV above its limit of
 0.6 V, and the driver current rises by 1.0 % at ss_hot and 1.2 % at ff_cold. The larger Cs of the resized array
 took that row to 0.600 V, and the second inverter of 20 / 50 um brought it to 0.620 V for 0.25 mA more driver
-current (section 2).
+current (section 2). The rows of commit edabac7 are the ``signoff run`` of section 5 of ``doc/birta_tx.rst``, with the
+DO leads of section 3 (Via2 along the jumper, a Via3 field and a wider Metal4 lead), whose added capacitance costs
+1 to 2 mV of driver output.

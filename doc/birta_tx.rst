@@ -19,8 +19,9 @@ the stage's optimum load. The tank inductor is placed outside the cell between O
 LCT, which is decoupled to VSS inside. PD high turns the driver and every unit off.
 
 The top is drawn as a schematic (``xschem/birta_tx.sch``) and laid out by ``layout/birta_tx.tcl``, which places
-the three cells as built in ``build/mag``. Its rows are simulated on the extracted top (section 7 gives the
-extraction and its reason).
+the three cells as built in ``build/mag``. Its rows are simulated on the top extracted with capacitance alone,
+and row drain_eff_rc on the top extracted with wire resistance as well (section 7 gives both extractions and
+their reason).
 
 1.1 Layout
 ----------
@@ -37,10 +38,14 @@ cells and the wiring between them are placed as follows.
   array to IN_N, as mirror images of equal length (3 um wide, 2.5 um clear of the array's edge).
 - DEN and DENB leave the decoder's left edge, run under the decoder and climb beside the array to the driver's
   enable pins. TRIM0 and TRIM1 run from the array's right edge down to the block's bottom edge on Metal2.
-- VDD runs on Metal4 straps on both sides of the array, joined above it. They feed the unit row's supply at its
-  left pin and at a Metal4 tab at its right end, the decoder's rail at both ends and the driver at three points
-  of its near edge. VSS runs on Metal5 straps below the decoder, above the array and beyond the driver, joined by
-  the array's own side strips.
+- VDD runs on Metal4 straps on both sides of the array, joined above it, with Metal2 and Metal3 tied under the
+  strap above the array and the left strap. They feed the unit row's supply on Metal4 over the array's left pin
+  and its right tab, the decoder's rail at both ends and the driver at three points of its near edge. VSS runs
+  on Metal5 straps below the decoder, above the array and beyond the driver, joined by the array's own side
+  strips. Under the strap below the decoder and the side strips up to the decoder lies Metal4, and over that
+  strap both top metals, each tied to Metal5 along its length.
+- Each DO lead climbs from the driver's Metal4 to Metal5 through a Via4 field 2.4 um long, and on to TopMetal2
+  through one TopVia1 and one TopVia2.
 - One p+ ring tied to VSS surrounds the block. The leaf cells keep their own rings.
 
 ``layout/birta_tx.tcl`` reads no size to draw, but refuses, with a Tcl error that names the driver's sizes and
@@ -108,18 +113,6 @@ gives their results on the build of commit b6c01b4.
 The kit's deck found that the unit's PMOS fingers in the top were 4.99 um wide, not 5.00 um, because the array's
 build wrote the unit's device cells back to ``build/mag`` at a 10 nm grid and the top placed them from there.
 Every cell now saves only itself and the devices it generates. Sign-off's LVS had passed the narrower fingers.
-The figures of section 5 were simulated before that mend. The CI run of commit b6c01b4, after it, gave the worst
-figures below within 0.01 dB or 0.01 points of section 5: pout 2.50 dBm and drain_eff 21.1 % (ss_hot,
-2.485 GHz), step 0.607 dB, span 14.86 dB, fit 0.213 dB, settle 0.022 dB, s12 -82.8 dB, s12_default -75.2 dB,
-step_lo 0.625 dB, pout_lo 2.60 dBm and lead_loss 0.106 dB, with row arrival at 0.408 degree (fs, 2.485 GHz).
-
-The power-down clamps of section 4.3 came with a resized unit Cc (2.63 um), Cs (17.10 um), match (C1 27.92 um,
-C2 14.31 um) and second driver stage (20 / 50 um). The CI-form run of commit 4dbc165 (2026-12-23) met every row
-again, worst over the corners and band points: pout 2.65 dBm and drain_eff 20.8 % (ss_hot, 2.485 GHz), step
-0.627 dB and span 14.93 dB (ff_cold), fit 0.225 dB, settle 0.021 dB, s12_stage -44.9 dB, s12_stage_default
--36.5 dB, s12 -88.0 dB, s12_default -75.5 dB, step_lo 0.625 dB, pout_lo 2.77 dBm, lead_loss 0.127 dB,
-arrival 0.433 degree, ipd 0.031 uA, ipd_spread 0.0003 % and pd_held 0.15 mV. Section 5 still gives the figures
-of commit 29c3dd3.
 
 2. Pins
 =======
@@ -639,9 +632,10 @@ three band points, every figure of tranlo's rows stayed within a tenth of its ma
 ==========
 
 The table gives every row of the top at every corner, worst over the band points, from the ``signoff run`` of
-commit 2f693eb on a clean clone under ``taskset -c 0-1`` with an empty HOME (CI form, 2026-12-24). Every figure is
-that of the extracted top (section 7). Rows that the specification holds at fewer corners show a dash elsewhere.
-Rows s12 and s12_default are in dB, so the worst is the largest.
+commit edabac7 (``-j 4``, 2026-12-24). Every figure but that of row drain_eff_rc is that of the top extracted with
+capacitance alone, which holds no wire resistance. Row drain_eff_rc runs on the top extracted with wire
+resistance (section 7). Rows that the specification holds at fewer corners show a dash elsewhere. Rows s12 and
+s12_default are in dB, so the worst is the largest.
 
 .. list-table::
    :header-rows: 1
@@ -655,29 +649,36 @@ Rows s12 and s12_default are in dB, so the worst is the largest.
      - fs
    * - pout_tt
      - at least 0 dBm
-     - 4.414
+     - 4.412
      - -
      - -
      - -
      - -
    * - pout
      - at least -2 dBm
-     - 4.414
-     - 2.677
-     - 5.565
-     - 4.515
-     - 4.274
+     - 4.412
+     - 2.673
+     - 5.564
+     - 4.513
+     - 4.272
    * - drain_eff
      - at least 15 %
-     - 26.81
-     - 20.98
-     - 31.15
-     - 27.11
-     - 26.37
+     - 26.79
+     - 20.96
+     - 31.13
+     - 27.09
+     - 26.35
+   * - drain_eff_rc
+     - at least 15 %
+     - -
+     - 16.41
+     - -
+     - -
+     - -
    * - s12
      - at most -30 dB
-     - -95.14
-     - -90.50
+     - -95.13
+     - -90.49
      - -88.01
      - -91.66
      - -108.3
@@ -698,7 +699,7 @@ Rows s12 and s12_default are in dB, so the worst is the largest.
    * - fit
      - at most 1 dB
      - 0.160
-     - 0.108
+     - 0.107
      - 0.214
      - 0.167
      - 0.157
@@ -711,11 +712,11 @@ Rows s12 and s12_default are in dB, so the worst is the largest.
      - -
    * - pae
      - at least 35 % (stretch)
-     - 25.97
-     - 20.00
-     - 30.42
-     - 26.29
-     - 25.52
+     - 25.96
+     - 19.98
+     - 30.41
+     - 26.27
+     - 25.50
    * - s22
      - at most -10 dB (stretch)
      - -1.945
@@ -725,18 +726,18 @@ Rows s12 and s12_default are in dB, so the worst is the largest.
      - -1.923
    * - phase_step
      - at most 5 deg (stretch)
-     - 1.099
-     - 0.428
-     - 1.947
-     - 1.102
-     - 1.102
+     - 1.100
+     - 0.427
+     - 1.948
+     - 1.103
+     - 1.103
    * - settle
      - at most 0.05 dB
-     - 0.01221
-     - 0.01688
-     - 0.00217
+     - 0.01232
+     - 0.01694
+     - 0.00218
      - 0.0279
-     - 0.00648
+     - 0.00646
    * - drive_dc
      - at least 0.35, at most 0.85 V
      - 0.612 to 0.620
@@ -746,7 +747,7 @@ Rows s12 and s12_default are in dB, so the worst is the largest.
      - 0.584 to 0.585
    * - pout_mc
      - at least -2 dBm
-     - 4.396
+     - 4.394
      - -
      - -
      - -
@@ -768,43 +769,81 @@ Rows s12 and s12_default are in dB, so the worst is the largest.
    * - pout_lo
      - at least -2 dBm
      - -
-     - 2.769
-     - 5.610
+     - 2.766
+     - 5.609
      - -
      - -
    * - settle_lo
      - at most 0.05 dB
      - -
-     - 0.01398
+     - 0.01405
      - 0.00218
      - -
      - -
    * - s12_default
      - at most -30 dB
-     - -80.93
-     - -90.50
+     - -80.92
+     - -90.49
      - -75.45
      - -80.61
-     - -81.25
+     - -81.24
 
-Every binding row and every project row of the top is met on the extracted top. The smallest margins are those
-of step at ff_cold, 2.4 GHz (0.627 dB against 0.5 dB), of drv_out_lo at ss_hot, 2.485 GHz (0.620 V against
-0.6 V, ``doc/birta_drv.rst``) and of drain_eff at ss_hot, 2.485 GHz (21.0 % against 15 %). The largest settle
-figure is 0.028 dB (sf, 2.4 GHz, code 001). Row pout_mc gives 4.40 to 4.45 dBm over its 10 samples at tt,
-2.4425 GHz, and the power-down current is 30 nA at tt. The stretch rows pae (20.0 to 30.7 % against 35 %) and s22
-(-2.15 to -1.89 dB against -10 dB) are missed at every corner, for the reasons given for the schematic: PAE sits
-below the drain efficiency, and the match transforms the load for power and not for a return loss. Row arrival
-runs on ``birta_array`` extracted with wire resistance and is met at every corner and band point (0.433 degree at
-worst, fs, 2.485 GHz, ``doc/birta_array.rst``, section 8).
+Every binding row and every project row of the top is met. On the top extracted with capacitance alone the
+smallest margins are those of step at ff_cold, 2.4 GHz (0.627 dB against 0.5 dB) and of drv_out_lo at ss_hot,
+2.485 GHz (0.619 V against 0.6 V, ``doc/birta_drv.rst``). The largest settle figure is 0.028 dB (sf, 2.4 GHz).
+Row pout_mc gives 4.39 to 4.45 dBm over its 10 samples at tt, 2.4425 GHz, and the power-down current is 30 nA at
+tt. The stretch rows pae (20.0 to 30.7 % against 35 %) and s22 (-2.15 to -1.89 dB against -10 dB) are missed at
+every corner, for the reasons given for the schematic: PAE sits below the drain efficiency, and the match
+transforms the load for power and not for a return loss. Row arrival runs on ``birta_array`` extracted with wire
+resistance and is met at every corner and band point (0.428 degree at worst, ss_hot, 2.485 GHz).
 
-Against the CI run of 57418c8 under ``taskset -c 0-1``, which still started from the ``.op`` point and read
-through ``interp``, the powers read 0.03 to 0.04 dB higher. Every other row figure moved by less than a tenth
-of its row's margin, but the settle figure, whose worst rose from 0.021 dB to 0.028 dB (sf, 2.4 GHz, code 001),
-and row pae, which is missed and moved by 0.2 points.
+With wire resistance on the top the power at ACW 111 is 1.2 to 1.7 dB lower and the drain efficiency 4.5 to 4.9
+points lower. The table gives, worst over the band points, the output power and drain efficiency at ACW 111 of
+bench ``tran`` on the top extracted with capacitance alone (the run above) and of bench ``tran111rc`` on the
+top extracted with wire resistance (``signoff sim signoff/birta_tx.toml tran111rc --corner C --at
+freq=2.4e9,2.4425e9,2.485e9`` on commit edabac7, 2026-12-24). With wire resistance rows pout_tt, pout and
+drain_eff still hold at every corner, with the least margin at ss_hot, 2.485 GHz (16.41 % against 15 %). The
+driven start of ``benches/initial.csv`` comes from the extraction with capacitance alone, so on the extraction
+with wire resistance the reported window lies up to 0.078 dB (sf) from its settled power, about 0.3 points of
+efficiency. No row holds that settle figure on ``tran111rc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - pout, capacitance alone (dBm)
+     - 4.412
+     - 2.673
+     - 5.564
+     - 4.513
+     - 4.272
+   * - pout, wire resistance (dBm)
+     - 2.988
+     - 0.962
+     - 4.329
+     - 3.116
+     - 2.816
+   * - drain_eff, capacitance alone (%)
+     - 26.79
+     - 20.96
+     - 31.13
+     - 27.09
+     - 26.35
+   * - drain_eff, wire resistance (%)
+     - 21.93
+     - 16.41
+     - 26.32
+     - 22.28
+     - 21.47
 
 The table below compares the schematic of the top (CI run of commit 55b31cf, two windows and 1028 cycles a
 stepped run) with the extracted top (CI run of 29c3dd3, three windows and 382 cycles), worst over the band points.
-Extraction with capacitance on the top and wire resistance on the array costs 0.5 to 1.3 dB of power at ACW 111
+Extraction of the top with capacitance alone costs 0.5 to 1.3 dB of power at ACW 111
 and 3 to 6 points of efficiency, while the span grows by about 0.7 dB and the smallest step by 0.05 to 0.10 dB.
 
 .. list-table::
@@ -850,8 +889,7 @@ and 3 to 6 points of efficiency, while the span grows by about 0.7 dB and the sm
 =========
 
 The faults of the top are patches under ``tests/faults/``, built by ``make`` in a copy and judged by one project
-copy of a row each, or by the guard-ring finder. The table gives the run of section 5, except for no_cc_side
-(see below) and the two ring faults, which were judged by ``signoff run --only faults`` on commit eaca168.
+copy of a row each, or by the guard-ring finder. The table gives the run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -863,41 +901,41 @@ copy of a row each, or by the guard-ring finder. The table gives the run of sect
    * - open_enable
      - unit 4 of ``birta_array`` held off, schematic and layout
      - step_tt
-     - caught, 0.007 dB
+     - caught, -0.001 dB
    * - open_enable_first
      - unit 0 held off
      - fit_tt
-     - caught, 20.0 dB
+     - caught, 20.9 dB
    * - no_cc_side
      - one side's Cc removed from ``birta_unit``
      - s12_stage_hot (ss_hot, 2.4425 GHz)
-     - -28.8 dB on a patched copy by ``signoff sim``
+     - caught, -28.8 dB
    * - half_nmos
      - input NMOS of every unit 8 to 4 um in ``design/sizes.tcl``
      - pout_tt_mid
-     - miss, 2.29 dBm against 0 dBm
+     - miss, 2.40 dBm against 0 dBm
    * - half_nmos_corners
      - the same patch
      - pout_slow (ss_hot)
-     - miss, 0.14 dBm against -2 dBm
+     - miss, 0.34 dBm against -2 dBm
    * - no_guard_ring
      - every ``draw::tap_ring`` call removed from every layout script
      - ``make check-guard``
-     - caught, 245 failing items
+     - caught (245 failing items in a run of commit eaca168)
    * - no_unit_ring
      - the NMOS ring of ``birta_unit`` removed, the block ring kept
      - ``make check-guard``
-     - caught, 56 failing items (each unit NMOS has the block ring, which also encloses PMOS)
+     - caught (56 failing items in a run of commit eaca168: each unit NMOS has the block ring, which also
+       encloses PMOS)
    * - no_gate_clamp
      - the PD clamps of G_P and G_N removed from ``birta_array``, schematic and layout
      - pd_held
-     - caught, 943 mV against 10 mV (CI of 4dbc165)
+     - caught, 943 mV against 10 mV
 
-The run of section 5 judged no_cc_side on a copy of s12_stage at tt, 2.4425 GHz, and did not catch it: with the
-array extracted with wire resistance the patched copy gave -30.72 dB there. A run of ``signoff sim ... spstage
---samples 0 --at freq=2.4425e9`` on a patched copy gave -30.72 dB at tt, -28.80 dB at ss_hot, -29.79 dB at
-ff_cold, -30.48 dB at sf and -29.62 dB at fs, so the copy of the row now sits at ss_hot, where the fault bites
-most. Halving the input NMOS costs 2.0 dB at tt and 2.4 dB at ss_hot on the extracted top. The design keeps
+A copy of s12_stage at tt, 2.4425 GHz did not catch no_cc_side: with the array extracted with wire resistance the
+patched copy gave -30.72 dB there. A run of ``signoff sim ... spstage --samples 0 --at freq=2.4425e9`` on a
+patched copy gave -30.72 dB at tt, -28.80 dB at ss_hot, -29.79 dB at ff_cold, -30.48 dB at sf and -29.62 dB at
+fs, so the copy of the row sits at ss_hot, where the fault bites most. Halving the input NMOS costs 2.0 dB at tt and 2.4 dB at ss_hot on the extracted top. The design keeps
 more margin than that, so both half_nmos entries stand as listed misses in ``signoff/pending``.
 
 7. Run time
@@ -910,6 +948,13 @@ projected well over the 40-minute target, so the top is extracted with "c" and `
 array holds the RF input tree and the output leads, so rows lead_loss (``doc/birta_array.rst``, section 7) and
 arrival run on it. The settle counts of section 4 then cut a stepped run from 1028 to 382 cycles, and the driver
 rows run at the two corners where they bind (``doc/birta_drv.rst``).
+
+The top is also extracted with wire resistance, under the name ``birta_tx_rc``: ``make`` writes the top's GDS
+with its top cell renamed (``layout/rename_top.py``) and its netlist with the top subcircuit renamed, and
+sign-off extracts that cell with "rc". On that extraction one stepped ``tran`` of 272 cycles (tt, 2.4425 GHz)
+took 298 s against 127 s with "c", and one run of ``sp`` 416 s against 28 s, each on one core with four runs
+side by side (2026-12-24). Only row drain_eff_rc therefore runs on it, through bench ``tran111rc`` (ACW 111,
+34 cycles, about 35 s) at ss_hot, 2.485 GHz, where row drain_eff has its least margin.
 
 The whole ``.ci/run`` of commit 29c3dd3 took 31 min 14 s under ``taskset -c 0-3``, of which the spec rows took
 1593 s and the seven faults 201 s. The runs of that ``signoff run``, each on one core, are listed in the README.

@@ -527,3 +527,24 @@ other cores. Finding 26 listed levers that save too little and proposed an initi
        band point are tabled in the README, and the settle runs from the driven state in section 4.4 of
        ``doc/birta_tx.rst``. ``tests/test_stepped.py``, ``tests/test_initial.py``, ``tests/test_tran.py`` and
        ``tests/test_compare_points.py`` hold the new scripts.
+
+9. Wire resistance
+==================
+
+Finding 31 is the project's own, found on the top extracted with wire resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 31
+     - With wire resistance, drain_eff fell to 13.5 % (ss_hot, 2.485 GHz): single-cut stacks fed the unit row's
+       supplies and the driver's DO.
+     - high
+     - Via fields and stacked supply straps.
+     - Row drain_eff_rc.

@@ -18,6 +18,7 @@ writes from the extracted cells. The driver's widths are chosen in `design/targe
 | birta_drv | `xschem/birta_drv.sch` | `layout/birta_drv.tcl` | drc, lvs, pex, lef, bench `drv` with the extracted `birta_array` |
 | birta_dec | `xschem/birta_dec.sch` | `layout/birta_dec.tcl` | drc, lvs, pex, lef, bench `dec` |
 | birta_tx | `xschem/birta_tx.sch` | `layout/birta_tx.tcl` | drc, lvs, pex, lef, benches `tran`, `tranlo`, `tran111`, `sp`, `op` on the extracted top; `make check-guard` and `make lvs-klayout` |
+| birta_tx_rc | `birta_tx`'s netlist, top renamed | `birta_tx`'s GDS, top renamed by `layout/rename_top.py` | drc, lvs, pex with wire resistance, bench `tran111rc` |
 
 The benches are listed below. The tank inductor is a lumped model, `models/tank.spice`, which every bench that
 needs it includes, because the kit has no inductor model and the inductor is not part of any layout.
@@ -36,6 +37,7 @@ needs it includes, because the kit has no inductor model and the inductor is not
 | tran | `xschem/tb_tran.sch`, run by `benches/stepped.py` from the driven state in `benches/initial.csv`, post script `benches/tran.py` | birta_tx | the eight codes stepped in one transient from a 0 dBm sine: Pout, efficiency, steps, span, fit, phase, settle, gate DC |
 | tranlo | `xschem/tb_tranlo.sch`, run as tran | birta_tx | the same from a rail-to-rail square at RFIN |
 | tran111 | `xschem/tb_tran111.sch`, run as tran, post script `benches/tran.py single` | birta_tx | ACW 111 alone, for the mismatch samples of row pout_mc |
+| tran111rc | the same, with `--dut birta_tx_rc` | birta_tx_rc | ACW 111 alone on the top extracted with wire resistance, row drain_eff_rc |
 | settle | `xschem/tb_settle.sch`, run as tran, post script `benches/settle.py power` | birta_tx | 300 cycles a code: the power step and settle count of each code for tran, and the runs from which `benches/initial.py` writes `benches/initial.csv`; run by hand |
 | settlelo | `xschem/tb_settlelo.sch`, run as tran, post script `benches/settle.py power` | birta_tx | the same from tranlo's rail-to-rail square, for tranlo; run by hand |
 | wake | `xschem/tb_wake.sch`, post script `benches/wake.py` | birta_tx | time from PD falling to the ACW 111 power within 0.05 dB of its settled value (section 4.2 of `doc/birta_tx.rst`); run by hand |
@@ -105,9 +107,12 @@ a failed unit test, and sign-off then does not run. The top's LVS by the kit's d
 tests (`tests/test_lvs_klayout.py`), so a mismatch on the top already fails there.
 
 Every row of the top runs on its extracted netlist. The top is extracted with capacitance alone and
-`birta_array` with wire resistance, where rows lead_loss and arrival run. One stepped `tran` of 1028 cycles at
-tt took 841 s on the top's "rc" extraction with KLU against 429 s on its "c" extraction, so "rc" on the top would
-have put the whole run well over the 40-minute target (section 7 of `doc/birta_tx.rst`).
+`birta_array` with wire resistance, where rows lead_loss and arrival run. `make` also writes the top's GDS and
+netlist under the name `birta_tx_rc`, which sign-off extracts with wire resistance, and row drain_eff_rc runs
+bench `tran111rc` on it at ss_hot, 2.485 GHz. On that extraction one stepped `tran` at tt took 298 s against
+127 s on the "c" extraction, and one run of `sp` 416 s against 28 s (one core each, four runs side by side,
+2026-12-24), so "rc" on every row of the top would put the whole run over the hour (section 7 of
+`doc/birta_tx.rst`).
 
 The project's hour holds on a machine of two cores, so CI is timed under `taskset -c 0-1` on a clean clone with
 an empty HOME. The runs below name their commit. Core-minutes are the user and system time of the whole run.
@@ -180,6 +185,7 @@ most. The runs of the `signoff run` of 2f693eb under `taskset -c 0-1`, each on o
 | tran | extracted top, 272 cycles from the driven state, 0 dBm sine | five, three band points | 85 to 96 s |
 | tranlo | extracted top, 272 cycles from the driven state, rail-to-rail square | ss_hot, ff_cold, three band points | 134 to 142 s |
 | tran111 | extracted top, 34 cycles from the driven state | tt, 10 samples | 11 to 12 s |
+| tran111rc | top extracted with wire resistance, 34 cycles from the driven state | ss_hot, 2.485 GHz | 44 s (the `signoff run` of edabac7 with `-j 4`, four runs side by side) |
 | sp | extracted top, 32 sp points | five, three band points | 19 to 22 s |
 | op | extracted top, 17 operating points | tt | 26 s |
 | spstage | `birta_array` with wire resistance, 32 sp points | five, three band points, and 40 samples at tt | 9 to 15 s |
